@@ -1,0 +1,144 @@
+# Array compiler
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .cell import LayoutError, Wire, validate
+
+STRAP = 210  # Metal1 over a contact column or a gate contact; holds Via1 with V1.c on its sides
+TRACK = 300  # Metal2 track width
+TRACK_PITCH = 600
+FIRST_TRACK = 650  # from the Activ edge to the first track's centre
+
+
+@dataclass
+class RowPlan:
+    polarity: str
+    device_class: str
+    w: int
+    l: int
+    x: int
+    y: int
+    gates: list = field(default_factory=list)  # left edges of the gate poly
+    segments: list = field(default_factory=list)  # Activ pieces (left, right)
+    straps: list = field(default_factory=list)  # (centre x, net) of each contact column
+    contact_rows: list = field(default_factory=list)  # bottom y of each contact in a column
+    tracks: dict = field(default_factory=dict)  # net: centre y
+
+    @property
+    def activ_box(self):
+        return (self.segments[0][0], self.y, self.segments[-1][1], self.y + self.w)
+
+    def value(self, name):
+        return rules.value(name, self.device_class)
+
+    def poly_box(self, gate):
+        return (gate, self.y - self.value("Gat.c"), gate + self.l, self.y + self.w + self.poly_head)
+
+    @property
+    def poly_head(self):
+        return self.value("Cnt.e") + self.value("Cnt.a") + self.value("Cnt.d")
+
+    def gate_contact(self, gate):
+        size, centre = self.value("Cnt.a"), gate + self.l // 2
+        bottom = self.y + self.w + self.value("Cnt.e")
+        return (centre - size // 2, bottom, centre + size // 2, bottom + size)
+
+
+def contact_column(length, rule):
+    """Bottoms of the contacts that fit in length, centred, at the least pitch."""
+    size, space, margin = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
+    count = (length - 2 * margin + space) // (size + space)
+    if count < 1:
+        raise LayoutError(f"{length} nm of Activ holds no contact")
+    used = count * size + (count - 1) * space
+    start = (length - used) // 2 // rules.GRID * rules.GRID
+    return [start + index * (size + space) for index in range(count)]
+
+
+def plan_row(cell, row):
+    """Place the gates of a row and share or break its diffusions."""
+    if not row.fingers:
+        raise LayoutError(f"{cell.name}: a row has no finger")
+    first = cell.devices[row.fingers[0].device]
+    device_class, polarity = rules.MODELS[first.model]
+    plan = RowPlan(polarity, device_class, first.w, first.l, row.x, row.y)
+    rule = plan.value
+    inner = 2 * rule("Cnt.f") + rule("Cnt.a")
+    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    if end < rule("Act.c"):
+        raise LayoutError("the end diffusion is shorter than Act.c")
+
+    start = row.x
+    plan.straps.append((start + rule("Cnt.c") + rule("Cnt.a") // 2, row.fingers[0].left))
+    x = start + end
+    for index, finger in enumerate(row.fingers):
+        plan.gates.append(x)
+        x += plan.l
+        following = row.fingers[index + 1] if index + 1 < len(row.fingers) else None
+        if following is not None and following.left == finger.right:
+            plan.straps.append((x + inner // 2, finger.right))
+            x += inner
+            continue
+        plan.straps.append((x + rule("Cnt.f") + rule("Cnt.a") // 2, finger.right))
+        plan.segments.append((start, x + end))
+        if following is not None:
+            start = x + end + rule("Act.b")
+            plan.straps.append((start + rule("Cnt.c") + rule("Cnt.a") // 2, following.left))
+            x = start + end
+    plan.contact_rows = [row.y + bottom for bottom in contact_column(plan.w, rule)]
+    row.plan = plan
+    return plan
+
+
+def _order(wanted, found):
+    extra = [net for net in wanted if net not in found]
+    if extra:
+        raise LayoutError(f"track order names nets that the row lacks: {', '.join(extra)}")
+    return list(wanted) + [net for net in found if net not in wanted]
+
+
+def route_row(cell, row):
+    """Metal1 straps from every terminal to a Metal2 track of its net, gates above and diffusions below."""
+    plan = row.plan
+    via, endcap = plan.value("V1.a"), plan.value("V1.c1")
+    top = plan.y + plan.w
+    gate_nets = _order(row.gate_tracks, list(dict.fromkeys(finger.gate for finger in row.fingers)))
+    diffusion_nets = _order(row.diffusion_tracks, list(dict.fromkeys(net for _, net in plan.straps)))
+    above = {net: top + FIRST_TRACK + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+    below = {net: plan.y - FIRST_TRACK - index * TRACK_PITCH for index, net in enumerate(diffusion_nets)}
+    plan.tracks = {("gate", net): y for net, y in above.items()} | {("diffusion", net): y for net, y in below.items()}
+    reach = via // 2 + endcap
+    xs = {}
+
+    # Diffusion straps down to their tracks
+    contact_top = plan.contact_rows[-1] + plan.value("Cnt.a")
+    for centre, net in plan.straps:
+        track = below[net]
+        cell.wires.append(Wire("Metal1", net, (centre - STRAP // 2, track - reach, centre + STRAP // 2, contact_top + plan.value("M1.c1"))))
+        cell.wires.append(Wire("Via1", net, (centre - via // 2, track - via // 2, centre + via // 2, track + via // 2)))
+        xs.setdefault(("diffusion", net), []).append(centre)
+
+    # Gate straps up to theirs
+    for gate, finger in zip(plan.gates, row.fingers):
+        centre, track = gate + plan.l // 2, above[finger.gate]
+        contact = plan.gate_contact(gate)
+        cell.wires.append(Wire("Metal1", finger.gate, (centre - STRAP // 2, contact[1] - plan.value("M1.c1"), centre + STRAP // 2, track + reach)))
+        cell.wires.append(Wire("Via1", finger.gate, (centre - via // 2, track - via // 2, centre + via // 2, track + via // 2)))
+        xs.setdefault(("gate", finger.gate), []).append(centre)
+
+    # Tracks, no shorter than Mn.d allows
+    shortest = -(-plan.value("Mn.d") // TRACK) // (2 * rules.GRID) * 2 * rules.GRID + 2 * rules.GRID
+    for key, centres in xs.items():
+        y, left, right = plan.tracks[key], min(centres) - TRACK // 2, max(centres) + TRACK // 2
+        if right - left < shortest:
+            middle = (left + right) // 2 // rules.GRID * rules.GRID
+            left, right = middle - shortest // 2, middle + shortest // 2
+        cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
+
+
+def compile_rows(cell):
+    validate(cell)
+    for row in cell.rows:
+        plan_row(cell, row)
+        route_row(cell, row)
