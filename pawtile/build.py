@@ -20,7 +20,8 @@ def matched_nets(cell):
         for group in one.matched:
             if all(name in one.devices for name in group):
                 groups.append([{"device": name, "gate": nets.get(one.devices[name].g, one.devices[name].g),
-                                "drain": nets.get(one.devices[name].d, one.devices[name].d)} for name in group])
+                                "drain": nets.get(one.devices[name].d, one.devices[name].d),
+                                "fingers": one.devices[name].fingers} for name in group])
         for instance in one.instances:
             walk(instance.cell, {port: nets.get(net, net) for port, net in instance.nets.items()})
 

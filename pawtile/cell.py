@@ -42,6 +42,8 @@ class Row:
     y: int = 0
     gate_tracks: list = field(default_factory=list)
     diffusion_tracks: list = field(default_factory=list)
+    # groups of nets whose tracks span the same length, such as the two gates of a pair
+    balanced: list = field(default_factory=list)
     plan: object = None
 
 
@@ -150,6 +152,23 @@ def check_device(cell, device):
                           "the narrowest Activ that holds a contact (Cnt.a with Cnt.c on both sides)")
 
 
+def check_grid(cell):
+    """Every coordinate that the tiler draws from the description lies on the grid."""
+    placed = [(f"{wire.layer} wire of {wire.net}", wire.box) for wire in cell.wires]
+    placed += [(f"port {port.name}", (port.x, port.y)) for port in cell.ports]
+    placed += [(f"ring on {ring.net}", (*ring.hole, ring.width)) for ring in cell.rings]
+    placed += [(f"tap row on {tap.net}", (tap.x, tap.y, tap.length, tap.width)) for tap in cell.taps]
+    placed += [(f"{layer} cover", box) for layer, boxes in cell.covers.items() for box in boxes]
+    placed += [(f"instance of {instance.cell.name}", (instance.x, instance.y)) for instance in cell.instances]
+    placed += [(f"row {index}", (row.x, row.y)) for index, row in enumerate(cell.rows)]
+    for what, values in placed:
+        if not all(on_grid(value) for value in values):
+            raise LayoutError(f"{cell.name}: the {what} at {values} is off the {rules.GRID} nm grid")
+    for layer in cell.covers:
+        if layer not in rules.LAYERS:
+            raise LayoutError(f"{cell.name}: a cover is on {layer}, which is no layer of {', '.join(rules.LAYERS)}")
+
+
 def validate(cell):
     """Refuse a description that the tiler or the netlister would draw or write wrongly."""
     for device in cell.devices.values():
@@ -172,8 +191,11 @@ def validate(cell):
         if count == 0:
             raise LayoutError(f"{cell.name}/{name}: the device has no finger in any row")
         cell.devices[name].fingers = count
+    check_grid(cell)
     known = cell.nets()
     for wire in cell.wires:
+        if wire.layer not in rules.LAYERS:
+            raise LayoutError(f"{cell.name}: a wire on net {wire.net} is on {wire.layer}, which is no layer of {', '.join(rules.LAYERS)}")
         if wire.net not in known:
             raise LayoutError(f"{cell.name}: net {wire.net} of a {wire.layer} wire is named by no port or device")
     for instance in cell.instances:

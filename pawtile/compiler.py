@@ -129,11 +129,24 @@ def route_row(cell, row):
 
     # Tracks, no shorter than Mn.d allows
     shortest = -(-plan.value("Mn.d") // TRACK) // (2 * rules.GRID) * 2 * rules.GRID + 2 * rules.GRID
+    spans = {}
     for key, centres in xs.items():
-        y, left, right = plan.tracks[key], min(centres) - TRACK // 2, max(centres) + TRACK // 2
+        left, right = min(centres) - TRACK // 2, max(centres) + TRACK // 2
         if right - left < shortest:
             middle = (left + right) // 2 // rules.GRID * rules.GRID
             left, right = middle - shortest // 2, middle + shortest // 2
+        spans[key] = (left, right)
+
+    # Balanced groups, stretched to their common span
+    for group in row.balanced:
+        keys = [key for key in spans if key[1] in group]
+        if len(keys) != len(group):
+            raise LayoutError(f"{cell.name}: balanced tracks {', '.join(group)} name nets that the row lacks")
+        common = (min(spans[key][0] for key in keys), max(spans[key][1] for key in keys))
+        spans.update(dict.fromkeys(keys, common))
+
+    for key, (left, right) in spans.items():
+        y = plan.tracks[key]
         cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
 
 

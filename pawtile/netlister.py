@@ -1,9 +1,9 @@
 # SPICE writer
 
+import os
 from pathlib import Path
 
-from .cell import validate
-from .tiler import all_cells
+from .tiler import all_cells, layout_of
 
 
 def microns(nm):
@@ -31,11 +31,11 @@ def has_devices(cell):
 
 
 def netlist(cell, source="pawtile.primitives"):
+    layout_of(cell)
     seen, blocks = set(), []
     for one in reversed(list(all_cells(cell))):
         if one.name in seen or not has_devices(one):
             continue
-        validate(one)
         seen.add(one.name)
         blocks.append(subcircuit(one))
     header = (f"* {cell.name}\n"
@@ -44,7 +44,10 @@ def netlist(cell, source="pawtile.primitives"):
 
 
 def write_spice(cell, path, source="pawtile.primitives"):
+    text = netlist(cell, source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(cell, source))
+    temporary = path.with_name(f".{path.name}.partial")
+    temporary.write_text(text)
+    os.replace(temporary, path)
     return path

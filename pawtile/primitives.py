@@ -55,7 +55,8 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, patt
         return cell.add_device(Device(f"MD{index + 1}", "sg13_hv_pmos", w, length, d="TAIL", g="VDD", s="TAIL", b="VDD", dummy=True))
 
     fingers_of, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy)
-    cell.rows.append(Row(fingers_of, gate_tracks=["INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN"]))
+    cell.rows.append(Row(fingers_of, gate_tracks=["INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN"],
+                         balanced=[["INP", "INN"], ["DP", "DN"]]))
     cell.matched.append(["MA", "MB"])
     compile_rows(cell)
     label_tracks(cell, ["INP", "INN", "VDD", "TAIL", "DP", "DN"])
@@ -101,7 +102,7 @@ def strap_to_ring(cell, source, net, ring_cell):
     x = ring_box[0] + ring_cell.rings[0].width // 2
     y = (track[1] + track[3]) // 2
     via = rules.value("V1.a")
-    cell.wires.append(Wire("Metal2", net, (x - 150, track[1], track[0] + 1, track[3])))
+    cell.wires.append(Wire("Metal2", net, (x - 150, track[1], track[0], track[3])))
     cell.wires.append(Wire("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
 
 

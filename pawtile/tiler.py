@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules
-from .cell import validate
+from .cell import LayoutError, validate
 from .compiler import contact_column
 
 
@@ -142,7 +142,11 @@ def all_cells(cell):
 
 
 def layout_of(cell):
+    # Refuse two different cells of one name, because draw_cell would draw the first for both.
+    named = {}
     for one in all_cells(cell):
+        if named.setdefault(one.name, one) is not one:
+            raise LayoutError(f"{cell.name}: two different cells are named {one.name}")
         validate(one)
     layout = db.Layout()
     layout.dbu = 0.001

@@ -1,0 +1,279 @@
+# Centroid check tests
+
+import json
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from tests.cases import centroid_cases as cases
+from pawtile import patterns, rules
+from pawtile.checks import centroid
+
+ROOT = Path(__file__).resolve().parents[1]
+FAILED = "centroid check failed"
+LENGTH = 1000  # gate length of cc_pair, nm
+FINGER_WIDTH = 28000 // 4  # the width of cc_pair over its four fingers, nm
+
+
+def run_check(folder, capsys):
+    """Run the CLI in process and return its status and its own output, which is echoed for the log."""
+    earlier = capsys.readouterr().out
+    status = centroid.main([str(folder)])
+    output = capsys.readouterr().out
+    print(earlier + output, end="")
+    return status, output
+
+
+def pair_results(folder, pattern):
+    gds = cases.write_case(cases.pair(pattern), folder)
+    return centroid.check_layout(gds, "cc_pair", json.loads(gds.with_suffix(".json").read_text())["matched"])
+
+
+def hand_centres():
+    """Channel centres of the ten gates of the DxxxxD row, from the rules as the compiler spaces them."""
+    rule = rules.value
+    first = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    pitch = LENGTH + 2 * rule("Cnt.f") + rule("Cnt.a")
+    return [first + index * pitch + LENGTH // 2 for index in range(10)], pitch
+
+
+def by_device(results):
+    assert len(results) == 1
+    return {one.device: one for one in results[0].centroids}
+
+
+# Hand calculation
+
+def test_abba_matches_hand_calculation(tmp_path):
+    centres, _ = hand_centres()
+    results = pair_results(tmp_path, patterns.abba)
+    found = by_device(results)
+
+    # Average the gates of MA (1, 2, 7 and 8) and of MB (3 to 6) in DAABBBBAAD
+    expected = {"MA": sum(centres[i] for i in (1, 2, 7, 8)) / 4, "MB": sum(centres[i] for i in (3, 4, 5, 6)) / 4}
+    for name, x in expected.items():
+        print(f"{name}: x = {float(found[name].x)} nm, by hand {x} nm")
+        assert abs(found[name].x - Fraction(x)) <= 1
+        assert abs(found[name].y - FINGER_WIDTH // 2) <= 1
+        assert found[name].fingers == 4
+    assert results[0].dx == 0 and results[0].dy == 0
+    assert results[0].passed
+
+
+def test_aabb_matches_hand_calculation(tmp_path):
+    centres, pitch = hand_centres()
+    results = pair_results(tmp_path, patterns.aabb)
+    found = by_device(results)
+
+    # Average the gates of MA (1 to 4) and of MB (5 to 8), which lie exactly four pitches apart
+    expected = {"MA": sum(centres[1:5]) / 4, "MB": sum(centres[5:9]) / 4}
+    for name, x in expected.items():
+        print(f"{name}: x = {float(found[name].x)} nm, by hand {x} nm")
+        assert abs(found[name].x - Fraction(x)) <= 1
+    assert abs(results[0].dx - 4 * pitch) <= 1
+    assert results[0].dy == 0
+    assert not results[0].passed
+
+
+# Limit
+
+@pytest.mark.parametrize("offset, passed", [(centroid.LIMIT_NM, True), (centroid.LIMIT_NM + rules.GRID, False)])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_limit_through_gds(tmp_path, capsys, axis, offset, passed):
+    gds = cases.write_case(cases.shifted_pair(offset), tmp_path)
+    if axis == "y":
+        cases.turn(gds, "cc_pair")
+    status, output = run_check(tmp_path, capsys)
+    result = centroid.check_folder(tmp_path)[0]
+    moved, still = (result.dx, result.dy) if axis == "x" else (result.dy, result.dx)
+    assert moved == offset and still == 0
+    assert (status == 0) is passed
+    assert (FAILED in output) is not passed
+
+
+def test_limit_on_given_centroids():
+    def group(dx, dy):
+        return centroid.judge("given", [centroid.Centroid("MA", "GA", "DA", 2, Fraction(0), Fraction(0)),
+                                        centroid.Centroid("MB", "GB", "DB", 2, Fraction(dx), Fraction(dy))])
+
+    assert group(centroid.LIMIT_NM, -centroid.LIMIT_NM).passed
+    assert not group(Fraction(centroid.LIMIT_NM) + Fraction(1, 1000), 0).passed
+    assert not group(0, -centroid.LIMIT_NM - rules.GRID).passed
+
+
+# Worst pair of three
+
+@pytest.mark.parametrize("order", [("MA", "MB", "MC"), ("MC", "MB", "MA")])
+def test_worst_pair_of_three(order):
+    places = {"MA": (0, 0), "MB": (6, 12), "MC": (10, 3)}
+    members = [centroid.Centroid(name, "G" + name, "D" + name, 2, Fraction(x), Fraction(y))
+               for name, (x, y) in ((name, places[name]) for name in order)]
+    result = centroid.judge("three", members)
+    print(result.line())
+    assert result.dx == 10 and set(result.dx_pair) == {"MA", "MC"}
+    assert result.dy == 12 and set(result.dy_pair) == {"MA", "MB"}
+    assert not result.passed
+
+
+# Mirror on one gate net
+
+def test_mirror_abab_fails_and_abba_passes(tmp_path, capsys):
+    _, pitch = hand_centres()
+    for pattern, passed in ((patterns.interleave, False), (patterns.abba, True)):
+        folder = tmp_path / pattern.__name__
+        folder.mkdir()
+        cases.write_case(cases.mirror(pattern), folder)
+        status, output = run_check(folder, capsys)
+        result = centroid.check_folder(folder)[0]
+        assert [one.fingers for one in result.centroids] == [4, 4]
+        assert (status == 0) is passed and (FAILED in output) is not passed
+
+        # Expect two pitches between the centroids of ABAB units of two fingers
+        assert result.dx == (0 if passed else 2 * pitch)
+
+
+def test_diode_is_found_by_gate_and_drain():
+    fingers = [centroid.Finger(1, "BIAS", ("VDD", "BIAS"), Fraction(1), Fraction(0), Fraction(0)),
+               centroid.Finger(2, "BIAS", ("OUTB", "VDD"), Fraction(1), Fraction(1), Fraction(0))]
+    assert [one.device for one in centroid.member_fingers(fingers, {"gate": "BIAS", "drain": "BIAS"})] == [1]
+    assert [one.device for one in centroid.member_fingers(fingers, {"gate": "BIAS", "drain": "OUTB"})] == [2]
+
+
+def test_shorted_or_split_net_fails():
+    names = {"DP,OTHER": 1, "DN": 2, "INP": 1}
+    centroid.check_net("given", names, "INP")
+    with pytest.raises(centroid.CentroidError, match="net DP is shorted to OTHER"):
+        centroid.check_net("given", names, "DP")
+    with pytest.raises(centroid.CentroidError, match="net DN falls apart into 2 unconnected pieces"):
+        centroid.check_net("given", names, "DN")
+
+
+def test_members_that_share_fingers_fail():
+    fingers = [centroid.Finger(1, "BIAS", ("VDD", "OUTA"), Fraction(1), Fraction(0), Fraction(0))]
+    group = [{"device": "MA", "gate": "BIAS", "drain": "OUTA"}, {"device": "MB", "gate": "BIAS", "drain": "VDD"}]
+    names = {"BIAS": 1, "VDD": 1, "OUTA": 1}
+    with pytest.raises(centroid.CentroidError, match="claim the same fingers"):
+        centroid.check_group("shared", fingers, names, group)
+
+
+# Checks that cannot run
+
+def edit_description(folder, change):
+    path = folder / "cc_pair.json"
+    description = json.loads(path.read_text())
+    change(description)
+    path.write_text(json.dumps(description))
+
+
+def unmatched_drain(description):
+    description["matched"][0][0]["drain"] = "DN"
+
+
+def unknown_gate(description):
+    description["matched"][0][1]["gate"] = "NONET"
+
+
+def single_member(description):
+    del description["matched"][0][1]
+
+
+def wrong_finger_count(description):
+    description["matched"][0][1]["fingers"] = 5
+
+
+def no_finger_count(description):
+    del description["matched"][0][0]["fingers"]
+
+
+def no_matched_key(description):
+    del description["matched"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (unmatched_drain, "MA matches no finger with gate INP and a diffusion on DN"),
+    (unknown_gate, "net NONET is missing from the layout"),
+    (single_member, "at least two members"),
+    (no_matched_key, "no list of matched groups"),
+    (wrong_finger_count, "MB has 4 fingers on gate INN and drain DN in the layout, and 5 in its description"),
+    (no_finger_count, "a member needs its count of fingers"),
+])
+def test_bad_description_fails(tmp_path, capsys, change, message):
+    cases.write_case(cases.pair(patterns.abba), tmp_path)
+    edit_description(tmp_path, change)
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1
+    assert f"{FAILED}: " in output and message in output
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    cases.write_case(cases.pair(patterns.abba), tmp_path).unlink()
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and f"{FAILED}: {tmp_path / 'cc_pair.gds'} is missing" in output
+
+
+def test_unreadable_gds_fails(tmp_path, capsys):
+    cases.write_case(cases.pair(patterns.abba), tmp_path).write_bytes(b"not a layout\n")
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and "is not a readable layout" in output
+
+
+def test_garbled_json_fails(tmp_path, capsys):
+    cases.write_case(cases.pair(patterns.abba), tmp_path)
+    (tmp_path / "cc_pair.json").write_text('{"top": "cc_pair", "matched": [[{"device": ')
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and "is not a readable description" in output
+
+
+@pytest.mark.parametrize("contents", [None, {"top": "ring_test", "rings": [], "matched": []}])
+def test_folder_without_matched_group_fails(tmp_path, capsys, contents):
+    if contents is not None:
+        (tmp_path / "ring_test.json").write_text(json.dumps(contents))
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and "holds no cell description with a matched group" in output
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    status, output = run_check(tmp_path / "gds", capsys)
+    assert status == 1 and "is not a folder" in output
+
+
+def test_usage_error_fails(capsys):
+    assert centroid.main([]) == 1
+    assert f"{FAILED}: the command line names no single folder" in capsys.readouterr().out
+
+
+# Real build and the planted fault
+
+def build_and_check(root, folder):
+    build = subprocess.run([sys.executable, "-m", "pawtile.build", str(folder)], cwd=root, capture_output=True, text=True)
+    print(build.stdout + build.stderr, end="")
+    assert build.returncode == 0
+    check = subprocess.run([sys.executable, "-m", "pawtile.checks.centroid", str(folder / "gds")],
+                           cwd=root, capture_output=True, text=True)
+    print(check.stdout + check.stderr, end="")
+    return check
+
+
+def test_cli_passes_on_build(tmp_path):
+    check = build_and_check(ROOT, tmp_path / "build")
+    assert check.returncode == 0
+    assert FAILED not in check.stdout + check.stderr
+    assert "cc_pair_test: MA (INP, DP, 4 fingers)" in check.stdout
+    assert check.stdout.splitlines()[-1] == "centroid check passed: 1 group"
+
+
+def test_aabb_fault_is_caught(tmp_path):
+    assert shutil.which("patch"), "the fault test needs patch on PATH"
+    copy = tmp_path / "repo"
+    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(ROOT / "tests" / "faults" / "aabb_pattern.patch") as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
+    print(applied.stdout + applied.stderr, end="")
+    assert applied.returncode == 0
+    check = build_and_check(copy, copy / "build")
+    assert check.returncode == 1
+    assert f"{FAILED}: 1 group off centre: cc_pair_test: MA and MB are" in check.stdout

@@ -1,0 +1,278 @@
+# Compiler, tiler and pattern tests
+
+import klayout.db as db
+import pytest
+
+from pawtile import patterns, primitives, rules, tiler
+from pawtile.cell import Device, LayoutError
+from pawtile.tiler import layout_of, write_gds
+from tests.cases import compiler_cases as cases
+
+GRID = rules.GRID
+PMOS, NMOS = "sg13_hv_pmos", "sg13_hv_nmos"
+
+
+def rule(name):
+    return rules.value(name)
+
+
+def files_under(folder):
+    return sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*"))
+
+
+# Bad descriptions, each with its id and the message it must raise
+FAULTS = [
+    ("abba_2_3", lambda: cases.pair(2, 3), r"ABBA needs equal units of A and B, got 2 and 3"),
+    ("abba_3_2", lambda: cases.pair(3, 2), r"ABBA needs equal units of A and B, got 3 and 2"),
+    ("cc_pair_3_fingers", lambda: primitives.cc_pair(fingers=3), r"3 fingers per device is odd"),
+    ("unit_of_3_fingers", lambda: cases.single(fingers_per_unit=3), r"even number of fingers.*got 3"),
+    ("width_off_grid", lambda: cases.single(w=7002), r"finger width 7002 nm is off the 5 nm grid"),
+    ("length_off_grid", lambda: cases.single(l=1003), r"finger length 1003 nm is off the 5 nm grid"),
+    ("pmos_short", lambda: cases.single(model=PMOS, l=rule("Gat.a4") - GRID), r"length 395 nm is below the rule minimum 400 nm"),
+    ("nmos_short", lambda: cases.single(model=NMOS, l=rule("Gat.a3") - GRID), r"length 445 nm is below the rule minimum 450 nm"),
+    ("narrow", lambda: cases.single(w=rules.min_finger_width(NMOS) - GRID), r"finger width 295 nm is below 300 nm"),
+    ("unknown_model", lambda: cases.single(model="nokit_nmos"), r"model nokit_nmos is not one of"),
+    ("crossed_finger", cases.crossed_finger, r"finger nets .* differ from the device"),
+    ("altered_width", lambda: cases.altered(w=7002), r"finger width 7002 nm is off the 5 nm grid"),
+    ("altered_length", lambda: cases.altered(l=1003), r"finger length 1003 nm is off the 5 nm grid"),
+    ("altered_short", lambda: cases.altered(l=rule("Gat.a3") - GRID), r"below the rule minimum"),
+    ("altered_narrow", lambda: cases.altered(w=rules.min_finger_width(NMOS) - GRID), r"below 300 nm"),
+    ("altered_model", lambda: cases.altered(model="nokit_nmos"), r"model nokit_nmos is not one of"),
+    ("stray_wire", cases.stray_wire, r"net STRAY of a Metal2 wire is named by no port or device"),
+    ("stray_ring", cases.stray_ring, r"net STRAY of a n\+ ring or tap is named by no port or device"),
+    ("stray_tap", cases.stray_tap, r"net STRAY of a p\+ ring or tap is named by no port or device"),
+    ("bare_tap", cases.bare_tap, r"net STRAY of a p\+ ring or tap is named by no port or device"),
+    ("nested_fault", cases.nested_fault, r"nested_bad: net STRAY"),
+    ("twins", cases.twins, r"two different cells are named twin"),
+]
+
+# These builders succeed, so the writer alone must refuse them.
+LATE = {"crossed_finger", "altered_width", "altered_length", "altered_short", "altered_narrow", "altered_model",
+        "stray_wire", "stray_ring", "stray_tap", "bare_tap", "nested_fault", "twins"}
+
+fault_cases = pytest.mark.parametrize("build, message", [case[1:] for case in FAULTS], ids=[case[0] for case in FAULTS])
+
+
+@fault_cases
+def test_fault_writes_nothing(build, message, tmp_path):
+    target = tmp_path / "gds" / "fault.gds"
+    with pytest.raises(LayoutError, match=message) as raised:
+        write_gds(build(), target)
+    print(f"refused: {raised.value}")
+    assert not target.exists()
+    assert files_under(tmp_path) == []
+
+
+@fault_cases
+def test_fault_keeps_good_file(build, message, tmp_path):
+    target = tmp_path / "fault.gds"
+    write_gds(cases.single("good"), target)
+    before = target.read_bytes()
+    with pytest.raises(LayoutError, match=message):
+        write_gds(build(), target)
+    assert target.read_bytes() == before
+    assert files_under(tmp_path) == ["fault.gds"]
+
+
+@pytest.mark.parametrize("name", sorted(LATE))
+def test_late_fault_passes_builder(name):
+    build = {case[0]: case[1] for case in FAULTS}[name]
+    build()
+
+
+def test_validation_precedes_drawing(monkeypatch, tmp_path):
+    def draw(*arguments):
+        raise AssertionError("drawing began before every cell was validated")
+
+    monkeypatch.setattr(tiler, "draw_cell", draw)
+    with pytest.raises(LayoutError, match="nested_bad"):
+        write_gds(cases.nested_fault(), tmp_path / "nested.gds")
+    assert files_under(tmp_path) == []
+
+
+def test_failed_replace_keeps_good_file(monkeypatch, tmp_path):
+    target = tmp_path / "good.gds"
+    write_gds(cases.single("good"), target)
+    before = target.read_bytes()
+
+    def refuse(source, destination):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(tiler.os, "replace", refuse)
+    with pytest.raises(OSError, match="disk full"):
+        write_gds(cases.single("other", w=2000), target)
+    assert target.read_bytes() == before
+    assert files_under(tmp_path) == ["good.gds"]
+
+
+def test_unit_fingers_refuses_dummy_without_device():
+    device = Device("M1", NMOS, 1000, 1000, d="D", g="G", s="S", b="VSS")
+    with pytest.raises(LayoutError, match="no dummy device"):
+        patterns.unit_fingers(["D", "A", "D"], {"A": device})
+
+
+# Pass rule minimums exactly at the limit
+
+def gate_lengths(cell):
+    layout, top = layout_of(cell)
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["GatPoly"])))
+    return {polygon.bbox().width() for polygon in poly.each()}
+
+
+@pytest.mark.parametrize("model, name", [(PMOS, "Gat.a4"), (NMOS, "Gat.a3")])
+def test_length_at_minimum(model, name, tmp_path):
+    length = rule(name)
+    assert rules.min_length(model) == length
+    cell = cases.single(model=model, l=length)
+    write_gds(cell, tmp_path / "short.gds")
+    assert (tmp_path / "short.gds").stat().st_size > 0
+    assert gate_lengths(cell) == {length}
+
+
+def test_pmos_length_is_not_held_to_nmos_minimum():
+    cases.single(model=PMOS, l=rule("Gat.a3") - GRID)
+
+
+@pytest.mark.parametrize("model", [PMOS, NMOS])
+def test_width_at_minimum(model, tmp_path):
+    width = rules.min_finger_width(model)
+    assert width == rule("Cnt.a") + 2 * rule("Cnt.c")
+    cell = cases.single(model=model, w=width)
+    write_gds(cell, tmp_path / "narrow.gds")
+    layout, top = layout_of(cell)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["Activ"])))
+    assert {polygon.bbox().height() for polygon in activ.each()} == {width}
+
+
+# Share or break diffusion
+
+def pitch(length):
+    return length + 2 * rule("Cnt.f") + rule("Cnt.a")
+
+
+def end_diffusion():
+    return rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+
+
+def drawn(cell):
+    """Merged Activ pieces and gate left edges as drawn."""
+    layout, top = layout_of(cell)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["Activ"]))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["GatPoly"])))
+    pieces = sorted((polygon.bbox().left, polygon.bbox().right) for polygon in activ.each())
+    return pieces, sorted(polygon.bbox().left for polygon in poly.each())
+
+
+def test_shared_drain():
+    cell = cases.row("shared", [("M1", "S", "D"), ("M1", "D", "S")])
+    plan = cell.rows[0].plan
+    start = plan.x + end_diffusion()
+    assert plan.gates == [start, start + pitch(plan.l)]
+    assert plan.segments == [(plan.x, start + pitch(plan.l) + plan.l + end_diffusion())]
+    assert drawn(cell) == (plan.segments, plan.gates)
+    assert len(plan.straps) == 3
+
+
+def test_break_between_unlike_nets():
+    cell = cases.row("broken", [("MA", "SA", "DA"), ("MB", "SB", "DB")])
+    plan = cell.rows[0].plan
+    first, second = plan.gates
+    assert first == plan.x + end_diffusion()
+    assert second - (first + plan.l) == 2 * end_diffusion() + rule("Act.b")
+    assert plan.segments == [(plan.x, first + plan.l + end_diffusion()),
+                             (second - end_diffusion(), second + plan.l + end_diffusion())]
+    assert plan.segments[1][0] - plan.segments[0][1] == rule("Act.b")
+    assert drawn(cell) == (plan.segments, plan.gates)
+    assert len(plan.straps) == 4
+
+
+def test_share_then_break():
+    fingers = [("MA", "S", "DA"), ("MA", "DA", "S"), ("MB", "S", "DB"), ("MB", "DB", "S"), ("MC", "X", "Y")]
+    cell = cases.row("mixed", fingers, w=2000, l=500)
+    plan = cell.rows[0].plan
+    steps = [right - left for left, right in zip(plan.gates, plan.gates[1:])]
+    assert steps == [pitch(500)] * 3 + [500 + 2 * end_diffusion() + rule("Act.b")]
+    assert len(plan.segments) == 2
+    assert drawn(cell) == (plan.segments, plan.gates)
+
+
+def test_dabbad_is_one_piece():
+    cell = primitives.cc_pair()
+    plan = cell.rows[0].plan
+    sequence = patterns.with_dummies(patterns.abba(2, 2))
+    assert sequence == list("DABBAD")
+    assert len(plan.gates) == 2 * 4 + 2
+    assert len(plan.segments) == 1
+    assert {right - left for left, right in zip(plan.gates, plan.gates[1:])} == {pitch(plan.l)}
+    assert plan.segments[0] == (plan.gates[0] - end_diffusion(), plan.gates[-1] + plan.l + end_diffusion())
+    assert drawn(cell) == (plan.segments, plan.gates)
+
+
+# Patterns
+
+def test_abba():
+    assert patterns.abba(2, 2) == list("ABBA")
+    assert patterns.abba(4, 4) == list("ABBAABBA")
+
+
+def test_abba_needs_even_units():
+    with pytest.raises(LayoutError, match="multiple of 2 units"):
+        patterns.abba(3, 3)
+
+
+def test_interleave():
+    assert patterns.interleave(2, 2) == list("ABAB")
+    with pytest.raises(LayoutError, match="equal units"):
+        patterns.interleave(2, 3)
+
+
+def test_with_dummies():
+    assert patterns.with_dummies(list("ABBA")) == list("DABBAD")
+    assert patterns.with_dummies(list("AB"), 2) == list("DDABDD")
+    with pytest.raises(LayoutError, match="negative"):
+        patterns.with_dummies(list("AB"), -1)
+
+
+def test_unit_fingers_share_source():
+    a = Device("MA", PMOS, 1000, 1000, d="DA", g="GA", s="S", b="VDD")
+    b = Device("MB", PMOS, 1000, 1000, d="DB", g="GB", s="S", b="VDD")
+    fingers, dummies = patterns.unit_fingers(list("ABBA"), {"A": a, "B": b})
+    assert dummies == []
+    assert [(finger.device, finger.left, finger.right) for finger in fingers[:4]] == [
+        ("MA", "S", "DA"), ("MA", "DA", "S"), ("MB", "S", "DB"), ("MB", "DB", "S")]
+
+    # Check that each unit has its drain in the middle and meets the next on the source
+    for index in range(0, len(fingers), 2):
+        left, right = fingers[index], fingers[index + 1]
+        device = a if left.device == "MA" else b
+        assert left.device == right.device
+        assert left.right == right.left == device.d
+        assert left.left == right.right == "S"
+    for index in range(1, len(fingers) - 1, 2):
+        assert fingers[index].right == fingers[index + 1].left == "S"
+
+
+# Keep every drawn point on the grid
+
+@pytest.mark.parametrize("name", list(primitives.TEST_CELLS))
+def test_drawn_on_grid(name, tmp_path):
+    target = tmp_path / f"{name}.gds"
+    write_gds(primitives.TEST_CELLS[name](), target)
+    layout = db.Layout()
+    layout.read(str(target))
+    off = []
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    points = [db.Point(shape.text.x, shape.text.y)]
+                else:
+                    points = list(shape.polygon.each_point_hull())
+                off += [(cell.name, str(layout.get_info(index)), point.x, point.y)
+                        for point in points if point.x % GRID or point.y % GRID]
+        for instance in cell.each_inst():
+            shift = instance.trans.disp
+            if shift.x % GRID or shift.y % GRID:
+                off.append((cell.name, "instance", shift.x, shift.y))
+    print(f"{name}: {len(off)} points off the grid")
+    assert off == []
