@@ -78,6 +78,7 @@ class TapRow:
     y: int
     length: int
     width: int = 300
+    pitch: int = 0  # contact pitch; 0 takes the least
 
 
 @dataclass
@@ -152,12 +153,22 @@ def check_device(cell, device):
                           "the narrowest Activ that holds a contact (Cnt.a with Cnt.c on both sides)")
 
 
+def check_tap(cell, tap, device_class="hv"):
+    rule = lambda name: rules.value(name, device_class)  # noqa: E731
+    narrowest = rule("Cnt.a") + 2 * rule("Cnt.c")
+    if tap.width < narrowest or tap.length < narrowest:
+        raise LayoutError(f"{cell.name}: a tap row of {tap.length} by {tap.width} nm holds no contact (Cnt.a inside Cnt.c)")
+    if tap.pitch and not rule("Cnt.a") + rule("Cnt.b") <= tap.pitch <= rule("Cnt.a") + rule("LU.d"):
+        raise LayoutError(f"{cell.name}: a tap pitch of {tap.pitch} nm is outside {rule('Cnt.a') + rule('Cnt.b')} nm (Cnt.b) "
+                          f"to {rule('Cnt.a') + rule('LU.d')} nm (LU.d between contacts)")
+
+
 def check_grid(cell):
     """Every coordinate that the tiler draws from the description lies on the grid."""
     placed = [(f"{wire.layer} wire of {wire.net}", wire.box) for wire in cell.wires]
     placed += [(f"port {port.name}", (port.x, port.y)) for port in cell.ports]
     placed += [(f"ring on {ring.net}", (*ring.hole, ring.width)) for ring in cell.rings]
-    placed += [(f"tap row on {tap.net}", (tap.x, tap.y, tap.length, tap.width)) for tap in cell.taps]
+    placed += [(f"tap row on {tap.net}", (tap.x, tap.y, tap.length, tap.width, tap.pitch)) for tap in cell.taps]
     placed += [(f"{layer} cover", box) for layer, boxes in cell.covers.items() for box in boxes]
     placed += [(f"instance of {instance.cell.name}", (instance.x, instance.y)) for instance in cell.instances]
     placed += [(f"row {index}", (row.x, row.y)) for index, row in enumerate(cell.rows)]
@@ -191,6 +202,8 @@ def validate(cell):
         if count == 0:
             raise LayoutError(f"{cell.name}/{name}: the device has no finger in any row")
         cell.devices[name].fingers = count
+    for tap in cell.taps:
+        check_tap(cell, tap)
     check_grid(cell)
     known = cell.nets()
     for wire in cell.wires:

@@ -45,15 +45,16 @@ class RowPlan:
         return (centre - size // 2, bottom, centre + size // 2, bottom + size)
 
 
-def contact_column(length, rule):
-    """Bottoms of the contacts that fit in length, centred, at the least pitch."""
-    size, space, margin = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
-    count = (length - 2 * margin + space) // (size + space)
-    if count < 1:
+def contact_column(length, rule, pitch=0):
+    """Bottoms of the contacts that fit in length, centred, at pitch or else the least pitch."""
+    size, margin = rule("Cnt.a"), rule("Cnt.c")
+    pitch = pitch or size + rule("Cnt.b")
+    count = (length - 2 * margin - size) // pitch + 1
+    if length - 2 * margin < size:
         raise LayoutError(f"{length} nm of Activ holds no contact")
-    used = count * size + (count - 1) * space
+    used = (count - 1) * pitch + size
     start = (length - used) // 2 // rules.GRID * rules.GRID
-    return [start + index * (size + space) for index in range(count)]
+    return [start + index * pitch for index in range(count)]
 
 
 def plan_row(cell, row):

@@ -21,6 +21,10 @@ def extent(cell, layers=EXTENT_LAYERS, well=False):
     return (box.left, box.bottom, box.right, box.top)
 
 
+def snap(value):
+    return value // rules.GRID * rules.GRID
+
+
 def finger_width(width, fingers):
     if fingers < 1:
         raise LayoutError(f"a device needs at least one finger, got {fingers}")
@@ -33,7 +37,7 @@ def label_tracks(cell, nets):
     """Port labels at the middle of each net's Metal2 track."""
     for net in nets:
         box = cell.wire_of(net, "Metal2").box
-        cell.ports.append(Port(net, "Metal2", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+        cell.ports.append(Port(net, "Metal2", snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2)))
 
 
 def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, pattern=patterns.abba):
@@ -70,17 +74,17 @@ def ring(name, kind, net, hole, width=300):
     cell = Cell(name)
     cell.rings.append(Ring(kind, net, tuple(hole), width))
     outer = ring_outer(cell.rings[0])
-    cell.ports.append(Port(net, "Metal1", outer[0] + width // 2, (outer[1] + outer[3]) // 2))
+    cell.ports.append(Port(net, "Metal1", snap(outer[0] + width // 2), snap((outer[1] + outer[3]) // 2)))
     return cell
 
 
-def taps(name, kind, net, x, y, length, width=300):
-    """A row of substrate (p) or well (n) contacts."""
+def taps(name, kind, net, x, y, length, width=300, pitch=0):
+    """A row of substrate (p) or well (n) contacts, at pitch or else the least pitch."""
     if kind not in ("p", "n"):
         raise LayoutError(f"{name}: a tap row is p or n, not {kind!r}")
     cell = Cell(name)
-    cell.taps.append(TapRow(kind, net, x, y, length, width))
-    cell.ports.append(Port(net, "Metal1", x + length // 2, y + width // 2))
+    cell.taps.append(TapRow(kind, net, x, y, length, width, pitch))
+    cell.ports.append(Port(net, "Metal1", snap(x + length // 2), snap(y + width // 2)))
     return cell
 
 
@@ -138,7 +142,7 @@ def ring_test():
     inner = extent(nmos_cell)
     shift_x = well[2] + WELL_SPACE - inner[0]
     shift_y = (well[1] + well[3]) // 2 - (inner[1] + inner[3]) // 2
-    shift_y -= shift_y % rules.GRID
+    shift_y = snap(shift_y)
     place(cell, nmos_cell, shift_x, shift_y)
     moved = (inner[0] + shift_x, inner[1] + shift_y, inner[2] + shift_x, inner[3] + shift_y)
     hole = enlarged(bounds([well, moved]), WELL_SPACE)

@@ -102,7 +102,7 @@ def draw_taps(drawing, tap, rule):
     drawing.box("Metal1", box)
     size = rule("Cnt.a")
     bottom = tap.y + (tap.width - size) // 2
-    for at in contact_column(tap.length, rule):
+    for at in contact_column(tap.length, rule, tap.pitch):
         drawing.box("Cont", (tap.x + at, bottom, tap.x + at + size, bottom + size))
     if tap.kind == "p":
         drawing.box("pSD", enlarged(box, rule("pSD.c1")))
