@@ -28,7 +28,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is
 
 ## Describing a primitive
 
-A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it.
+A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length.
+
+The input pair of the comparator is made and written like this:
+
+```python
+from pawtile import primitives
+from pawtile.netlister import write_spice
+from pawtile.tiler import write_gds
+
+pair = primitives.cc_pair(width=28000, length=1000, fingers=4)  # nm
+write_gds(pair, "build/gds/cc_pair.gds")
+write_spice(pair, "build/netlist/cc_pair.spice")
+```
 
 Patterns return sequences of unit labels:
 
@@ -51,7 +63,18 @@ Patterns return sequences of unit labels:
 
 Each test cell labels its ports on metal in its top cell. Its netlist, written by the netlister, is committed under `netlist/` as the schematic that signoff's LVS compares the layout with. The sign-off holds the committed files equal to a fresh build.
 
-The area of every primitive and test cell (bounding box) is in `build/area.csv`. These are the figures of `make` on this commit:
+The ports of `cc_pair` are:
+
+| Port | Net |
+|---|---|
+| INP, INN | gates of MA and MB |
+| DP, DN | drains of MA and MB |
+| TAIL | the common source, and both diffusions of each dummy |
+| VDD | the body, and the gates of the dummies |
+
+A ring has one port, its net, and a tap row has one too. The pair is drawn in one row. The two-row form, mirrored in y for a centroid common in both directions, is not built yet.
+
+The area of every primitive and test cell (bounding box) is in `build/area.csv`. The figures below are from `make` (`build/area.csv`) at the commit that added this table:
 
 | Cell | Area (um2) |
 |---|---|
