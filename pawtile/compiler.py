@@ -93,6 +93,7 @@ def plan_row(cell, row):
 
 
 def _order(wanted, found):
+    """Track order: the nets that the row asked for, a net twice where it shields both sides, then the rest."""
     extra = [net for net in wanted if net not in found]
     if extra:
         raise LayoutError(f"track order names nets that the row lacks: {', '.join(extra)}")
@@ -100,33 +101,41 @@ def _order(wanted, found):
 
 
 def route_row(cell, row):
-    """Metal1 straps from every terminal to a Metal2 track of its net, gates above and diffusions below."""
+    """Metal1 straps from every terminal to the Metal2 tracks of its net, gates above and diffusions below.
+
+    A strap runs to the farthest track of its net and drops a Via1 on each track of that net that it meets.
+    """
     plan = row.plan
     via, endcap = plan.value("V1.a"), plan.value("V1.c1")
     top = plan.y + plan.w
     gate_nets = _order(row.gate_tracks, list(dict.fromkeys(finger.gate for finger in row.fingers)))
     diffusion_nets = _order(row.diffusion_tracks, list(dict.fromkeys(net for _, net in plan.straps)))
-    above = {net: top + FIRST_TRACK + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-    below = {net: plan.y - FIRST_TRACK - index * TRACK_PITCH for index, net in enumerate(diffusion_nets)}
-    plan.tracks = {("gate", net): y for net, y in above.items()} | {("diffusion", net): y for net, y in below.items()}
+    plan.tracks = {}
+    for index, net in enumerate(gate_nets):
+        plan.tracks.setdefault(("gate", net), []).append(top + FIRST_TRACK + index * TRACK_PITCH)
+    for index, net in enumerate(diffusion_nets):
+        plan.tracks.setdefault(("diffusion", net), []).append(plan.y - FIRST_TRACK - index * TRACK_PITCH)
     reach = via // 2 + endcap
     xs = {}
+
+    def vias(key, centre):
+        for y in plan.tracks[key]:
+            cell.wires.append(Wire("Via1", key[1], (centre - via // 2, y - via // 2, centre + via // 2, y + via // 2)))
+        xs.setdefault(key, []).append(centre)
 
     # Diffusion straps down to their tracks
     contact_top = plan.contact_rows[-1] + plan.value("Cnt.a")
     for centre, net in plan.straps:
-        track = below[net]
-        cell.wires.append(Wire("Metal1", net, (centre - STRAP // 2, track - reach, centre + STRAP // 2, contact_top + plan.value("M1.c1"))))
-        cell.wires.append(Wire("Via1", net, (centre - via // 2, track - via // 2, centre + via // 2, track + via // 2)))
-        xs.setdefault(("diffusion", net), []).append(centre)
+        lowest = min(plan.tracks["diffusion", net])
+        cell.wires.append(Wire("Metal1", net, (centre - STRAP // 2, lowest - reach, centre + STRAP // 2, contact_top + plan.value("M1.c1"))))
+        vias(("diffusion", net), centre)
 
     # Gate straps up to theirs
     for gate, finger in zip(plan.gates, row.fingers):
-        centre, track = gate + plan.l // 2, above[finger.gate]
+        centre, highest = gate + plan.l // 2, max(plan.tracks["gate", finger.gate])
         contact = plan.gate_contact(gate)
-        cell.wires.append(Wire("Metal1", finger.gate, (centre - STRAP // 2, contact[1] - plan.value("M1.c1"), centre + STRAP // 2, track + reach)))
-        cell.wires.append(Wire("Via1", finger.gate, (centre - via // 2, track - via // 2, centre + via // 2, track + via // 2)))
-        xs.setdefault(("gate", finger.gate), []).append(centre)
+        cell.wires.append(Wire("Metal1", finger.gate, (centre - STRAP // 2, contact[1] - plan.value("M1.c1"), centre + STRAP // 2, highest + reach)))
+        vias(("gate", finger.gate), centre)
 
     # Tracks, no shorter than Mn.d allows
     shortest = -(-plan.value("Mn.d") // TRACK) // (2 * rules.GRID) * 2 * rules.GRID + 2 * rules.GRID
@@ -147,8 +156,8 @@ def route_row(cell, row):
         spans.update(dict.fromkeys(keys, common))
 
     for key, (left, right) in spans.items():
-        y = plan.tracks[key]
-        cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
+        for y in plan.tracks[key]:
+            cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
 
 
 def compile_rows(cell):

@@ -59,7 +59,8 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, patt
         return cell.add_device(Device(f"MD{index + 1}", "sg13_hv_pmos", w, length, d="TAIL", g="VDD", s="TAIL", b="VDD", dummy=True))
 
     fingers_of, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy)
-    cell.rows.append(Row(fingers_of, gate_tracks=["INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN"],
+    # Shield the gate and drain tracks on both sides, so that INP and INN (and DP and DN) see the same neighbours.
+    cell.rows.append(Row(fingers_of, gate_tracks=["VDD", "INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN", "TAIL"],
                          balanced=[["INP", "INN"], ["DP", "DN"]]))
     cell.matched.append(["MA", "MB"])
     compile_rows(cell)

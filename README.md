@@ -28,7 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is
 
 ## Describing a primitive
 
-A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length.
+A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length. A net that you name twice in a row's track order gets a track at both places, which is how the pair's gate and drain tracks are shielded by VDD and TAIL on both sides.
 
 The input pair of the comparator is made and written like this:
 
@@ -72,14 +72,16 @@ The ports of `cc_pair` are:
 | TAIL | the common source, and both diffusions of each dummy |
 | VDD | the body, and the gates of the dummies |
 
-A ring has one port, its net, and a tap row has one too. The pair is drawn in one row. The two-row form, mirrored in y for a centroid common in both directions, is not built yet.
+A ring has one port, its net, and a tap row has one too. The pair is drawn in one row.
+
+Because both gate tracks have the same length and the same neighbours, the two gates carry nearly the same wiring capacitance. In the extracted netlist of `cc_pair_test` from signoff's pex check (`build/signoff/comparator/netlists/cc_pair_test.spice`, written by `make check` at the commit that added this paragraph), INP carries 8.74 fF and INN 8.79 fF. The two-row form, mirrored in y for a centroid common in both directions, is not built yet.
 
 The area of every primitive and test cell (bounding box) is in `build/area.csv`. The figures below are from `make` (`build/area.csv`) at the commit that added this table:
 
 | Cell | Area (um2) |
 |---|---|
-| cc_pair | 168.74 |
-| cc_pair_test | 227.136 |
+| cc_pair | 187.148 |
+| cc_pair_test | 247.416 |
 | ring_test | 99.469 |
 | taps_test | 23.66 |
 
