@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from .tiler import all_cells, layout_of
+from .tiler import all_cells, check_cells
 
 
 def microns(nm):
@@ -31,7 +31,7 @@ def has_devices(cell):
 
 
 def netlist(cell, source="pawtile.primitives"):
-    layout_of(cell)
+    check_cells(cell)
     seen, blocks = set(), []
     for one in reversed(list(all_cells(cell))):
         if one.name in seen or not has_devices(one):

@@ -141,13 +141,18 @@ def all_cells(cell):
         yield from all_cells(instance.cell)
 
 
-def layout_of(cell):
+def check_cells(cell):
+    """Validate cell and everything that it places."""
     # Refuse two different cells of one name, because draw_cell would draw the first for both.
     named = {}
     for one in all_cells(cell):
         if named.setdefault(one.name, one) is not one:
             raise LayoutError(f"{cell.name}: two different cells are named {one.name}")
         validate(one)
+
+
+def layout_of(cell):
+    check_cells(cell)
     layout = db.Layout()
     layout.dbu = 0.001
     return layout, draw_cell(layout, cell, {})
