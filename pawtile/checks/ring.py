@@ -211,12 +211,12 @@ def reported(findings, progress):
     return findings
 
 
-def check_description(path, progress=None):
+def check_description(path, progress=None, data=None):
     """Findings for one description and the GDS of its top cell beside it. A description without rings fails."""
     path = Path(path)
     source = path.stem
     try:
-        data = read_description(path)
+        data = data or read_description(path)
         source = data["top"]
         if not data["rings"]:
             raise DescriptionError(f"{path.name} lists no ring")
@@ -244,7 +244,7 @@ def check_folder(folder, progress=None):
                 progress(f"{data['top']}: lists no ring, not checked")
             continue
         described += 1
-        findings += check_description(path, progress)
+        findings += check_description(path, progress, data)
     if not described and not findings:
         findings += reported([Finding(str(folder), problems=[f"no description in {folder} lists a ring"])], progress)
     return findings
