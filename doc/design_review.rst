@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. Each finding below gives the failing case that the reviewers worked, how the plan was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its rows stay in ``signoff/pending``.
+The plan was reviewed in three rounds, the first before any design work. Each finding below gives the failing case, how the plan was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its rows stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed once before any design work. Each finding below gives the 
    * - 7
      - The idle shift at the second decision is about 3.6 mV, so with a 1 mV second step the mitigation rows fail at any corner with more than 1 mV of systematic offset.
      - medium
-     - The second step is 1.8 mV, the middle of the window, and the systematic offset after extraction is budgeted below 1 mV at every corner.
+     - The systematic offset after extraction is budgeted below 1 mV at every corner. The second step was first set to 1.8 mV and is now placed from the trip point (finding 14).
      - not built yet (the stress rows and ``offset_corners``)
    * - 8
      - The two devices of a mirror share one gate net, as do a diode load and its cross-coupled partner, so a centroid check that finds devices by gate net measures nothing there. Told apart by drain net, a plain ABAB mirror puts the centroids at least one finger pitch apart (two pitches, 2.76 um, in units of two fingers of L = 1 um).
@@ -56,33 +56,74 @@ The plan was reviewed once before any design work. Each finding below gives the 
 Second review
 -------------
 
-A second review read the plan and the specification without simulating. None of its cases can be run yet, because each concerns a part of the comparator that is not built. The figures below come from the review and the plan, and those of cases 1, 2 and 5 were recomputed by arithmetic only. Each case is kept here with the rule that the part must follow when it is built, and the rows that it bears on stay in ``signoff/pending``.
+A second reading of the plan and the specification, without simulation, found five cases. Each was recomputed by arithmetic against the plan, and the plan was changed as below. None can be run yet, because each concerns a part of the comparator that is not built, so the rows that they bear on stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 12
+   :widths: 4 30 8 30 20
 
-   * - Case
+   * - No.
      - Failing case
-     - Rule for the part
-     - Status
-   * - 1
-     - In mode 1 with floating plates, the 1.65 V first step loses alpha times 1.65 V (about 71 mV for Cg = 90 fF) at reconnection, which overturns the 1.8 mV second step in a healthy comparator. With one VCM tie cut, the floating gate returns about 35 mV in the correct direction, so the planted fault ``open_eq_switch`` could never fail its row.
-     - The stress bench holds both 2 pF plates at each step's exact level with stiff sources through reconnection and releases them before COMP_CLK rises. The reconnection loss is judged by the kickback rows and ``pawtile:sar-mitigation``.
-     - not built yet
-   * - 2
-     - In removal mode each reconnection adds Cg (VDD - VCM) / 2 pF, about 43 to 75 mV, to the common mode of the floating plates, and nothing removes it. Over ten steps the tail loses most of its headroom while t_p stays the same.
-     - A transistor-level bench runs ten consecutive removal-mode decisions on floating 2 pF plates with a small last residue, and the reconnection remedy must bound the drift within the preamplifier's input range.
-     - not built yet
-   * - 3
-     - tie_rm = GATE_CTRL_late and RM asserts at once when RM rises while GATE_CTRL_late is already high, before the series switches open. Raising RM while EQ is set closes tie_rm before tie_eq has released, which joins VCM to VDD.
-     - The three switch groups are interlocked from their actual control lines, so that each closes only after the other two are off. A bench changes RM and EQ in every order while GATE_CTRL is high.
-     - not built yet
-   * - 4
-     - The tdec bench sets no mode, so it runs idle, where the preamplifier has settled before CLK. In removal mode recovery takes about 14 ns at ss_hot, so a short t_p passes idle and fails with mitigation on.
-     - tdec runs modes 0, 1 and 2 from their resting states, prints the slowest and fails on any wrong decision. The 0.1 mV settling at COMP_CLK is checked at every corner.
-     - not built yet
-   * - 5
-     - The plan does not say when INP and INN must be settled against CLK. A CDAC that moves at CLK eats into t_p, and one that moves on RDY leaves the new residue on the gates for about 970 ns, which lets the idle shift decay to about 0.07 mV.
-     - The comparator's datasheet states when INP and INN may change and how long before CLK rises they must be settled, and the stress bench, the memory bench and the behavioural SAR use that timing.
-     - not built yet
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - In mode 1 with the steps coupled onto floating 2 pF plates, the first reconnection after a 1.65 V step loses about 71 mV (Cg = 90 fF), which overturns a second step of a few mV in a healthy comparator. With one VCM tie cut, the floating gate returns about 35 mV in the correct direction, so the planted fault ``open_eq_switch`` could never fail its row.
+     - high
+     - The stress bench holds each plate at its step's exact level through 100 ohm from the rising CLK until 1 ns before COMP_CLK rises, then releases it. The reconnection loss is judged by the kickback rows and ``pawtile:sar-mitigation``.
+     - not built yet (the stress rows and the fault ``open_eq_switch``)
+   * - 10
+     - Ten removal-mode decisions on floating 2 pF plates each add Cg (VDD - VCM) / 2 pF, 43 to 75 mV, so the common mode ends 0.4 to 0.6 V high and the tail keeps 0.04 to 0.27 V of headroom.
+     - high
+     - In removal mode the gates are tied to VDD until CLK falls and to VCM from then until the reconnection, so they meet the plates at the common mode.
+     - not built yet (the removal-drift bench: ten decisions, plate common mode within 50 mV, last 1 mV decision right)
+   * - 11
+     - With GATE_CTRL and its delayed copy high and the series switches closed for the next step, raising RM asserts the VDD tie at once. Raising RM while EQ is set closes the VDD tie before the VCM tie releases, which joins VCM to VDD.
+     - high
+     - The three switch groups are interlocked from their actual control lines, each closing only after the other two show open.
+     - not built yet (the switch-order bench, which judges device currents)
+   * - 12
+     - The tdec bench set no mode, so it ran idle, where the gates had settled before CLK. With mitigation on, a t_p that is short at ss_hot lets the latch fire on an unsettled preamplifier.
+     - medium
+     - The locked decision_time row runs modes 0, 1 and 2 from their resting states, and the tdec bench also measures the 0.1 mV settling at COMP_CLK.
+     - not built yet (the decision_time row)
+   * - 13
+     - The plan did not say when the inputs must settle. A CDAC that moves 10 ns after CLK leaves 3 ns of t_p for recovery, and one that moves on RDY leaves the new residue on the gates for about 970 ns, so the idle shift falls to about 0.07 mV.
+     - medium
+     - The SAR is synchronous. The CDAC switches on the rising CLK and settles within 5 ns, and every bench and the behavioural SAR use that timing.
+     - not built yet (the stress bench, the memory bench and the behavioural SAR)
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the plan after findings 9 to 13 were folded in and worked the changed parts through with a stand-in circuit on the kit's models (ideal tail, ideal switches, 2 pF plates) and a numpy SAR. The figures below are that reviewer's, and none has been rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With one VCM tie cut, the stress difference is 0.825 V against about 1.19 V in idle mode, so the shift is about 2.5 mV. Against a fixed 1.8 mV second step the faulty comparator is wrong by only 0.7 mV, and 0.8 mV of systematic offset, inside its budget, lets it pass.
+     - high
+     - The stress bench finds the trip point in the same mode after a neutral first step and places the second step at the trip point plus 1.25 mV, which leaves about 1.24 mV to the healthy result, 1.25 mV to the fault and 2.35 mV to idle.
+     - not built yet (the stress rows and the fault ``open_eq_switch``)
+   * - 15
+     - alpha depends on the residue (0.052 at 1 mV and 0.026 at 1.65 V for 28 um per side) and on the corner, so weights from the small-signal alpha give a transfer that runs backwards by about 15 codes at mid-scale, which a histogram DNL cannot see.
+     - high
+     - Fixed-weight correction is no longer the remedy. The behavioural SAR takes alpha(v) from the kickback bench at five residues and three corners, and is judged on code error and monotonicity as well as DNL.
+     - not built yet (the behavioural SAR in modes 1 and 2, and ``pawtile:sar-mitigation``)
+   * - 16
+     - With the noise bench's method, a stand-in with diode loads gives 0.21 mV at 28 um per side at tt, and 0.34 to 0.39 mV at 8 um per side at ss_hot, which a few kilo-ohms of series switch take over 0.4 mV.
+     - medium
+     - The pair is sized against both the offset and the noise rows at ss_hot with the noise bench itself.
+     - not built yet (the noise row at every corner)
+   * - 17
+     - The latch resets when COMP_CLK falls, t_p after CLK falls, so OUTP, OUTN and RDY are all low from about 513 ns into each 1 us step, and a register clocked on the next rising CLK stores zero every time.
+     - medium
+     - The register stores each decision on RDY rising, and the stored bit is applied to the CDAC on the next rising CLK.
+     - not built yet (the comparator's datasheet timing and the benches that drive it)
