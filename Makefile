@@ -1,19 +1,26 @@
 # pawtile build and checks
 
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
 .PHONY: all layouts test check-centroid check-rings own-checks signoff area-crosscheck check clean
 
 all: layouts
 
-# Layouts, netlists and areas
-layouts:
+# Make the virtual environment once, and again when pyproject.toml changes
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
+	touch $@
+
+# Build layouts, netlists and areas
+layouts: $(VENV)/installed
 	$(PYTHON) -m pawtile.build $(BUILD)
 
-# Library tests; pytest exits 5 when it collects nothing, which counts as a failure here
-test:
-	$(PYTHON) -m pytest -q tests; status=$$?; \
+# Run the library tests; pytest exits 5 when it collects nothing, which counts as a failure here
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -v -s tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 check-centroid: layouts
@@ -27,7 +34,7 @@ own-checks: check-centroid check-rings
 signoff: layouts
 	signoff run signoff/comparator.toml
 
-area-crosscheck:
+area-crosscheck: $(VENV)/installed
 	$(PYTHON) -m pawtile.area $(BUILD)/area.csv $(BUILD)/signoff/comparator/report.json
 
 check: layouts test own-checks signoff area-crosscheck

@@ -7,6 +7,9 @@ import sys
 
 # signoff prints five significant digits, so a test cell of 100 to 1000 um2 can differ by 0.005 um2
 TOLERANCE = 1e-4
+COLUMNS = ["cell", "kind", "width_um", "height_um", "area_um2"]
+KINDS = ("test cell", "primitive")
+SUFFIX = ".area_um2"
 
 
 class AreaError(ValueError):
@@ -14,19 +17,27 @@ class AreaError(ValueError):
 
 
 def read_areas(path):
+    """{cell: (kind, area_um2)} from build/area.csv. Any row that does not parse fails the whole file."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
+            lines = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError) as error:
         raise AreaError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != COLUMNS:
+        raise AreaError(f"{path}: the header is not {','.join(COLUMNS)}")
     areas = {}
-    for number, row in enumerate(rows, 2):
+    for number, row in enumerate(lines[1:], 2):
         try:
-            if row["kind"] == "test cell":
-                areas[row["cell"]] = float(row["area_um2"])
-        except (KeyError, TypeError, ValueError):
-            raise AreaError(f"{path}, line {number}: no cell, kind and area_um2 in {row}") from None
-    if not areas:
+            cell, kind, *sizes = row
+            width, height, area = (float(size) for size in sizes)
+        except ValueError:
+            raise AreaError(f"{path}, line {number}: cannot read {row} as {len(COLUMNS)} comma-separated columns") from None
+        if not cell or kind not in KINDS or min(width, height, area) <= 0:
+            raise AreaError(f"{path}, line {number}: {row} needs a cell, a kind of {' or '.join(KINDS)} and positive sizes")
+        if cell in areas:
+            raise AreaError(f"{path}, line {number}: {cell} is listed twice")
+        areas[cell] = (kind, area)
+    if not any(kind == "test cell" for kind, _ in areas.values()):
         raise AreaError(f"{path} lists no test cell")
     return areas
 
@@ -43,12 +54,19 @@ def read_figures(path):
 
 
 def compare(areas, figures):
-    """Lines on each test cell, and whether all agree within TOLERANCE."""
+    """Lines on each test cell and each cell that signoff measured, and whether all agree within TOLERANCE."""
     lines, good = [], True
-    for cell, ours in sorted(areas.items()):
-        theirs = figures.get(f"{cell}.area_um2")
-        if not isinstance(theirs, (int, float)):
-            lines.append(f"{cell}: signoff reports no {cell}.area_um2")
+    reported = {name[:-len(SUFFIX)]: value for name, value in figures.items() if name.endswith(SUFFIX)}
+    cells = sorted({cell for cell, (kind, _) in areas.items() if kind == "test cell"} | set(reported))
+    for cell in cells:
+        theirs = reported.get(cell)
+        if cell not in areas:
+            lines.append(f"{cell}: signoff reports {theirs} um2, and build/area.csv has no row for it")
+            good = False
+            continue
+        ours = areas[cell][1]
+        if not isinstance(theirs, (int, float)) or isinstance(theirs, bool):
+            lines.append(f"{cell}: signoff reports no number for {cell}{SUFFIX}")
             good = False
             continue
         agree = abs(ours - theirs) <= TOLERANCE * max(abs(ours), abs(theirs))

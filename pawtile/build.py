@@ -2,36 +2,13 @@
 
 import argparse
 import csv
-import json
 import sys
 from pathlib import Path
 
-from . import primitives
+from . import area, description, testcells
 from .cell import LayoutError
-from .netlister import write_spice
-from .tiler import all_cells, layout_of, write_gds
-
-
-def matched_nets(cell):
-    """Each matched group as (gate net, drain net) pairs in the nets of cell's top level."""
-    groups = []
-
-    def walk(one, nets):
-        for group in one.matched:
-            if all(name in one.devices for name in group):
-                groups.append([{"device": name, "gate": nets.get(one.devices[name].g, one.devices[name].g),
-                                "drain": nets.get(one.devices[name].d, one.devices[name].d),
-                                "fingers": one.devices[name].fingers} for name in group])
-        for instance in one.instances:
-            walk(instance.cell, {port: nets.get(net, net) for port, net in instance.nets.items()})
-
-    walk(cell, {})
-    return groups
-
-
-def description(cell):
-    rings = [{"cell": one.name, "kind": one.rings[0].kind, "net": one.rings[0].net} for one in all_cells(cell) if one.rings]
-    return {"top": cell.name, "rings": rings, "matched": matched_nets(cell)}
+from .netlister import write_cdl, write_spice
+from .tiler import layout_of, write_gds
 
 
 def areas(cell):
@@ -47,17 +24,18 @@ def areas(cell):
 def build(folder):
     folder = Path(folder)
     table = {}
-    for name, make in primitives.TEST_CELLS.items():
+    for name, make in testcells.TEST_CELLS.items():
         cell = make()
         write_gds(cell, folder / "gds" / f"{name}.gds")
         write_spice(cell, folder / "netlist" / f"{name}.spice")
-        (folder / "gds" / f"{name}.json").write_text(json.dumps(description(cell), indent=1) + "\n")
+        write_cdl(cell, folder / "netlist" / f"{name}.cdl")
+        description.write(cell, folder / "gds")
         for cell_name, row in areas(cell).items():
             table[cell_name] = ("test cell" if cell_name == name else "primitive", *row)
         print(f"built {name}: {table[name][3]:g} um2")
     with open(folder / "area.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "kind", "width_um", "height_um", "area_um2"])
+        writer.writerow(area.COLUMNS)
         for cell_name in sorted(table):
             writer.writerow([cell_name, *table[cell_name]])
 

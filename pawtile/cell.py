@@ -1,8 +1,10 @@
 # Cell description
 
-from dataclasses import dataclass, field
+from dataclasses import astuple, dataclass, field
 
-from . import rules
+from . import rules, sizes
+
+KINDS = ("p", "n")
 
 
 class LayoutError(ValueError):
@@ -20,7 +22,7 @@ class Device:
     s: str
     b: str
     dummy: bool = False
-    fingers: int = 0
+    fingers: int = 0  # set by the compiler
 
     @property
     def nets(self):
@@ -67,7 +69,7 @@ class Ring:
     kind: str  # "p": p+ substrate ring, "n": n+ ring in its own NWell
     net: str
     hole: tuple  # the inner edge of the diffusion, (left, bottom, right, top)
-    width: int = 300
+    width: int = sizes.TAP_WIDTH
 
 
 @dataclass
@@ -77,7 +79,7 @@ class TapRow:
     x: int
     y: int
     length: int
-    width: int = 300
+    width: int = sizes.TAP_WIDTH
     pitch: int = 0  # contact pitch; 0 takes the least
 
 
@@ -87,6 +89,7 @@ class Instance:
     x: int
     y: int
     nets: dict  # the placed cell's port: net here
+    name: str
 
 
 @dataclass
@@ -101,8 +104,10 @@ class Cell:
     instances: list = field(default_factory=list)
     # layer: [box], for wells, implants and oxide that cover more than one row
     covers: dict = field(default_factory=dict)
-    # matched groups, each a list of device names, for the centroid check
+    # matched groups, each a list of device paths ("MA", or "X1/MA" through an instance), for the centroid check
     matched: list = field(default_factory=list)
+    # the devices and rows as the compiler last saw them
+    compiled: tuple = None
 
     def add_device(self, device):
         if device.name in self.devices:
@@ -113,10 +118,38 @@ class Cell:
     def cover(self, layer, box):
         self.covers.setdefault(layer, []).append(tuple(box))
 
-    def port_names(self):
-        """The labelled ports, then the bodies, which the well or ring around the cell ties."""
+    def labelled(self):
+        return [port.name for port in self.ports]
+
+    def body_nets(self):
+        """The device bodies, and the nets here of the placed cells' body ports."""
         bodies = [device.b for device in self.devices.values()]
-        return list(dict.fromkeys([port.name for port in self.ports] + bodies))
+        for instance in self.instances:
+            bodies += [instance.nets[port] for port in instance.cell.body_ports() if port in instance.nets]
+        return list(dict.fromkeys(bodies))
+
+    def port_names(self):
+        """The labelled ports, then the bodies, which a well tie or ring of a level above joins."""
+        return list(dict.fromkeys(self.labelled() + self.body_nets()))
+
+    def body_ports(self):
+        return [name for name in self.port_names() if name not in self.labelled()]
+
+    def tie_nets(self):
+        """The nets that a ring or tap row of this cell or of a placed cell ties to a well or the substrate."""
+        ties = {tie.net for tie in self.rings + self.taps}
+        for instance in self.instances:
+            ties |= {instance.nets[net] for net in instance.cell.tie_nets() if net in instance.nets}
+        return ties
+
+    def wired_nets(self):
+        """The nets that this cell's own metal, diffusion or gates reach."""
+        wired = set(self.labelled()) | {wire.net for wire in self.wires}
+        for device in self.devices.values():
+            wired |= {device.d, device.g, device.s}
+        for instance in self.instances:
+            wired |= {instance.nets[port] for port in instance.cell.labelled() if port in instance.nets}
+        return wired
 
     def nets(self):
         """Every net that a device, an instance or a port of this cell names."""
@@ -127,6 +160,19 @@ class Cell:
             named.update(instance.nets.values())
         return named
 
+    def device_at(self, path):
+        """The device that path names, through the named instances before its last part."""
+        *through, name = path.split("/")
+        owner = self
+        for part in through:
+            found = [instance for instance in owner.instances if instance.name == part]
+            if not found:
+                raise LayoutError(f"{self.name}: {path} names instance {part}, which {owner.name} lacks")
+            owner = found[0].cell
+        if name not in owner.devices:
+            raise LayoutError(f"{self.name}: {path} names device {name}, which {owner.name} lacks")
+        return owner.devices[name]
+
     def wire_of(self, net, layer):
         """The widest wire of net on layer, such as a row's track."""
         found = [wire for wire in self.wires if wire.net == net and wire.layer == layer]
@@ -135,9 +181,27 @@ class Cell:
         return max(found, key=lambda wire: wire.box[2] - wire.box[0])
 
 
+# Grow and bound boxes
+
+def enlarged(box, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def bounds(boxes):
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def ring_outer(ring):
+    return enlarged(ring.hole, ring.width)
+
+
 def on_grid(value):
     return value % rules.GRID == 0
 
+
+# Validate descriptions
 
 def check_device(cell, device):
     if device.model not in rules.MODELS:
@@ -153,14 +217,33 @@ def check_device(cell, device):
                           "the narrowest Activ that holds a contact (Cnt.a with Cnt.c on both sides)")
 
 
+def check_kind(cell, what, kind):
+    if kind not in KINDS:
+        raise LayoutError(f"{cell.name}: a {what} is p or n, not {kind!r}")
+
+
 def check_tap(cell, tap, device_class="hv"):
     rule = lambda name: rules.value(name, device_class)  # noqa: E731
+    check_kind(cell, "tap row", tap.kind)
     narrowest = rule("Cnt.a") + 2 * rule("Cnt.c")
     if tap.width < narrowest or tap.length < narrowest:
         raise LayoutError(f"{cell.name}: a tap row of {tap.length} by {tap.width} nm holds no contact (Cnt.a inside Cnt.c)")
     if tap.pitch and not rule("Cnt.a") + rule("Cnt.b") <= tap.pitch <= rule("Cnt.a") + rule("LU.d"):
         raise LayoutError(f"{cell.name}: a tap pitch of {tap.pitch} nm is outside {rule('Cnt.a') + rule('Cnt.b')} nm (Cnt.b) "
                           f"to {rule('Cnt.a') + rule('LU.d')} nm (LU.d between contacts)")
+
+
+def check_ring(cell, ring, device_class="hv"):
+    rule = lambda name: rules.value(name, device_class)  # noqa: E731
+    check_kind(cell, "ring", ring.kind)
+    narrowest = rule("Cnt.a") + 2 * rule("Cnt.c")
+    if ring.width < narrowest:
+        raise LayoutError(f"{cell.name}: a ring {ring.width} nm wide holds no contact (Cnt.a inside Cnt.c needs {narrowest} nm)")
+    left, bottom, right, top = ring.hole
+    least = max(rule("Act.b"), rule("M1.b"))
+    if right - left < least or top - bottom < least:
+        raise LayoutError(f"{cell.name}: the ring's hole {ring.hole} is inverted or narrower than {least} nm "
+                          "(Act.b and M1.b across it)")
 
 
 def check_grid(cell):
@@ -180,12 +263,38 @@ def check_grid(cell):
             raise LayoutError(f"{cell.name}: a cover is on {layer}, which is no layer of {', '.join(rules.LAYERS)}")
 
 
+def check_matched(cell):
+    for group in cell.matched:
+        if len(group) < 2 or len(set(group)) != len(group):
+            raise LayoutError(f"{cell.name}: a matched group needs two or more different devices, got {group}")
+        for path in group:
+            cell.device_at(path)
+
+
+def check_bodies(cell):
+    """Refuse a body that the netlist would join to a wired net of this cell without a tie drawn here."""
+    wired, ties = cell.wired_nets(), cell.tie_nets()
+    for body in cell.body_nets():
+        if body in wired and body not in ties:
+            raise LayoutError(f"{cell.name}: the body net {body} is also wired in this cell, which draws no tie to it. "
+                              "Make the body a port of its own, or draw the well or substrate tie here")
+
+
+def finger_counts(cell):
+    counts = dict.fromkeys(cell.devices, 0)
+    for row in cell.rows:
+        for finger in row.fingers:
+            counts[finger.device] += 1
+    return counts
+
+
 def validate(cell):
     """Refuse a description that the tiler or the netlister would draw or write wrongly."""
     for device in cell.devices.values():
         check_device(cell, device)
-    counts = dict.fromkeys(cell.devices, 0)
     for row in cell.rows:
+        if not row.fingers:
+            raise LayoutError(f"{cell.name}: a row has no finger")
         models = set()
         for finger in row.fingers:
             device = cell.devices.get(finger.device)
@@ -195,28 +304,69 @@ def validate(cell):
                 raise LayoutError(f"{cell.name}/{device.name}: finger nets {finger.left} {finger.gate} {finger.right} "
                                   f"differ from the device's d={device.d} g={device.g} s={device.s}")
             models.add((device.model, device.w, device.l))
-            counts[device.name] += 1
         if len(models) > 1:
             raise LayoutError(f"{cell.name}: one row holds fingers of different model, width or length: {sorted(models)}")
-    for name, count in counts.items():
+    for name, count in finger_counts(cell).items():
         if count == 0:
             raise LayoutError(f"{cell.name}/{name}: the device has no finger in any row")
-        cell.devices[name].fingers = count
     for tap in cell.taps:
         check_tap(cell, tap)
+    for ring in cell.rings:
+        check_ring(cell, ring)
     check_grid(cell)
+    for port in cell.ports:
+        if f"{port.layer}.text" not in rules.LAYERS:
+            raise LayoutError(f"{cell.name}: port {port.name} is on {port.layer}, which has no text layer")
     known = cell.nets()
     for wire in cell.wires:
         if wire.layer not in rules.LAYERS:
             raise LayoutError(f"{cell.name}: a wire on net {wire.net} is on {wire.layer}, which is no layer of {', '.join(rules.LAYERS)}")
         if wire.net not in known:
             raise LayoutError(f"{cell.name}: net {wire.net} of a {wire.layer} wire is named by no port or device")
+    names = [instance.name for instance in cell.instances]
     for instance in cell.instances:
+        if not instance.name.upper().startswith("X") or "/" in instance.name or names.count(instance.name) > 1:
+            raise LayoutError(f"{cell.name}: instance name {instance.name!r} must begin with X, hold no slash and be used once")
         ports = set(instance.cell.port_names())
         if unknown := set(instance.nets) - ports:
             raise LayoutError(f"{cell.name}: {instance.cell.name} has no port {', '.join(sorted(unknown))}")
         if missing := ports - set(instance.nets):
             raise LayoutError(f"{cell.name}: the ports {', '.join(sorted(missing))} of {instance.cell.name} are left unconnected")
-    for ring in cell.rings + cell.taps:
-        if ring.net not in known:
-            raise LayoutError(f"{cell.name}: net {ring.net} of a {ring.kind}+ ring or tap is named by no port or device")
+    for tie in cell.rings + cell.taps:
+        if tie.net not in known:
+            raise LayoutError(f"{cell.name}: net {tie.net} of a {tie.kind}+ ring or tap is named by no port or device")
+    check_matched(cell)
+    check_bodies(cell)
+
+
+def snapshot(cell):
+    """What the row plans depend on: every device with its finger count, and every row."""
+    devices = tuple(astuple(device) for device in cell.devices.values())
+    rows = tuple((row.x, row.y, tuple(astuple(finger) for finger in row.fingers), tuple(row.gate_tracks),
+                  tuple(row.diffusion_tracks), tuple(tuple(group) for group in row.balanced)) for row in cell.rows)
+    return devices, rows
+
+
+def check_compiled(cell):
+    if cell.compiled is None:
+        raise LayoutError(f"{cell.name} is not compiled: call compiler.compile_cell on it before writing")
+    if cell.compiled != snapshot(cell):
+        raise LayoutError(f"{cell.name} was changed after it was compiled, so its row plans are stale: compile a new cell")
+
+
+def all_cells(cell):
+    yield cell
+    for instance in cell.instances:
+        yield from all_cells(instance.cell)
+
+
+def check_cells(cell):
+    """Validate cell and everything that it places, each compiled and unchanged since."""
+    # Refuse two different cells of one name, because draw_cell would draw the first for both.
+    named = {}
+    for one in all_cells(cell):
+        if named.setdefault(one.name, one) is not one:
+            raise LayoutError(f"{cell.name}: two different cells are named {one.name}")
+        validate(one)
+    for one in named.values():
+        check_compiled(one)

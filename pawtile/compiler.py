@@ -3,12 +3,8 @@
 from dataclasses import dataclass, field
 
 from . import rules
-from .cell import LayoutError, Wire, validate
-
-STRAP = 210  # Metal1 over a contact column or a gate contact; holds Via1 with V1.c on its sides
-TRACK = 300  # Metal2 track width
-TRACK_PITCH = 600
-FIRST_TRACK = 650  # from the Activ edge to the first track's centre
+from .cell import LayoutError, Wire, finger_counts, snapshot, validate
+from .sizes import FIRST_TRACK, STRAP, TRACK, TRACK_END, TRACK_PITCH
 
 
 @dataclass
@@ -45,22 +41,8 @@ class RowPlan:
         return (centre - size // 2, bottom, centre + size // 2, bottom + size)
 
 
-def contact_column(length, rule, pitch=0):
-    """Bottoms of the contacts that fit in length, centred, at pitch or else the least pitch."""
-    size, margin = rule("Cnt.a"), rule("Cnt.c")
-    pitch = pitch or size + rule("Cnt.b")
-    count = (length - 2 * margin - size) // pitch + 1
-    if length - 2 * margin < size:
-        raise LayoutError(f"{length} nm of Activ holds no contact")
-    used = (count - 1) * pitch + size
-    start = (length - used) // 2 // rules.GRID * rules.GRID
-    return [start + index * pitch for index in range(count)]
-
-
 def plan_row(cell, row):
     """Place the gates of a row and share or break its diffusions."""
-    if not row.fingers:
-        raise LayoutError(f"{cell.name}: a row has no finger")
     first = cell.devices[row.fingers[0].device]
     device_class, polarity = rules.MODELS[first.model]
     plan = RowPlan(polarity, device_class, first.w, first.l, row.x, row.y)
@@ -87,7 +69,7 @@ def plan_row(cell, row):
             start = x + end + rule("Act.b")
             plan.straps.append((start + rule("Cnt.c") + rule("Cnt.a") // 2, following.left))
             x = start + end
-    plan.contact_rows = [row.y + bottom for bottom in contact_column(plan.w, rule)]
+    plan.contact_rows = [row.y + bottom for bottom in rules.contact_column(plan.w, rule)]
     row.plan = plan
     return plan
 
@@ -123,31 +105,31 @@ def route_row(cell, row):
             cell.wires.append(Wire("Via1", key[1], (centre - via // 2, y - via // 2, centre + via // 2, y + via // 2)))
         xs.setdefault(key, []).append(centre)
 
-    # Diffusion straps down to their tracks
+    # Strap the diffusions down to their tracks
     contact_top = plan.contact_rows[-1] + plan.value("Cnt.a")
     for centre, net in plan.straps:
         lowest = min(plan.tracks["diffusion", net])
         cell.wires.append(Wire("Metal1", net, (centre - STRAP // 2, lowest - reach, centre + STRAP // 2, contact_top + plan.value("M1.c1"))))
         vias(("diffusion", net), centre)
 
-    # Gate straps up to theirs
+    # Strap the gates up to theirs
     for gate, finger in zip(plan.gates, row.fingers):
         centre, highest = gate + plan.l // 2, max(plan.tracks["gate", finger.gate])
         contact = plan.gate_contact(gate)
         cell.wires.append(Wire("Metal1", finger.gate, (centre - STRAP // 2, contact[1] - plan.value("M1.c1"), centre + STRAP // 2, highest + reach)))
         vias(("gate", finger.gate), centre)
 
-    # Tracks, no shorter than Mn.d allows
+    # Draw the tracks, no shorter than Mn.d allows
     shortest = -(-plan.value("Mn.d") // TRACK) // (2 * rules.GRID) * 2 * rules.GRID + 2 * rules.GRID
     spans = {}
     for key, centres in xs.items():
-        left, right = min(centres) - TRACK // 2, max(centres) + TRACK // 2
+        left, right = min(centres) - TRACK_END, max(centres) + TRACK_END
         if right - left < shortest:
             middle = (left + right) // 2 // rules.GRID * rules.GRID
             left, right = middle - shortest // 2, middle + shortest // 2
         spans[key] = (left, right)
 
-    # Balanced groups, stretched to their common span
+    # Stretch balanced groups to their common span
     for group in row.balanced:
         keys = [key for key in spans if key[1] in group]
         if len(keys) != len(group):
@@ -160,8 +142,15 @@ def route_row(cell, row):
             cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
 
 
-def compile_rows(cell):
+def compile_cell(cell):
+    """Plan and route every row of a validated cell, once, and record what the plans were made from."""
+    if cell.compiled is not None:
+        raise LayoutError(f"{cell.name} is compiled already, and a second pass would route its rows twice")
     validate(cell)
     for row in cell.rows:
         plan_row(cell, row)
         route_row(cell, row)
+    for name, count in finger_counts(cell).items():
+        cell.devices[name].fingers = count
+    cell.compiled = snapshot(cell)
+    return cell

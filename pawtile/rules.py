@@ -2,6 +2,10 @@
 
 from dataclasses import dataclass
 
+
+class RuleError(ValueError):
+    """A size that no drawing within the rules can meet."""
+
 GRID = 5
 
 # GDS layer and datatype
@@ -59,10 +63,12 @@ _COMMON = [
     ("M1.e", 0.22, "Min. space of Metal1 lines wider than 0.3 um over a parallel run above 1 um"),
     ("Mn.a", 0.20, "Min. Metal(n) width"),
     ("Mn.b", 0.21, "Min. Metal(n) space or notch"),
-    ("Mn.d", 0.144, "Min. Metal(n) area (um2)"),
+    ("Mn.c", 0.005, "Min. Metal(n) enclosure of Via(n-1)"),
     ("Mn.c1", 0.05, "Min. Metal(n) endcap enclosure of Via(n-1)"),
+    ("Mn.d", 0.144, "Min. Metal(n) area (um2)"),
     ("V1.a", 0.19, "Min. and max. Via1 width"),
     ("V1.b", 0.22, "Min. Via1 space"),
+    ("V1.c", 0.01, "Min. Metal1 enclosure of Via1"),
     ("V1.c1", 0.05, "Min. Metal1 endcap enclosure of Via1"),
     ("LU.a", 20.0, "Max. space from P+Activ inside NWell to an nSD-NWell tie"),
     ("LU.b", 20.0, "Max. space from N+Activ inside PWell to a pSD-PWell tie"),
@@ -110,3 +116,15 @@ def min_finger_width(model):
     """The narrowest Activ that holds a column of contacts (Cnt.a inside Cnt.c on both sides)."""
     device_class = MODELS[model][0]
     return max(value("Act.a", device_class), value("Cnt.a", device_class) + 2 * value("Cnt.c", device_class))
+
+
+def contact_column(length, rule, pitch=0):
+    """Offsets of the contacts that fit along length of Activ, centred, at pitch or else the least pitch."""
+    size, margin = rule("Cnt.a"), rule("Cnt.c")
+    if length - 2 * margin < size:
+        raise RuleError(f"{length} nm of Activ holds no contact (Cnt.a inside Cnt.c)")
+    pitch = pitch or size + rule("Cnt.b")
+    count = (length - 2 * margin - size) // pitch + 1
+    used = (count - 1) * pitch + size
+    start = (length - used) // 2 // GRID * GRID
+    return [start + index * pitch for index in range(count)]

@@ -7,22 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules
-from .cell import LayoutError, validate
-from .compiler import contact_column
-
-
-def enlarged(box, dx, dy=None):
-    dy = dx if dy is None else dy
-    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
-
-
-def bounds(boxes):
-    boxes = list(boxes)
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def ring_outer(ring):
-    return enlarged(ring.hole, ring.width)
+from .cell import check_cells, enlarged, ring_outer
 
 
 def ring_contacts(ring, rule):
@@ -41,7 +26,7 @@ def ring_contacts(ring, rule):
         length = end - start - 2 * (gap - rule("Cnt.c"))
         if length < size + 2 * rule("Cnt.c"):
             continue
-        for at in contact_column(length, rule):
+        for at in rules.contact_column(length, rule):
             along = start + gap - rule("Cnt.c") + at
             boxes.append((along, fixed + offset, along + size, fixed + offset + size) if horizontal
                          else (fixed + offset, along, fixed + offset + size, along + size))
@@ -102,7 +87,7 @@ def draw_taps(drawing, tap, rule):
     drawing.box("Metal1", box)
     size = rule("Cnt.a")
     bottom = tap.y + (tap.width - size) // 2
-    for at in contact_column(tap.length, rule, tap.pitch):
+    for at in rules.contact_column(tap.length, rule, tap.pitch):
         drawing.box("Cont", (tap.x + at, bottom, tap.x + at + size, bottom + size))
     if tap.kind == "p":
         drawing.box("pSD", enlarged(box, rule("pSD.c1")))
@@ -133,22 +118,6 @@ def draw_cell(layout, cell, made, device_class="hv"):
         child = draw_cell(layout, instance.cell, made, device_class)
         target.insert(db.CellInstArray(child.cell_index(), db.Trans(instance.x, instance.y)))
     return target
-
-
-def all_cells(cell):
-    yield cell
-    for instance in cell.instances:
-        yield from all_cells(instance.cell)
-
-
-def check_cells(cell):
-    """Validate cell and everything that it places."""
-    # Refuse two different cells of one name, because draw_cell would draw the first for both.
-    named = {}
-    for one in all_cells(cell):
-        if named.setdefault(one.name, one) is not one:
-            raise LayoutError(f"{cell.name}: two different cells are named {one.name}")
-        validate(one)
 
 
 def layout_of(cell):

@@ -46,7 +46,7 @@ def by_device(results):
     return {one.device: one for one in results[0].centroids}
 
 
-# Hand calculation
+# Compare with a hand calculation
 
 def test_abba_matches_hand_calculation(tmp_path):
     centres, _ = hand_centres()
@@ -79,7 +79,7 @@ def test_aabb_matches_hand_calculation(tmp_path):
     assert not results[0].passed
 
 
-# Limit
+# Judge at the limit
 
 @pytest.mark.parametrize("offset, passed", [(centroid.LIMIT_NM, True), (centroid.LIMIT_NM + rules.GRID, False)])
 @pytest.mark.parametrize("axis", ["x", "y"])
@@ -105,7 +105,7 @@ def test_limit_on_given_centroids():
     assert not group(0, -centroid.LIMIT_NM - rules.GRID).passed
 
 
-# Worst pair of three
+# Pick the worst pair of three
 
 @pytest.mark.parametrize("order", [("MA", "MB", "MC"), ("MC", "MB", "MA")])
 def test_worst_pair_of_three(order):
@@ -119,7 +119,7 @@ def test_worst_pair_of_three(order):
     assert not result.passed
 
 
-# Mirror on one gate net
+# Tell a mirror's devices apart on one gate net
 
 def test_mirror_abab_fails_and_abba_passes(tmp_path, capsys):
     _, pitch = hand_centres()
@@ -143,6 +143,12 @@ def test_diode_is_found_by_gate_and_drain():
     assert [one.device for one in centroid.member_fingers(fingers, {"gate": "BIAS", "drain": "OUTB"})] == [2]
 
 
+def test_poly_over_well_tie_is_no_nmos(tmp_path):
+    fingers, _ = centroid.extract_fingers(cases.poly_over_well_tie(tmp_path), "well_tie")
+    print(f"{len(fingers)} transistors at x = {[float(finger.x) for finger in fingers]} nm")
+    assert [finger.x for finger in fingers] == [1000]
+
+
 def test_shorted_or_split_net_fails():
     names = {"DP,OTHER": 1, "DN": 2, "INP": 1}
     centroid.check_net("given", names, "INP")
@@ -160,7 +166,7 @@ def test_members_that_share_fingers_fail():
         centroid.check_group("shared", fingers, names, group)
 
 
-# Checks that cannot run
+# Fail where the check cannot run
 
 def edit_description(folder, change):
     path = folder / "cc_pair.json"
@@ -212,7 +218,7 @@ def test_bad_description_fails(tmp_path, capsys, change, message):
 def test_missing_gds_fails(tmp_path, capsys):
     cases.write_case(cases.pair(patterns.abba), tmp_path).unlink()
     status, output = run_check(tmp_path, capsys)
-    assert status == 1 and f"{FAILED}: {tmp_path / 'cc_pair.gds'} is missing" in output
+    assert status == 1 and f"{FAILED}: cc_pair: cc_pair.gds is missing beside its description" in output
 
 
 def test_unreadable_gds_fails(tmp_path, capsys):
@@ -225,15 +231,25 @@ def test_garbled_json_fails(tmp_path, capsys):
     cases.write_case(cases.pair(patterns.abba), tmp_path)
     (tmp_path / "cc_pair.json").write_text('{"top": "cc_pair", "matched": [[{"device": ')
     status, output = run_check(tmp_path, capsys)
-    assert status == 1 and "is not a readable description" in output
+    assert status == 1 and "cc_pair.json is not valid JSON" in output
 
 
-@pytest.mark.parametrize("contents", [None, {"top": "ring_test", "rings": [], "matched": []}])
-def test_folder_without_matched_group_fails(tmp_path, capsys, contents):
-    if contents is not None:
-        (tmp_path / "ring_test.json").write_text(json.dumps(contents))
+def test_empty_folder_fails(tmp_path, capsys):
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and f"{tmp_path} holds no description" in output
+
+
+def test_folder_without_matched_group_fails(tmp_path, capsys):
+    cases.write_case(cases.ring_only(), tmp_path)
     status, output = run_check(tmp_path, capsys)
     assert status == 1 and "holds no cell description with a matched group" in output
+
+
+def test_gds_without_description_fails(tmp_path, capsys):
+    cases.write_case(cases.pair(patterns.abba), tmp_path)
+    cases.write_case(cases.ring_only(), tmp_path).with_suffix(".json").unlink()
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1 and "ring_only.gds in" in output and "has no description" in output
 
 
 def test_missing_folder_fails(tmp_path, capsys):
@@ -246,7 +262,7 @@ def test_usage_error_fails(capsys):
     assert f"{FAILED}: the command line names no single folder" in capsys.readouterr().out
 
 
-# Real build and the planted fault
+# Check the real build and the planted fault
 
 def build_and_check(root, folder):
     build = subprocess.run([sys.executable, "-m", "pawtile.build", str(folder)], cwd=root, capture_output=True, text=True)
@@ -262,7 +278,7 @@ def test_cli_passes_on_build(tmp_path):
     check = build_and_check(ROOT, tmp_path / "build")
     assert check.returncode == 0
     assert FAILED not in check.stdout + check.stderr
-    assert "cc_pair_test: MA (INP, DP, 4 fingers)" in check.stdout
+    assert "cc_pair_test: XPAIR/MA (INP, DP, 4 fingers)" in check.stdout
     assert check.stdout.splitlines()[-1] == "centroid check passed: 1 group"
 
 
@@ -276,4 +292,4 @@ def test_aabb_fault_is_caught(tmp_path):
     assert applied.returncode == 0
     check = build_and_check(copy, copy / "build")
     assert check.returncode == 1
-    assert f"{FAILED}: 1 group off centre: cc_pair_test: MA and MB are" in check.stdout
+    assert f"{FAILED}: 1 group off centre: cc_pair_test: XPAIR/MA and XPAIR/MB are" in check.stdout

@@ -3,8 +3,9 @@
 import klayout.db as db
 import pytest
 
-from pawtile import patterns, primitives, rules, tiler
+from pawtile import patterns, primitives, rules, testcells, tiler
 from pawtile.cell import Device, LayoutError
+from pawtile.netlister import write_netlist
 from pawtile.tiler import layout_of, write_gds
 from tests.cases import compiler_cases as cases
 
@@ -20,7 +21,7 @@ def files_under(folder):
     return sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*"))
 
 
-# Bad descriptions, each with its id and the message it must raise
+# List bad descriptions, each with its id and the message it must raise
 FAULTS = [
     ("abba_2_3", lambda: cases.pair(2, 3), r"ABBA needs equal units of A and B, got 2 and 3"),
     ("abba_3_2", lambda: cases.pair(3, 2), r"ABBA needs equal units of A and B, got 3 and 2"),
@@ -44,11 +45,30 @@ FAULTS = [
     ("bare_tap", cases.bare_tap, r"net STRAY of a p\+ ring or tap is named by no port or device"),
     ("nested_fault", cases.nested_fault, r"nested_bad: net STRAY"),
     ("twins", cases.twins, r"two different cells are named twin"),
+    ("uncompiled", cases.uncompiled, r"uncompiled is not compiled"),
+    ("stale_width", lambda: cases.altered(w=2000), r"altered was changed after it was compiled"),
+    ("stale_fingers", cases.fewer_fingers, r"fewer was changed after it was compiled"),
+    ("compiled_twice", cases.compiled_twice, r"twice is compiled already"),
+    ("ring_width_100", lambda: cases.ring_changed(width=100), r"a ring 100 nm wide holds no contact"),
+    ("ring_width_0", lambda: cases.ring_changed(width=0), r"a ring 0 nm wide holds no contact"),
+    ("ring_inverted", lambda: cases.ring_changed(hole=(3000, 0, 0, 3000)), r"hole \(3000, 0, 0, 3000\) is inverted"),
+    ("ring_empty", lambda: cases.ring_changed(hole=(0, 0, 0, 3000)), r"hole \(0, 0, 0, 3000\) is inverted or narrower"),
+    ("ring_kind_x", lambda: cases.ring_changed(kind="x"), r"a ring is p or n, not 'x'"),
+    ("tap_kind_x", lambda: cases.tap_changed(kind="x"), r"a tap row is p or n, not 'x'"),
+    ("ring_made_kind_x", lambda: primitives.ring("x_ring", "x", "VSS", (0, 0, 3000, 3000)), r"a ring is p or n, not 'x'"),
+    ("ring_made_narrow", lambda: primitives.ring("thin_ring", "p", "VSS", (0, 0, 3000, 3000), 100), r"a ring 100 nm wide"),
+    ("port_without_text", cases.port_without_text, r"port G is on GatPoly, which has no text layer"),
+    ("matched_missing_device", cases.matched_missing_device, r"cc_pair: MX names device MX, which cc_pair lacks"),
+    ("matched_missing_instance", cases.matched_missing_instance, r"XOTHER/MB names instance XOTHER, which matched_top lacks"),
+    ("body_on_wired_net", cases.body_on_wired_net, r"body_on_vdd: the body net VDD is also wired in this cell"),
+    ("instance_without_x", lambda: cases.instance_named("Y1"), r"instance name 'Y1' must begin with X"),
 ]
 
 # These builders succeed, so the writer alone must refuse them.
 LATE = {"crossed_finger", "altered_width", "altered_length", "altered_short", "altered_narrow", "altered_model",
-        "stray_wire", "stray_ring", "stray_tap", "bare_tap", "nested_fault", "twins"}
+        "stray_wire", "stray_ring", "stray_tap", "bare_tap", "nested_fault", "twins", "uncompiled", "stale_width",
+        "stale_fingers", "ring_width_100", "ring_width_0", "ring_inverted", "ring_empty", "ring_kind_x", "tap_kind_x",
+        "port_without_text", "matched_missing_device", "matched_missing_instance", "instance_without_x"}
 
 fault_cases = pytest.mark.parametrize("build, message", [case[1:] for case in FAULTS], ids=[case[0] for case in FAULTS])
 
@@ -78,6 +98,17 @@ def test_fault_keeps_good_file(build, message, tmp_path):
 def test_late_fault_passes_builder(name):
     build = {case[0]: case[1] for case in FAULTS}[name]
     build()
+
+
+@pytest.mark.parametrize("view", ["spice", "cdl"])
+@pytest.mark.parametrize("name", sorted(LATE))
+def test_late_fault_writes_no_netlist(name, view, tmp_path):
+    build, message = {case[0]: case[1:] for case in FAULTS}[name]
+    target = tmp_path / f"fault.{view}"
+    with pytest.raises(LayoutError, match=message) as raised:
+        write_netlist(build(), target, view)
+    print(f"{view} refused: {raised.value}")
+    assert files_under(tmp_path) == []
 
 
 def test_validation_precedes_drawing(monkeypatch, tmp_path):
@@ -208,7 +239,7 @@ def test_dabbad_is_one_piece():
     assert drawn(cell) == (plan.segments, plan.gates)
 
 
-# Patterns
+# Build the patterns
 
 def test_abba():
     assert patterns.abba(2, 2) == list("ABBA")
@@ -254,10 +285,10 @@ def test_unit_fingers_share_source():
 
 # Keep every drawn point on the grid
 
-@pytest.mark.parametrize("name", list(primitives.TEST_CELLS))
+@pytest.mark.parametrize("name", list(testcells.TEST_CELLS))
 def test_drawn_on_grid(name, tmp_path):
     target = tmp_path / f"{name}.gds"
-    write_gds(primitives.TEST_CELLS[name](), target)
+    write_gds(testcells.TEST_CELLS[name](), target)
     layout = db.Layout()
     layout.read(str(target))
     off = []

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from pawtile import primitives, rules
-from pawtile.netlister import netlist
-from pawtile.tiler import all_cells
+from pawtile import primitives, rules, testcells
+from pawtile.netlister import PREFIX, netlist
+from pawtile.cell import all_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,7 +18,7 @@ def microns(text):
     return round(float(text[:-1]) * 1000)
 
 
-def parse(text):
+def parse(text, view="spice"):
     """Header comments and subcircuits {name: {ports, devices, instances}}; any other line fails."""
     header, blocks, current = [], {}, None
     for number, line in enumerate(text.splitlines(), 1):
@@ -36,10 +36,10 @@ def parse(text):
             current["name"] = tokens[1]
         elif tokens[0].lower() == ".ends" and current is not None and tokens[1:] in ([], [current["name"]]):
             current = None
-        elif tokens[0][0] in "Xx" and current is not None:
+        elif tokens[0][0] in "XxMm" and current is not None:
             head = [token for token in tokens if "=" not in token]
             parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
-            if head[-1] in rules.MODELS and len(head) == 6:
+            if head[-1] in rules.MODELS and len(head) == 6 and tokens[0][0].upper() == PREFIX[view]:
                 name, d, g, s, b, model = head
                 current["devices"][name[1:]] = {"d": d, "g": g, "s": s, "b": b, "model": model, **parameters}
             elif head[-1] not in rules.MODELS and len(head) >= 2:
@@ -53,12 +53,13 @@ def parse(text):
     return header, blocks
 
 
-@pytest.fixture(scope="module", params=sorted(primitives.TEST_CELLS))
+@pytest.fixture(scope="module", params=[(name, view) for name in sorted(testcells.TEST_CELLS) for view in PREFIX],
+                ids=lambda param: "-".join(param))
 def built(request):
-    top = primitives.TEST_CELLS[request.param]()
-    text = netlist(top)
-    header, blocks = parse(text)
-    print(f"{request.param}: {len(blocks)} subcircuits")
+    name, view = request.param
+    top = testcells.TEST_CELLS[name]()
+    header, blocks = parse(netlist(top, view), view)
+    print(f"{name} ({view}): {len(blocks)} subcircuits")
     return top, header, blocks
 
 
@@ -109,7 +110,7 @@ def test_header(built):
 
 
 def test_dummies_are_devices():
-    top = primitives.cc_pair_test()
+    top = testcells.cc_pair_test()
     _, blocks = parse(netlist(top))
     dummies = [(cell.name, device) for cell in all_cells(top) for device in cell.devices.values() if device.dummy]
     assert dummies, "cc_pair_test has no dummy"
@@ -124,8 +125,49 @@ def test_committed_netlists_are_current(tmp_path):
     done = subprocess.run([sys.executable, "-m", "pawtile.build", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     assert done.returncode == 0, done.stderr
-    committed = sorted(path.name for path in (ROOT / "netlist").glob("*.spice"))
-    fresh = sorted(path.name for path in (tmp_path / "netlist").glob("*.spice"))
-    assert committed == fresh == sorted(f"{name}.spice" for name in primitives.TEST_CELLS)
+    committed = sorted(path.name for path in (ROOT / "netlist").glob("*_test.*"))
+    fresh = sorted(path.name for path in (tmp_path / "netlist").glob("*"))
+    assert committed == fresh == sorted(f"{name}.{view}" for name in testcells.TEST_CELLS for view in PREFIX)
     for name in committed:
         assert (ROOT / "netlist" / name).read_text() == (tmp_path / "netlist" / name).read_text(), f"netlist/{name} is stale"
+
+
+# Write the hierarchy as the layout makes it
+
+def test_pair_body_is_a_port_of_its_own():
+    _, blocks = parse(netlist(primitives.cc_pair()))
+    pair = blocks["cc_pair"]
+    print(f"cc_pair ports: {' '.join(pair['ports'])}")
+    assert "BULK" in pair["ports"]
+    assert {device["b"] for device in pair["devices"].values()} == {"BULK"}
+    _, blocks = parse(netlist(testcells.cc_pair_test()))
+    (instance,) = blocks["cc_pair_test"]["instances"]
+    assert instance["nets"][pair["ports"].index("BULK")] == "VDD"
+
+
+def test_no_body_shares_a_wired_net_without_a_tie():
+    for top in (factory() for factory in testcells.TEST_CELLS.values()):
+        for cell in all_cells(top):
+            wired, ties = cell.wired_nets(), cell.tie_nets()
+            for body in cell.body_nets():
+                print(f"{cell.name}: body {body}, {'wired' if body in wired else 'not wired'}, {'tied' if body in ties else 'not tied'}")
+                assert body not in wired or body in ties
+
+
+def test_cdl_width_is_the_total():
+    text = netlist(testcells.taps_test(), "cdl")
+    print(text)
+    assert "MM1 D G S VSS sg13_hv_nmos w=2u l=1u ng=4" in text.splitlines()
+
+
+def test_unknown_view_is_refused():
+    with pytest.raises(ValueError, match="no netlist view 'nokit'"):
+        netlist(testcells.taps_test(), "nokit")
+
+
+def test_netlister_does_not_import_the_tiler():
+    done = subprocess.run([sys.executable, "-c", "import sys, pawtile.netlister; print(sorted(name for name in sys.modules if name.startswith('pawtile')))"],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert "pawtile.tiler" not in done.stdout and "pawtile.netlister" in done.stdout

@@ -44,7 +44,7 @@ def assert_cli_fails(capsys, arguments, reason):
     assert "ring check passed" not in out
 
 
-# Real build
+# Check the real build
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
@@ -89,7 +89,7 @@ def test_open_ring_fault_is_caught(tmp_path):
     assert all("has no hole, so the ring is open" in line for line in failures)
 
 
-# Closed rings
+# Pass closed rings
 
 @pytest.mark.parametrize("kind, net", [("p", "VSS"), ("n", "VDD")])
 def test_closed_ring_passes(tmp_path, kind, net):
@@ -100,7 +100,7 @@ def test_closed_ring_passes(tmp_path, kind, net):
     assert finding.gates == 1
 
 
-# Open, bridged and split rings
+# Fail open, bridged and split rings
 
 @pytest.mark.parametrize("layers", [("Activ",), ("Metal1",), ("Activ", "Metal1")])
 def test_one_grid_step_gap_fails(tmp_path, layers):
@@ -156,10 +156,11 @@ def test_missing_metal_fails(tmp_path):
     assert "the cell draws no Metal1" in finding.reason
 
 
-# Gates inside and outside the hole
+# Place gates inside and outside the hole
 
 @pytest.mark.parametrize("offset, inside", [
     (GRID, True),
+    (0, False),
     (-GRID, False),
     (-GATE_LENGTH // 2, False),
     (-2000, False),
@@ -221,7 +222,7 @@ def test_gate_under_widened_metal_fails(tmp_path):
     assert "Activ hole" not in finding.reason
 
 
-# Rings that guard nothing
+# Fail rings that guard nothing
 
 def test_p_ring_without_gates_fails(tmp_path):
     finding = only(RingCase("p", "VSS"), tmp_path)
@@ -243,7 +244,7 @@ def test_p_ring_in_nwell_fails(tmp_path):
     assert "the p ring overlaps NWell" in finding.reason
 
 
-# Placement under a transformation
+# Place the ring under a transformation
 
 def test_transformed_placement(tmp_path):
     case = RingCase(trans=db.Trans(1, True, 20000, 3000), holder=db.Trans(2, False, -5000, 40000))
@@ -265,7 +266,7 @@ def test_every_placement_is_checked(tmp_path):
     assert [finding.passed for finding in findings].count(True) == 1
 
 
-# Files that the check cannot use
+# Fail on files that the check cannot use
 
 def test_missing_gds_fails(tmp_path):
     case = RingCase()
@@ -273,7 +274,7 @@ def test_missing_gds_fails(tmp_path):
     case.write(tmp_path).with_suffix(".gds").unlink()
     result = run_cli(tmp_path)
     assert result.returncode == 1
-    assert result.stdout.splitlines()[-1] == "ring check failed: case: case.gds is missing beside its description"
+    assert result.stdout.splitlines()[-1].endswith("case: case.gds is missing beside its description case.json")
 
 
 def test_garbled_json_fails(tmp_path, capsys):
@@ -282,10 +283,11 @@ def test_garbled_json_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, reason", [
-    ('{"rings": []}', "names no top cell"),
-    ('{"top": "case"}', "has no list of rings"),
-    ('{"top": "case", "rings": [{"cell": "case_ring", "kind": "x", "net": "VSS"}]}', "is of kind 'x', not p or n"),
-    ('{"top": "case", "rings": [{"cell": "case_ring"}]}', "lacks a cell, kind or net"),
+    ('{"rings": [], "matched": []}', "names no top cell"),
+    ('{"top": "case", "matched": []}', "has no list of rings"),
+    ('{"top": "case", "rings": []}', "has no list of matched groups"),
+    ('{"top": "case", "rings": [{"cell": "case_ring", "kind": "x", "net": "VSS"}], "matched": []}', "is of kind 'x', not p or n"),
+    ('{"top": "case", "rings": [{"cell": "case_ring"}], "matched": []}', "lacks a cell, kind or net"),
 ])
 def test_incomplete_description_fails(tmp_path, capsys, text, reason):
     (tmp_path / "case.json").write_text(text)
@@ -324,12 +326,19 @@ def test_top_cell_missing_from_gds_fails(tmp_path, capsys):
 
 
 def test_empty_folder_fails(tmp_path, capsys):
-    assert_cli_fails(capsys, [tmp_path], f"no description in {tmp_path} lists a ring")
+    assert_cli_fails(capsys, [tmp_path], f"{tmp_path} holds no description")
 
 
 def test_folder_without_rings_fails(tmp_path, capsys):
-    (tmp_path / "taps.json").write_text('{"top": "taps", "rings": [], "matched": []}')
+    path = RingCase(name="taps").write(tmp_path)
+    path.write_text('{"top": "taps", "rings": [], "matched": []}')
     assert_cli_fails(capsys, [tmp_path], f"no description in {tmp_path} lists a ring")
+
+
+def test_gds_without_description_fails(built, tmp_path, capsys):
+    shutil.copytree(built, tmp_path / "gds")
+    (tmp_path / "gds" / "ring_test.json").unlink()
+    assert_cli_fails(capsys, [tmp_path / "gds"], "ring_test.gds in")
 
 
 def test_description_without_rings_fails(tmp_path, capsys):

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 import pytest
 
-from pawtile import primitives, rules
+from pawtile import rules, sizes, testcells
 from pawtile.tiler import write_gds
 
 # Values as printed in "SG13G2 Layout Rules" Rev. 0.4, for thick-oxide devices: (section, value, unit)
@@ -47,10 +47,12 @@ DOCUMENT = {
     "M1.e": ("5.16", 0.22, "um"),
     "Mn.a": ("5.17", 0.20, "um"),
     "Mn.b": ("5.17", 0.21, "um"),
+    "Mn.c": ("5.17", 0.005, "um"),
     "Mn.c1": ("5.17", 0.05, "um"),
     "Mn.d": ("5.17", 0.144, "um2"),
     "V1.a": ("5.19", 0.19, "um"),
     "V1.b": ("5.19", 0.22, "um"),
+    "V1.c": ("5.19", 0.01, "um"),
     "V1.c1": ("5.19", 0.05, "um"),
     "LU.a": ("7.2.2", 20.0, "um"),
     "LU.b": ("7.2.2", 20.0, "um"),
@@ -63,7 +65,7 @@ def document_nm(name):
     return round(value * (1e6 if unit == "um2" else 1e3))
 
 
-# Rules module
+# Read the rules module
 
 def test_every_rule_named_positive_on_grid():
     table = rules.rules("hv")
@@ -101,7 +103,7 @@ def test_rule_matches_document(name):
 @pytest.fixture(scope="module")
 def pair(tmp_path_factory):
     target = tmp_path_factory.mktemp("gds") / "cc_pair_test.gds"
-    write_gds(primitives.cc_pair_test(), target)
+    write_gds(testcells.cc_pair_test(), target)
     layout = db.Layout()
     layout.read(str(target))
     cell = layout.cell("cc_pair")
@@ -197,3 +199,18 @@ def test_drawn_at_minimum(measured, name):
 def test_track_area(measured):
     assert rules.value("Mn.d") == document_nm("Mn.d")
     assert measured["Mn.d"] >= rules.value("Mn.d")
+
+
+# Check the routing sizes
+
+@pytest.mark.parametrize("name", sorted(sizes.FLOORS))
+def test_chosen_size_meets_its_floor(name):
+    value, floor = getattr(sizes, name), sizes.FLOORS[name]
+    print(f"{name} = {value} nm, floor {floor} nm")
+    assert value >= floor
+    assert value % rules.GRID == 0
+
+
+def test_derived_sizes():
+    assert sizes.STRAP == document_nm("V1.a") + 2 * document_nm("V1.c") == 210
+    assert sizes.TAP_WIDTH == rules.min_finger_width("sg13_hv_nmos") == 300

@@ -19,13 +19,12 @@ def contacts(cell):
 @pytest.mark.parametrize("pitch, good", [(LEAST, True), (LEAST - rules.GRID, False), (MOST, True), (MOST + rules.GRID, False)])
 def test_pitch_limits(pitch, good):
     print(f"pitch {pitch} nm, expected {'accepted' if good else 'refused'}")
-    cell = primitives.taps("tap_row", "p", "VSS", 0, 0, 20000, pitch=pitch)
     if good:
-        lefts = contacts(cell)
+        lefts = contacts(primitives.taps("tap_row", "p", "VSS", 0, 0, 20000, pitch=pitch))
         assert {right - left for left, right in zip(lefts, lefts[1:])} == {pitch}
     else:
         with pytest.raises(LayoutError, match="tap pitch"):
-            layout_of(cell)
+            primitives.taps("tap_row", "p", "VSS", 0, 0, 20000, pitch=pitch)
 
 
 def test_least_pitch_is_the_default():
@@ -43,4 +42,4 @@ def test_contacts_keep_the_activ_enclosure():
 @pytest.mark.parametrize("length, width", [(4000, 295), (295, 300)])
 def test_too_narrow_a_row_is_refused(length, width):
     with pytest.raises(LayoutError, match="holds no contact"):
-        layout_of(primitives.taps("tap_row", "p", "VSS", 0, 0, length, width))
+        primitives.taps("tap_row", "p", "VSS", 0, 0, length, width)

@@ -4,7 +4,7 @@ import pytest
 
 from pawtile import patterns, primitives
 from pawtile.cell import Cell, Device, LayoutError, Row
-from pawtile.compiler import compile_rows
+from pawtile.compiler import compile_cell
 
 
 def tracks(cell, net):
@@ -48,4 +48,4 @@ def test_balanced_names_a_net_that_the_row_lacks():
     fingers, _ = patterns.unit_fingers(patterns.abba(2, 2), {"A": a, "B": b})
     cell.rows.append(Row(fingers, balanced=[["GA", "GC"]]))
     with pytest.raises(LayoutError, match="balanced tracks GA, GC"):
-        compile_rows(cell)
+        compile_cell(cell)

@@ -1,7 +1,6 @@
 # Common-centroid check
 
 import argparse
-import json
 import sys
 from collections import Counter
 from dataclasses import dataclass
@@ -11,7 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import rules
+from .. import description, rules
+from ..description import DescriptionError
 
 LIMIT_NM = 5  # widest centroid offset of a matched group, in x and in y separately
 LABEL_LAYERS = ("Metal1.text", "Metal2.text")
@@ -145,9 +145,9 @@ def extract_fingers(path, top_name):
     texts = {name: l2n.make_text_layer(index, name) for name, index in scratch.items()}
     activ, poly = drawn["Activ"], drawn["GatPoly"]
 
-    # Derive gates and diffusions
+    # Derive gates and diffusions. N+ Activ in an NWell is a well tie, never an NMOS.
     p_active = activ & drawn["pSD"] & drawn["NWell"]
-    n_active = activ - drawn["pSD"]
+    n_active = activ - drawn["pSD"] - drawn["NWell"]
     p_gate, n_gate = p_active & poly, n_active & poly
     p_diffusion, n_diffusion = p_active - p_gate, n_active - n_gate
     substrate = l2n.make_layer("substrate")
@@ -277,41 +277,9 @@ def check_layout(path, top, groups):
     return [check_group(top, fingers, names, group) for group in groups]
 
 
-def read_description(path):
-    """The top cell and matched groups of one description, refused unless every field is well formed."""
-    try:
-        description = json.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CentroidError(f"{path} is not a readable description: {error}") from error
-    if not isinstance(description, dict):
-        raise CentroidError(f"{path} holds no JSON object")
-    top, groups = description.get("top"), description.get("matched")
-    if not isinstance(top, str) or not top:
-        raise CentroidError(f"{path} names no top cell")
-    if not isinstance(groups, list):
-        raise CentroidError(f"{path} has no list of matched groups")
-    for group in groups:
-        if not isinstance(group, list) or len(group) < 2:
-            raise CentroidError(f"{path}: a matched group needs a list of at least two members, got {group!r}")
-        for member in group:
-            fields = [member.get(key) for key in ("device", "gate", "drain")] if isinstance(member, dict) else [None]
-            if not all(isinstance(value, str) and value for value in fields):
-                raise CentroidError(f"{path}: a member needs a device, a gate and a drain net, got {member!r}")
-            if not isinstance(member.get("fingers"), int) or member["fingers"] < 1:
-                raise CentroidError(f"{path}: a member needs its count of fingers, got {member!r}")
-    return top, groups
-
-
-def descriptions(folder):
-    """(gds path, top, groups) for every description in folder that holds a matched group."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise CentroidError(f"{folder} is not a folder")
-    found = []
-    for path in sorted(folder.glob("*.json")):
-        top, groups = read_description(path)
-        if groups:
-            found.append((folder / f"{top}.gds", top, groups))
+def groups_in(folder):
+    """(GDS path, top, groups) for every description in folder that holds a matched group."""
+    found = [(gds, data["top"], data["matched"]) for data, gds in description.folder_entries(folder) if data["matched"]]
     if not found:
         raise CentroidError(f"{folder} holds no cell description with a matched group")
     return found
@@ -319,7 +287,7 @@ def descriptions(folder):
 
 def check_folder(folder):
     results = []
-    for path, top, groups in descriptions(folder):
+    for path, top, groups in groups_in(folder):
         results += check_layout(path, top, groups)
     return results
 
@@ -340,13 +308,13 @@ def main(argv=None):
     # Stop at the first layout that cannot be judged, but judge every group of those that can
     failed, count = [], 0
     try:
-        for path, top, groups in descriptions(arguments.folder):
+        for path, top, groups in groups_in(arguments.folder):
             for result in check_layout(path, top, groups):
                 print(result.line(), flush=True)
                 count += 1
                 if not result.passed:
                     failed.append(result.reason())
-    except CentroidError as error:
+    except (CentroidError, DescriptionError) as error:
         print(f"centroid check failed: {error}")
         return 1
     except Exception as error:  # a crash must fail the check, never pass it

@@ -1,21 +1,16 @@
 # Guard ring check
 
 import argparse
-import json
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import rules
+from .. import description, rules
+from ..description import DescriptionError
 
 RING_LAYERS = ("Activ", "Metal1")
-KINDS = ("p", "n")
-
-
-class DescriptionError(Exception):
-    """A description or layout that the check cannot read."""
 
 
 @dataclass
@@ -131,17 +126,19 @@ def check_placement(layout, gates, wells, ring, trans, source):
     if guarded.is_empty():
         finding.problems.append(f"the ring guards nothing: {nothing}")
 
-    # Check every guarded gate against both holes
+    # Check every guarded gate against both holes. A gate that touches the inner edge counts as
+    # outside, because its Activ or Metal1 then merges with the ring's.
     if len(holes) == len(RING_LAYERS) and not guarded.is_empty():
         finding.gates_checked = True
         inside = guarded
         for name, hole in holes.items():
-            outside = guarded.overlapping(guarded - hole)
+            interior = hole.sized(-1)
+            outside = guarded.overlapping(guarded - interior)
             if not outside.is_empty():
                 first = min((polygon.bbox().center() for polygon in outside.each()), key=lambda point: (point.x, point.y))
-                finding.problems.append(f"{outside.count()} of {count(guarded.count(), 'gate')} lie outside the {name} hole, "
-                                        f"the first near {microns(layout, first)}")
-            inside = inside.not_overlapping(inside - hole)
+                finding.problems.append(f"{outside.count()} of {count(guarded.count(), 'gate')} lie outside the {name} hole "
+                                        f"or touch its edge, the first near {microns(layout, first)}")
+            inside = inside.not_overlapping(inside - interior)
         finding.gates = inside.count()
     return finding
 
@@ -170,29 +167,6 @@ def check_layout(layout, top_name, rings, source):
     return findings
 
 
-def read_description(path):
-    """The description at path as {"top", "rings"}, with every ring entry checked for its keys."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DescriptionError(f"{path.name} cannot be read: {error.strerror or error}") from None
-    try:
-        data = json.loads(text)
-    except ValueError as error:
-        raise DescriptionError(f"{path.name} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("top"), str) or not data["top"]:
-        raise DescriptionError(f"{path.name} names no top cell")
-    if not isinstance(data.get("rings"), list):
-        raise DescriptionError(f"{path.name} has no list of rings")
-    for index, ring in enumerate(data["rings"]):
-        if not isinstance(ring, dict) or not all(isinstance(ring.get(key), str) and ring[key] for key in ("cell", "kind", "net")):
-            raise DescriptionError(f"{path.name}: ring entry {index + 1} lacks a cell, kind or net")
-        if ring["kind"] not in KINDS:
-            raise DescriptionError(f"{path.name}: ring {ring['cell']} is of kind {ring['kind']!r}, not p or n")
-    return data
-
-
 def read_gds(path):
     if not path.is_file():
         raise DescriptionError(f"{path.name} is missing beside its description")
@@ -211,42 +185,42 @@ def reported(findings, progress):
     return findings
 
 
-def check_description(path, progress=None, data=None):
+def check_entry(data, gds, progress=None):
+    """Findings for one description and its GDS."""
+    try:
+        findings = check_layout(read_gds(gds), data["top"], data["rings"], data["top"])
+    except DescriptionError as error:
+        findings = [Finding(data["top"], problems=[str(error)])]
+    return reported(findings, progress)
+
+
+def check_description(path, progress=None):
     """Findings for one description and the GDS of its top cell beside it. A description without rings fails."""
     path = Path(path)
-    source = path.stem
     try:
-        data = data or read_description(path)
-        source = data["top"]
+        data = description.read(path)
         if not data["rings"]:
             raise DescriptionError(f"{path.name} lists no ring")
-        layout = read_gds(path.parent / f"{data['top']}.gds")
-        findings = check_layout(layout, data["top"], data["rings"], source)
     except DescriptionError as error:
-        findings = [Finding(source, problems=[str(error)])]
-    return reported(findings, progress)
+        return reported([Finding(path.stem, problems=[str(error)])], progress)
+    return check_entry(data, path.parent / f"{data['top']}.gds", progress)
 
 
 def check_folder(folder, progress=None):
     """Findings for every description in folder that lists rings. A folder that holds none fails."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        return reported([Finding(str(folder), problems=[f"{folder} is not a folder"])], progress)
-    findings, described = [], 0
-    for path in sorted(folder.glob("*.json")):
-        try:
-            data = read_description(path)
-        except DescriptionError as error:
-            findings += reported([Finding(path.stem, problems=[str(error)])], progress)
-            continue
+    try:
+        entries = description.folder_entries(folder)
+    except DescriptionError as error:
+        return reported([Finding(str(folder), problems=[str(error)])], progress)
+    findings = []
+    for data, gds in entries:
         if not data["rings"]:
             if progress:
                 progress(f"{data['top']}: lists no ring, not checked")
             continue
-        described += 1
-        findings += check_description(path, progress, data)
-    if not described and not findings:
-        findings += reported([Finding(str(folder), problems=[f"no description in {folder} lists a ring"])], progress)
+        findings += check_entry(data, gds, progress)
+    if not findings:
+        findings = reported([Finding(str(folder), problems=[f"no description in {folder} lists a ring"])], progress)
     return findings
 
 

@@ -1,0 +1,113 @@
+# Build description for the own checks
+
+import json
+from pathlib import Path
+
+from .cell import KINDS, all_cells
+
+
+class DescriptionError(Exception):
+    """A description, or a folder of them, that a check cannot use."""
+
+
+def matched_groups(top):
+    """Every matched group of top and the cells that it places, as members on top's nets, each group once."""
+    groups, seen = [], set()
+
+    def walk(cell, prefix, nets):
+        for group in cell.matched:
+            paths = tuple(prefix + path for path in group)
+            if paths in seen:
+                continue
+            seen.add(paths)
+            members = []
+            for path in group:
+                device, mapping = resolve(cell, path, nets)
+                members.append({"device": prefix + path, "gate": mapping(device.g), "drain": mapping(device.d),
+                                "fingers": device.fingers})
+            groups.append(members)
+        for instance in cell.instances:
+            walk(instance.cell, f"{prefix}{instance.name}/", outer(instance, nets))
+
+    walk(top, "", {})
+    return groups
+
+
+def outer(instance, nets):
+    """The nets of the level above for the ports of a placed cell."""
+    return {port: nets.get(net, net) for port, net in instance.nets.items()}
+
+
+def resolve(cell, path, nets):
+    """The device at path below cell, and a function that names its nets at the level of nets."""
+    *through, name = path.split("/")
+    for part in through:
+        instance = next(instance for instance in cell.instances if instance.name == part)
+        cell, nets = instance.cell, outer(instance, nets)
+    return cell.devices[name], lambda net: nets.get(net, net)
+
+
+def describe(top):
+    rings = [{"cell": one.name, "kind": one.rings[0].kind, "net": one.rings[0].net} for one in all_cells(top) if one.rings]
+    return {"top": top.name, "rings": list({ring["cell"]: ring for ring in rings}.values()), "matched": matched_groups(top)}
+
+
+def write(top, folder):
+    path = Path(folder) / f"{top.name}.json"
+    path.write_text(json.dumps(describe(top), indent=1) + "\n")
+    return path
+
+
+def text(value):
+    return isinstance(value, str) and bool(value)
+
+
+def read(path):
+    """A description with every field checked: {"top", "rings", "matched"}."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise DescriptionError(f"{path.name} cannot be read: {error.strerror or error}") from None
+    except (UnicodeDecodeError, ValueError) as error:
+        raise DescriptionError(f"{path.name} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or not text(data.get("top")):
+        raise DescriptionError(f"{path.name} names no top cell")
+    if not isinstance(data.get("rings"), list):
+        raise DescriptionError(f"{path.name} has no list of rings")
+    if not isinstance(data.get("matched"), list):
+        raise DescriptionError(f"{path.name} has no list of matched groups")
+    for index, ring in enumerate(data["rings"]):
+        if not isinstance(ring, dict) or not all(text(ring.get(key)) for key in ("cell", "kind", "net")):
+            raise DescriptionError(f"{path.name}: ring entry {index + 1} lacks a cell, kind or net")
+        if ring["kind"] not in KINDS:
+            raise DescriptionError(f"{path.name}: ring {ring['cell']} is of kind {ring['kind']!r}, not p or n")
+    for group in data["matched"]:
+        if not isinstance(group, list) or len(group) < 2:
+            raise DescriptionError(f"{path.name}: a matched group needs a list of at least two members, got {group!r}")
+        for member in group:
+            if not isinstance(member, dict) or not all(text(member.get(key)) for key in ("device", "gate", "drain")):
+                raise DescriptionError(f"{path.name}: a member needs a device, a gate and a drain net, got {member!r}")
+            if not isinstance(member.get("fingers"), int) or member["fingers"] < 1:
+                raise DescriptionError(f"{path.name}: a member needs its count of fingers, got {member!r}")
+    return data
+
+
+def folder_entries(folder):
+    """(description, GDS path) for every description in folder. Every GDS there needs a description that names it."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DescriptionError(f"{folder} is not a folder")
+    entries = []
+    for path in sorted(folder.glob("*.json")):
+        data = read(path)
+        gds = folder / f"{data['top']}.gds"
+        if not gds.is_file():
+            raise DescriptionError(f"{data['top']}: {gds.name} is missing beside its description {path.name}")
+        entries.append((data, gds))
+    named = {gds.name for _, gds in entries}
+    if orphans := sorted(path.name for path in folder.glob("*.gds") if path.name not in named):
+        raise DescriptionError(f"{', '.join(orphans)} in {folder} has no description, so its rings and groups would go unchecked")
+    if not entries:
+        raise DescriptionError(f"{folder} holds no description")
+    return entries
