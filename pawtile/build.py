@@ -27,8 +27,8 @@ def build(folder):
     for name, make in testcells.TEST_CELLS.items():
         cell = make()
         write_gds(cell, folder / "gds" / f"{name}.gds")
-        write_spice(cell, folder / "netlist" / f"{name}.spice")
-        write_cdl(cell, folder / "netlist" / f"{name}.cdl")
+        write_spice(cell, folder / "netlist" / f"{name}.spice", source="pawtile.testcells")
+        write_cdl(cell, folder / "netlist" / f"{name}.cdl", source="pawtile.testcells")
         description.write(cell, folder / "gds")
         for cell_name, row in areas(cell).items():
             table[cell_name] = ("test cell" if cell_name == name else "primitive", *row)
