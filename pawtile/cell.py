@@ -160,18 +160,19 @@ class Cell:
             named.update(instance.nets.values())
         return named
 
-    def device_at(self, path):
-        """The device that path names, through the named instances before its last part."""
+    def device_path(self, path):
+        """The named instances before the last part of path, and the device that it names."""
         *through, name = path.split("/")
-        owner = self
+        owner, instances = self, []
         for part in through:
             found = [instance for instance in owner.instances if instance.name == part]
             if not found:
                 raise LayoutError(f"{self.name}: {path} names instance {part}, which {owner.name} lacks")
+            instances.append(found[0])
             owner = found[0].cell
         if name not in owner.devices:
             raise LayoutError(f"{self.name}: {path} names device {name}, which {owner.name} lacks")
-        return owner.devices[name]
+        return instances, owner.devices[name]
 
     def wire_of(self, net, layer):
         """The widest wire of net on layer, such as a row's track."""
@@ -268,7 +269,7 @@ def check_matched(cell):
         if len(group) < 2 or len(set(group)) != len(group):
             raise LayoutError(f"{cell.name}: a matched group needs two or more different devices, got {group}")
         for path in group:
-            cell.device_at(path)
+            cell.device_path(path)
 
 
 def check_bodies(cell):

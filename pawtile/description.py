@@ -40,11 +40,10 @@ def outer(instance, nets):
 
 def resolve(cell, path, nets):
     """The device at path below cell, and a function that names its nets at the level of nets."""
-    *through, name = path.split("/")
-    for part in through:
-        instance = next(instance for instance in cell.instances if instance.name == part)
-        cell, nets = instance.cell, outer(instance, nets)
-    return cell.devices[name], lambda net: nets.get(net, net)
+    instances, device = cell.device_path(path)
+    for instance in instances:
+        nets = outer(instance, nets)
+    return device, lambda net: nets.get(net, net)
 
 
 def describe(top):
