@@ -17,8 +17,14 @@ LAYERS = {
     "Metal1.text": (8, 25),
     "Metal2": (10, 0),
     "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
@@ -61,15 +67,24 @@ _COMMON = [
     ("M1.b", 0.18, "Min. Metal1 space or notch"),
     ("M1.c1", 0.05, "Min. Metal1 endcap enclosure of Cont"),
     ("M1.e", 0.22, "Min. space of Metal1 lines wider than 0.3 um over a parallel run above 1 um"),
+    ("M1.f", 0.60, "Min. space of Metal1 lines wider than 10 um over a parallel run above 10 um"),
     ("Mn.a", 0.20, "Min. Metal(n) width"),
     ("Mn.b", 0.21, "Min. Metal(n) space or notch"),
     ("Mn.c", 0.005, "Min. Metal(n) enclosure of Via(n-1)"),
     ("Mn.c1", 0.05, "Min. Metal(n) endcap enclosure of Via(n-1)"),
     ("Mn.d", 0.144, "Min. Metal(n) area (um2)"),
+    ("Mn.e", 0.24, "Min. space of Metal(n) lines wider than 0.39 um over a parallel run above 1 um"),
+    ("Mn.f", 0.60, "Min. space of Metal(n) lines wider than 10 um over a parallel run above 10 um"),
     ("V1.a", 0.19, "Min. and max. Via1 width"),
     ("V1.b", 0.22, "Min. Via1 space"),
     ("V1.c", 0.01, "Min. Metal1 enclosure of Via1"),
     ("V1.c1", 0.05, "Min. Metal1 endcap enclosure of Via1"),
+    ("Vn.a", 0.19, "Min. and max. Via(n) width"),
+    ("Vn.b", 0.22, "Min. Via(n) space"),
+    ("Vn.c", 0.005, "Min. Metal(n) enclosure of Via(n)"),
+    ("Vn.c1", 0.05, "Min. Metal(n) endcap enclosure of Via(n)"),
+    ("TM2.b", 2.0, "Min. TopMetal2 space or notch"),
+    ("TM2.bR", 5.0, "Min. space of TopMetal2 lines wider than 5 um over a parallel run above 50 um"),
     ("LU.a", 20.0, "Max. space from P+Activ inside NWell to an nSD-NWell tie"),
     ("LU.b", 20.0, "Max. space from N+Activ inside PWell to a pSD-PWell tie"),
     ("LU.d", 6.0, "Max. extension of NWell tie Activ beyond Cont"),
@@ -89,6 +104,16 @@ _HV = [
     ("TGO.a", 0.27, "Min. ThickGateOx extension over Activ"),
     ("TGO.c", 0.34, "Min. ThickGateOx extension over GatPoly over Activ"),
     ("TGO.f", 0.86, "Min. ThickGateOx width"),
+]
+
+# Wide-line spacing: rule, the layers that it covers, and the width and parallel run (nm) that a pair of
+# lines must exceed for it to apply, from the rule texts of sections 5.16, 5.17 and 5.25
+WIDE_SPACING = [
+    ("M1.e", ("Metal1",), 300, 1000),
+    ("M1.f", ("Metal1",), 10000, 10000),
+    ("Mn.e", ("Metal2", "Metal3", "Metal4", "Metal5"), 390, 1000),
+    ("Mn.f", ("Metal2", "Metal3", "Metal4", "Metal5"), 10000, 10000),
+    ("TM2.bR", ("TopMetal2",), 5000, 50000),
 ]
 
 CLASSES = {"hv": _table(*_COMMON, *_HV)}
