@@ -90,6 +90,16 @@ class Instance:
     y: int
     nets: dict  # the placed cell's port: net here
     name: str
+    mirrored: bool = False  # reflected about the placed cell's own y axis before the shift
+
+    def point(self, x, y):
+        """A point of the placed cell in the coordinates of the cell that places it."""
+        return ((-x if self.mirrored else x) + self.x, y + self.y)
+
+    def box(self, box):
+        left, bottom = self.point(box[0], box[1])
+        right, top = self.point(box[2], box[3])
+        return (min(left, right), bottom, max(left, right), top)
 
 
 @dataclass

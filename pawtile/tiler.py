@@ -116,7 +116,8 @@ def draw_cell(layout, cell, made, device_class="hv"):
         drawing.text(f"{port.layer}.text", port.name, port.x, port.y)
     for instance in cell.instances:
         child = draw_cell(layout, instance.cell, made, device_class)
-        target.insert(db.CellInstArray(child.cell_index(), db.Trans(instance.x, instance.y)))
+        trans = db.Trans(instance.x, instance.y) * (db.Trans(db.Trans.M90) if instance.mirrored else db.Trans())
+        target.insert(db.CellInstArray(child.cell_index(), trans))
     return target
 
 
