@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 from . import rules
-from .cell import LayoutError, Wire, finger_counts, snapshot, validate
-from .sizes import FIRST_TRACK, STRAP, TRACK, TRACK_END, TRACK_PITCH
+from .cell import LayoutError, Row, Wire, finger_counts, snapshot, validate
+from .sizes import FIRST_TRACK, RING_MARGIN, STRAP, TAP_WIDTH, TRACK, TRACK_END, TRACK_PITCH
 
 
 @dataclass
@@ -19,7 +19,8 @@ class RowPlan:
     segments: list = field(default_factory=list)  # Activ pieces (left, right)
     straps: list = field(default_factory=list)  # (centre x, net) of each contact column
     contact_rows: list = field(default_factory=list)  # bottom y of each contact in a column
-    tracks: dict = field(default_factory=dict)  # net: centre y
+    tracks: dict = field(default_factory=dict)  # (side, net): [centre y]
+    extent: tuple = None  # the row with its implant, straps and tracks, once routed
 
     @property
     def activ_box(self):
@@ -88,6 +89,7 @@ def route_row(cell, row):
     A strap runs to the farthest track of its net and drops a Via1 on each track of that net that it meets.
     """
     plan = row.plan
+    first_wire = len(cell.wires)
     via, endcap = plan.value("V1.a"), plan.value("V1.c1")
     top = plan.y + plan.w
     gate_nets = _order(row.gate_tracks, list(dict.fromkeys(finger.gate for finger in row.fingers)))
@@ -130,16 +132,26 @@ def route_row(cell, row):
         spans[key] = (left, right)
 
     # Stretch balanced groups to their common span
+    # A group balances on each side (gates, diffusions) that holds all of its nets.
     for group in row.balanced:
-        keys = [key for key in spans if key[1] in group]
-        if len(keys) != len(group):
+        sides = [[(side, net) for net in group] for side in ("gate", "diffusion")]
+        sides = [keys for keys in sides if all(key in spans for key in keys)]
+        if not sides:
             raise LayoutError(f"{cell.name}: balanced tracks {', '.join(group)} name nets that the row lacks")
-        common = (min(spans[key][0] for key in keys), max(spans[key][1] for key in keys))
-        spans.update(dict.fromkeys(keys, common))
+        for keys in sides:
+            common = (min(spans[key][0] for key in keys), max(spans[key][1] for key in keys))
+            spans.update(dict.fromkeys(keys, common))
 
     for key, (left, right) in spans.items():
         for y in plan.tracks[key]:
             cell.wires.append(Wire("Metal2", key[1], (left, y - TRACK // 2, right, y + TRACK // 2)))
+
+    # Record what the row covers, for rings and spacing at the level above
+    boxes = [wire.box for wire in cell.wires[first_wire:]] + [plan.poly_box(gate) for gate in plan.gates]
+    activ = plan.activ_box
+    boxes.append((activ[0] - plan.value("pSD.c"), activ[1] - plan.value("pSD.i1"), activ[2] + plan.value("pSD.c"),
+                  activ[3] + plan.value("pSD.i1")) if plan.polarity == "p" else activ)
+    plan.extent = (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
 def compile_cell(cell):
@@ -154,3 +166,58 @@ def compile_cell(cell):
         cell.devices[name].fingers = count
     cell.compiled = snapshot(cell)
     return cell
+
+
+# Stack rows
+
+def track_counts(cell, row):
+    """The number of gate tracks above a row and of diffusion tracks below it."""
+    gates = list(dict.fromkeys(finger.gate for finger in row.fingers))
+    diffusions = list(dict.fromkeys(net for finger in row.fingers for net in (finger.left, finger.right)))
+    return len(_order(row.gate_tracks, gates)), len(_order(row.diffusion_tracks, diffusions))
+
+
+def row_width(cell, row):
+    """The Activ length of a row, from a plan of a copy of it."""
+    trial = Row(row.fingers)
+    return plan_row(cell, trial).activ_box[2]
+
+
+def stack(cell, rows, ring_room=True):
+    """Place rows from the bottom up, centred on x = 0, with room for the tracks between them.
+
+    Where an NMOS row meets a PMOS row, ring_room leaves space for an n ring around the PMOS side
+    (margin, ring, its well and the well's space to N+ Activ), drawn at the level above.
+    """
+    y = 0
+    below = None
+    for row in rows:
+        if not row.fingers or any(finger.device not in cell.devices for finger in row.fingers):
+            raise LayoutError(f"{cell.name}: a stacked row is empty or names a device that the cell lacks")
+        polarity = rules.MODELS[cell.devices[row.fingers[0].device].model][1]
+        gates, diffusions = track_counts(cell, row)
+        under = FIRST_TRACK + (diffusions - 1) * TRACK_PITCH + TRACK // 2
+        over = FIRST_TRACK + (gates - 1) * TRACK_PITCH + TRACK // 2
+        if below is not None:
+            last_polarity, last_over = below
+            gap = last_over + TRACK_PITCH - TRACK + under
+            if ring_room and polarity != last_polarity:
+                p_side, n_side = (last_over, under) if last_polarity == "p" else (under, last_over)
+                p_side = max(p_side, rules.value("pSD.i1"))
+                gap = p_side + RING_MARGIN + TAP_WIDTH + max(rules.value("NW.e1") + rules.value("NW.d1"), rules.value("M1.b") + n_side)
+            y += -(-gap // rules.GRID) * rules.GRID
+        row.x = -(row_width(cell, row) // 2 // rules.GRID * rules.GRID)
+        row.y = y
+        y += cell.devices[row.fingers[0].device].w
+        below = (polarity, over)
+        cell.rows.append(row)
+
+
+def polarity_extent(cell, polarity):
+    """The box around the routed rows of one polarity and the wires that lie in their band."""
+    boxes = [row.plan.extent for row in cell.rows if row.plan is not None and row.plan.polarity == polarity]
+    if not boxes:
+        raise LayoutError(f"{cell.name} has no routed {polarity} row")
+    bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
+    boxes += [wire.box for wire in cell.wires if wire.layer in ("Metal1", "Metal2") and wire.box[1] >= bottom and wire.box[3] <= top]
+    return (min(box[0] for box in boxes), bottom, max(box[2] for box in boxes), top)
