@@ -60,3 +60,21 @@ def unit_fingers(sequence, devices, fingers_per_unit=2, dummy_device=None):
             ends = (device.s, device.d) if index % 2 == 0 else (device.d, device.s)
             fingers.append(Finger(device.name, device.g, *ends))
     return fingers, dummies
+
+
+def centred(units_a, units_b, a="A", b="B"):
+    """A sequence that is its own mirror image, so that both devices share a centroid: ABBA for two
+    units each, BBBBABBBB for one unit of A and eight of B.
+
+    A device with an odd count takes the middle, so at most one count may be odd.
+    """
+    if units_a < 1 or units_b < 1:
+        raise LayoutError(f"a centred sequence needs at least one unit of each device, got {units_a} and {units_b}")
+    if units_a % 2 and units_b % 2:
+        raise LayoutError(f"{units_a} and {units_b} units are both odd, so no sequence is its own mirror image")
+    half_a, half = units_a // 2, (units_a + units_b) // 2
+    # Spread A's units evenly over the half, starting at its outer end
+    places = {index * half // half_a for index in range(half_a)} if half_a else set()
+    left = [a if index in places else b for index in range(half)]
+    middle = [a] if units_a % 2 else [b] if units_b % 2 else []
+    return left + middle + left[::-1]

@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from . import patterns, rules, sizes
-from .cell import Cell, Device, Instance, LayoutError, Port, Ring, Row, TapRow, ring_outer
-from .compiler import compile_cell
+from .cell import Cell, Device, Finger, Instance, LayoutError, Port, Ring, Row, TapRow, ring_outer
+from .compiler import compile_cell, stack
+from .router import Router
 from .tiler import layout_of
 
 EXTENT_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "pSD")
@@ -21,8 +22,7 @@ def extent(cell, layers=EXTENT_LAYERS, well=False):
 
 def placed_extent(instance, layers=EXTENT_LAYERS, well=False):
     """The extent of a placed cell, in the coordinates of the cell that places it."""
-    left, bottom, right, top = extent(instance.cell, layers, well)
-    return (left + instance.x, bottom + instance.y, right + instance.x, top + instance.y)
+    return instance.box(extent(instance.cell, layers, well))
 
 
 def snap(value):
@@ -90,10 +90,13 @@ def taps(name, kind, net, x, y, length, width=sizes.TAP_WIDTH, pitch=0):
     return compile_cell(cell)
 
 
-def place(cell, child, x=0, y=0, nets=None, name=None):
-    """Place child in cell, its ports on nets of the same names unless nets maps them, and return the instance."""
+def place(cell, child, x=0, y=0, nets=None, name=None, mirrored=False):
+    """Place child in cell, its ports on nets of the same names unless nets maps them, and return the instance.
+
+    A mirrored child is reflected about its own y axis, then shifted by x and y.
+    """
     mapping = {port: port for port in child.port_names()} | (nets or {})
-    instance = Instance(child, x, y, mapping, name or f"X{len(cell.instances) + 1}")
+    instance = Instance(child, x, y, mapping, name or f"X{len(cell.instances) + 1}", mirrored)
     cell.instances.append(instance)
     return instance
 
@@ -101,6 +104,184 @@ def place(cell, child, x=0, y=0, nets=None, name=None):
 def relabel(cell, instance):
     """Copy a placed cell's port labels into cell, under the nets that they meet there."""
     for port in instance.cell.ports:
-        cell.ports.append(Port(instance.nets[port.name], port.layer, port.x + instance.x, port.y + instance.y))
+        cell.ports.append(Port(instance.nets[port.name], port.layer, *instance.point(port.x, port.y)))
 
 
+
+
+def dummy_maker(cell, model, w, length, gate, diffusion, body, prefix="MD"):
+    """A function that adds the index-th dummy finger: gate tied off, both diffusions on one net."""
+    def make(index):
+        return cell.add_device(Device(f"{prefix}{index + 1}", model, w, length, d=diffusion, g=gate, s=diffusion, b=body, dummy=True))
+    return make
+
+
+def off_net(model, nets):
+    """The supply that turns a device of model off: VDD for a PMOS, VSS for an NMOS."""
+    return nets["VDD"] if rules.MODELS[model][1] == "p" else nets["VSS"]
+
+
+def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(1, 8), dummies=1, pattern=patterns.centred):
+    """A current mirror: the diode MA (IN on gate and drain) and MB (OUT) at ratio, in units of two fingers
+    of width each around a shared drain, so that every unit ends on the common source S.
+
+    The sequence is centred (BBBBABBBB for 1:8, ABBA for 2:2) with one dummy finger per end by default,
+    its gate on S, which turns it off. The body is a port of its own, BULK.
+    """
+    cell = Cell(name)
+    a = cell.add_device(Device("MA", model, width, length, d="IN", g="IN", s="S", b="BULK"))
+    b = cell.add_device(Device("MB", model, width, length, d="OUT", g="IN", s="S", b="BULK"))
+    sequence = patterns.with_dummies(pattern(*ratio), dummies)
+    fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy_maker(cell, model, width, length, "S", "S", "BULK"))
+    cell.rows.append(Row(fingers, gate_tracks=["IN"], diffusion_tracks=["S", "IN", "OUT"]))
+    cell.matched.append(["MA", "MB"])
+    compile_cell(cell)
+
+    # Join the diode's gate to its drain, and the dummy gates to the source
+    join_all(cell, ["IN", "S"])
+    label_tracks(cell, ["IN", "OUT", "S"])
+    return cell
+
+
+def pair_row(cell, names, model, width, length, nets, units=1, dummy_gate=None, dummy_diffusion=None, body="VNB"):
+    """A common-centroid row (ABBA and repeats) of two devices, with nets (drain, gate, source) for A and B,
+    in units of two fingers around the drain, with a dummy finger at each end."""
+    (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = nets
+    a = cell.add_device(Device(names[0], model, width, length, d=drain_a, g=gate_a, s=source_a, b=body))
+    b = cell.add_device(Device(names[1], model, width, length, d=drain_b, g=gate_b, s=source_b, b=body))
+    sequence = patterns.with_dummies(patterns.abba(2 * units, 2 * units), 1)
+    maker = dummy_maker(cell, model, width, length, dummy_gate, dummy_diffusion, body, prefix=f"{names[0]}D")
+    fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, maker)
+    cell.matched.append(list(names))
+    return Row(fingers, gate_tracks=[gate_a, gate_b], balanced=[[gate_a, gate_b], [drain_a, drain_b]])
+
+
+def single_row(cell, devices, model, width, length, body):
+    """A row of devices in order, each (name, drain, gate, source, fingers). A device's fingers
+    alternate from its source, so an even count ends on the source again."""
+    fingers = []
+    for name, drain, gate, source, count in devices:
+        cell.add_device(Device(name, model, width, length, d=drain, g=gate, s=source, b=body))
+        for index in range(count):
+            fingers.append(Finger(name, gate, *((source, drain) if index % 2 == 0 else (drain, source))))
+    return Row(fingers)
+
+
+def join_all(cell, nets):
+    """Join the tracks of each net across rows, the net with the shortest common run first."""
+    router = Router(cell)
+    for net in sorted(nets, key=router.span):
+        router.join(net)
+
+
+def latch(name="latch", input_size=(2000, 1000), cross_n=(1000, 1000), cross_p=(1000, 1000), tail=(2000, 1000),
+          reset=(1000, 500), units=1):
+    """The regenerative latch: an NMOS input pair on a clocked tail, cross-coupled NMOS and PMOS pairs, and
+    PMOS switches that pull both latch nodes and both input-pair drains to VDD while CK is low.
+
+    Each size is (finger width, length) in nm. The pairs are ABBA rows with dummies, in units of two fingers.
+    LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports of their own (VPB, VNB).
+    """
+    cell = Cell(name)
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+
+    # Order the reset switches DIP, LP, LN, DIN about the middle, sharing VDD between them
+    for device, drain in (("MR1", "LP"), ("MR2", "LN"), ("MR3", "DIP"), ("MR4", "DIN")):
+        cell.add_device(Device(device, pmos, *reset, d=drain, g="CK", s="VDD", b="VPB"))
+    reset_row = Row([Finger("MR3", "CK", "DIP", "VDD"), Finger("MR1", "CK", "VDD", "LP"), Finger("MR1", "CK", "LP", "VDD"),
+                     Finger("MR2", "CK", "VDD", "LN"), Finger("MR2", "CK", "LN", "VDD"), Finger("MR4", "CK", "VDD", "DIN")])
+    rows = [
+        single_row(cell, [("MT", "LT", "CK", "VSS", 2)], nmos, *tail, "VNB"),
+        pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), units, "VSS", "LT"),
+        pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), units, "VSS", "VSS"),
+        reset_row,
+        pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), units, "VDD", "VDD", body="VPB"),
+    ]
+    stack(cell, rows)
+    compile_cell(cell)
+    join_all(cell, ["LT", "DIP", "DIN", "LP", "LN", "CK", "VSS", "VDD"])
+
+    # Label the input pair's drains too, so that the centroid check can name the pair's devices
+    label_tracks(cell, ["INP", "INN", "LP", "LN", "DIP", "DIN", "CK", "VDD", "VSS"])
+    return cell
+
+
+def two_rows(name, devices, rows, joined, labels):
+    """A cell of stacked rows from the bottom up, with nets joined across rows and tracks labelled.
+
+    devices are Device records; rows are lists of (device, gate, left, right) fingers.
+    """
+    cell = Cell(name)
+    for device in devices:
+        cell.add_device(device)
+    stack(cell, [Row([Finger(*finger) for finger in row]) for row in rows])
+    compile_cell(cell)
+    join_all(cell, joined)
+    label_tracks(cell, labels)
+    return cell
+
+
+def tgate(name="tgate", n_size=(1000, 500), p_size=(2000, 500), fingers=2):
+    """A transmission gate between A and B: an NMOS on EN below a PMOS on ENB, each of fingers around B.
+
+    Sizes are (finger width, length) in nm. Bodies are ports of their own (VPB, VNB).
+    """
+    if fingers % 2:
+        raise LayoutError(f"{name}: {fingers} fingers is odd, and each device starts and ends on A")
+    n = Device("MN", "sg13_hv_nmos", *n_size, d="B", g="EN", s="A", b="VNB")
+    p = Device("MP", "sg13_hv_pmos", *p_size, d="B", g="ENB", s="A", b="VPB")
+    rows = [[(device.name, device.g, *(("A", "B") if index % 2 == 0 else ("B", "A"))) for index in range(fingers)] for device in (n, p)]
+    return two_rows(name, [n, p], rows, ["A", "B"], ["A", "B", "EN", "ENB"])
+
+
+LOGIC_N = (1000, 450)
+LOGIC_P = (2000, 400)
+
+
+def inv(name="inv", n_size=LOGIC_N, p_size=LOGIC_P):
+    devices = [Device("MN", "sg13_hv_nmos", *n_size, d="Y", g="A", s="VSS", b="VNB"),
+               Device("MP", "sg13_hv_pmos", *p_size, d="Y", g="A", s="VDD", b="VPB")]
+    rows = [[("MN", "A", "VSS", "Y")], [("MP", "A", "VDD", "Y")]]
+    return two_rows(name, devices, rows, ["A", "Y"], ["A", "Y", "VDD", "VSS"])
+
+
+def nand2(name="nand2", n_size=LOGIC_N, p_size=LOGIC_P):
+    """Y = NAND(A, B): NMOS in series from VSS through X, PMOS in parallel sharing Y."""
+    devices = [Device("MNA", "sg13_hv_nmos", *n_size, d="X", g="A", s="VSS", b="VNB"),
+               Device("MNB", "sg13_hv_nmos", *n_size, d="Y", g="B", s="X", b="VNB"),
+               Device("MPA", "sg13_hv_pmos", *p_size, d="Y", g="A", s="VDD", b="VPB"),
+               Device("MPB", "sg13_hv_pmos", *p_size, d="Y", g="B", s="VDD", b="VPB")]
+    rows = [[("MNA", "A", "VSS", "X"), ("MNB", "B", "X", "Y")], [("MPA", "A", "VDD", "Y"), ("MPB", "B", "Y", "VDD")]]
+    return two_rows(name, devices, rows, ["A", "B", "Y"], ["A", "B", "Y", "VDD", "VSS"])
+
+
+def nor2(name="nor2", n_size=LOGIC_N, p_size=LOGIC_P):
+    """Y = NOR(A, B): NMOS in parallel sharing Y, PMOS in series from VDD through X."""
+    devices = [Device("MNA", "sg13_hv_nmos", *n_size, d="Y", g="A", s="VSS", b="VNB"),
+               Device("MNB", "sg13_hv_nmos", *n_size, d="Y", g="B", s="VSS", b="VNB"),
+               Device("MPA", "sg13_hv_pmos", *p_size, d="X", g="A", s="VDD", b="VPB"),
+               Device("MPB", "sg13_hv_pmos", *p_size, d="Y", g="B", s="X", b="VPB")]
+    rows = [[("MNA", "A", "VSS", "Y"), ("MNB", "B", "Y", "VSS")], [("MPA", "A", "VDD", "X"), ("MPB", "B", "X", "Y")]]
+    return two_rows(name, devices, rows, ["A", "B", "Y"], ["A", "B", "Y", "VDD", "VSS"])
+
+
+def starved(name="starved", n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 2000), p_bias=(1000, 2000)):
+    """A current-starved inverter: A to Y, with its pull-down current set by VBN and its pull-up by VBP.
+
+    The bias devices take their gates from mirrors of the bias current, so the delay tracks it.
+    """
+    devices = [Device("MNS", "sg13_hv_nmos", *n_bias, d="XN", g="VBN", s="VSS", b="VNB"),
+               Device("MN", "sg13_hv_nmos", *n_size, d="Y", g="A", s="XN", b="VNB"),
+               Device("MP", "sg13_hv_pmos", *p_size, d="Y", g="A", s="XP", b="VPB"),
+               Device("MPS", "sg13_hv_pmos", *p_bias, d="XP", g="VBP", s="VDD", b="VPB")]
+    rows = [[("MNS", "VBN", "VSS", "XN")], [("MN", "A", "XN", "Y")], [("MP", "A", "XP", "Y")], [("MPS", "VBP", "VDD", "XP")]]
+    return two_rows(name, devices, rows, ["XN", "XP", "A", "Y"], ["A", "Y", "VBN", "VBP", "VDD", "VSS"])
+
+
+def mirrored_pair(cell, child, gap, left_nets, right_nets, names=("XL", "XR")):
+    """Place child left of x = 0 and its mirror image right of it, gap apart, and return both instances."""
+    right_edge = extent(child, well=True)[2]
+    shift = snap(right_edge + gap // 2 + rules.GRID)
+    left = place(cell, child, -shift, 0, left_nets, names[0])
+    right = place(cell, child, shift, 0, right_nets, names[1], mirrored=True)
+    return left, right

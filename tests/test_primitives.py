@@ -1,0 +1,186 @@
+# Primitive tests: sequences, device tables and the logic of the gates
+
+import itertools
+
+import pytest
+
+from pawtile import patterns, primitives, rules
+from pawtile.cell import LayoutError
+
+
+def sequence_of(cell, row=0):
+    """The row's fingers as letters: A and B for the matched pair in order, D for a dummy."""
+    first, second = cell.matched[0]
+    letters = {first: "A", second: "B"}
+    return "".join("D" if cell.devices[finger.device].dummy else letters.get(finger.device, "?")
+                   for finger in cell.rows[row].fingers)
+
+
+# Centred sequences
+
+@pytest.mark.parametrize("units, expected", [
+    ((1, 8), "BBBBABBBB"),
+    ((2, 2), "ABBA"),
+    ((2, 4), "ABBBBA"),
+    ((4, 4), "ABABBABA"),
+    ((3, 4), "ABBABBA"),
+])
+def test_centred_sequence(units, expected):
+    sequence = "".join(patterns.centred(*units))
+    assert sequence == expected
+    assert sequence == sequence[::-1]
+
+
+@pytest.mark.parametrize("units", [(1, 3), (3, 1), (0, 2), (2, 0)])
+def test_centred_sequence_refuses(units):
+    with pytest.raises(LayoutError):
+        patterns.centred(*units)
+
+
+# Mirror
+
+@pytest.mark.parametrize("model", ["sg13_hv_pmos", "sg13_hv_nmos"])
+def test_mirror_one_to_eight(model):
+    cell = primitives.mirror("m", model, 2000, 2000, (1, 8))
+
+    # Units of two fingers: D AA BB.. one dummy finger at each end
+    assert sequence_of(cell) == "D" + "BB" * 4 + "AA" + "BB" * 4 + "D"
+    devices = cell.devices
+    assert devices["MA"].fingers == 2 and devices["MB"].fingers == 16
+    assert (devices["MA"].d, devices["MA"].g, devices["MA"].s) == ("IN", "IN", "S")
+    assert (devices["MB"].d, devices["MB"].g, devices["MB"].s) == ("OUT", "IN", "S")
+    dummies = [device for device in devices.values() if device.dummy]
+    assert len(dummies) == 2
+    assert all(device.g == device.d == device.s == "S" for device in dummies)
+    assert {device.b for device in devices.values()} == {"BULK"}
+    assert sorted(cell.labelled()) == ["IN", "OUT", "S"]
+
+
+def test_mirror_two_to_two_is_abba():
+    cell = primitives.mirror("m", "sg13_hv_nmos", 2000, 2000, (2, 2))
+    assert sequence_of(cell) == "DAABBBBAAD"
+
+
+def test_mirror_with_both_counts_odd_is_refused():
+    with pytest.raises(LayoutError, match="both odd"):
+        primitives.mirror("m", "sg13_hv_pmos", 2000, 2000, (1, 3))
+
+
+# Latch
+
+LATCH = {
+    # device: (model polarity, drain, gate, source)
+    "MT": ("n", "LT", "CK", "VSS"),
+    "MIA": ("n", "DIP", "INP", "LT"), "MIB": ("n", "DIN", "INN", "LT"),
+    "MNA": ("n", "LP", "LN", "DIP"), "MNB": ("n", "LN", "LP", "DIN"),
+    "MPA": ("p", "LP", "LN", "VDD"), "MPB": ("p", "LN", "LP", "VDD"),
+    "MR1": ("p", "LP", "CK", "VDD"), "MR2": ("p", "LN", "CK", "VDD"),
+    "MR3": ("p", "DIP", "CK", "VDD"), "MR4": ("p", "DIN", "CK", "VDD"),
+}
+
+
+def test_latch_devices():
+    cell = primitives.latch()
+    found = {name: (rules.MODELS[device.model][1], device.d, device.g, device.s)
+             for name, device in cell.devices.items() if not device.dummy}
+    assert found == LATCH
+    for name, device in cell.devices.items():
+        assert device.b == ("VPB" if rules.MODELS[device.model][1] == "p" else "VNB"), name
+
+    # Three matched pairs, each a centred row with a dummy at each end; the tail and the reset row are single
+    assert sorted(map(tuple, cell.matched)) == [("MIA", "MIB"), ("MNA", "MNB"), ("MPA", "MPB")]
+    for row in (1, 2, 4):
+        letters = "".join("D" if cell.devices[finger.device].dummy else finger.device[-1] for finger in cell.rows[row].fingers)
+        assert letters == "DAABBBBAAD"
+
+
+def test_latch_dummies_are_off():
+    cell = primitives.latch()
+    for device in cell.devices.values():
+        if device.dummy:
+            off = "VDD" if rules.MODELS[device.model][1] == "p" else "VSS"
+            assert device.g == off, device
+
+
+# Transmission gate
+
+def test_tgate_devices():
+    cell = primitives.tgate(fingers=4)
+    assert {name: (device.d, device.g, device.s, device.fingers) for name, device in cell.devices.items()} == {
+        "MN": ("B", "EN", "A", 4), "MP": ("B", "ENB", "A", 4)}
+    for row in cell.rows:
+        assert row.fingers[0].left == "A" and row.fingers[-1].right == "A"
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_tgate_odd_fingers_are_refused(fingers):
+    with pytest.raises(LayoutError, match="odd"):
+        primitives.tgate(fingers=fingers)
+
+
+# Logic, judged at switch level from the device table
+
+def levels(cell, inputs):
+    """The level of every net that a conducting path joins to VDD or VSS, with inputs held.
+
+    An NMOS conducts with its gate at 1 and a PMOS with its gate at 0. A net reached from both
+    supplies is a fight, which the caller sees as the level 'X'.
+    """
+    held = {"VDD": 1, "VSS": 0, **inputs}
+    found = {}
+    for supply in ("VDD", "VSS"):
+        reached, frontier = {supply}, [supply]
+        while frontier:
+            net = frontier.pop()
+            for device in cell.devices.values():
+                polarity = rules.MODELS[device.model][1]
+                gate = held.get(device.g)
+                if gate is None or gate != (1 if polarity == "n" else 0):
+                    continue
+                for here, there in ((device.d, device.s), (device.s, device.d)):
+                    if here == net and there not in reached and there not in inputs:
+                        reached.add(there)
+                        frontier.append(there)
+        for net in reached:
+            found[net] = "X" if net in found and found[net] != held[supply] else held[supply]
+    return found
+
+
+@pytest.mark.parametrize("maker, function", [
+    (primitives.inv, lambda a: 1 - a),
+    (primitives.nand2, lambda a, b: 1 - (a & b)),
+    (primitives.nor2, lambda a, b: 1 - (a | b)),
+])
+def test_logic_truth_table(maker, function):
+    cell = maker()
+    names = ["A", "B"][:function.__code__.co_argcount]
+    for values in itertools.product((0, 1), repeat=len(names)):
+        found = levels(cell, dict(zip(names, values)))
+        assert found.get("Y") == function(*values), (values, found.get("Y"))
+
+
+def test_logic_is_thick_oxide():
+    for maker in (primitives.inv, primitives.nand2, primitives.nor2, primitives.starved):
+        assert {device.model for device in maker().devices.values()} == {"sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def test_starved_inverts_when_biased_and_floats_when_not():
+    cell = primitives.starved()
+    for a in (0, 1):
+        assert levels(cell, {"A": a, "VBN": 1, "VBP": 0}).get("Y") == 1 - a
+
+    # With both bias devices off, nothing drives Y: the current comes only through the bias inputs
+    for a in (0, 1):
+        assert "Y" not in levels(cell, {"A": a, "VBN": 0, "VBP": 1})
+
+
+def test_switch_level_model_sees_a_fight():
+    """The model itself: a cell with Y pulled both ways reads X, in either device order."""
+    from pawtile.cell import Cell, Device
+    for order in ((0, 1), (1, 0)):
+        cell = Cell("fight")
+        devices = [Device("MN", "sg13_hv_nmos", 1000, 450, d="Y", g="A", s="VSS", b="VSS"),
+                   Device("MP", "sg13_hv_pmos", 1000, 450, d="Y", g="B", s="VDD", b="VDD")]
+        for index in order:
+            cell.add_device(devices[index])
+        assert levels(cell, {"A": 1, "B": 0})["Y"] == "X"
