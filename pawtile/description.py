@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from . import rules
 from .cell import KINDS, all_cells
 
 
@@ -23,8 +24,8 @@ def matched_groups(top):
             members = []
             for path in group:
                 device, mapping = resolve(cell, path, nets)
-                members.append({"device": prefix + path, "gate": mapping(device.g), "drain": mapping(device.d),
-                                "fingers": device.fingers})
+                members.append({"device": prefix + path, "polarity": rules.MODELS[device.model][1], "gate": mapping(device.g),
+                                "drain": mapping(device.d), "fingers": device.fingers})
             groups.append(members)
         for instance in cell.instances:
             walk(instance.cell, f"{prefix}{instance.name}/", outer(instance, nets))
@@ -87,6 +88,8 @@ def read(path):
         for member in group:
             if not isinstance(member, dict) or not all(text(member.get(key)) for key in ("device", "gate", "drain")):
                 raise DescriptionError(f"{path.name}: a member needs a device, a gate and a drain net, got {member!r}")
+            if member.get("polarity") not in KINDS:
+                raise DescriptionError(f"{path.name}: a member needs its polarity, p or n, got {member!r}")
             if not isinstance(member.get("fingers"), int) or member["fingers"] < 1:
                 raise DescriptionError(f"{path.name}: a member needs its count of fingers, got {member!r}")
     return data

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from tests.cases import centroid_cases as cases
-from pawtile import patterns, rules
+from pawtile import patterns, primitives, rules
 from pawtile.checks import centroid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,11 +136,63 @@ def test_mirror_abab_fails_and_abba_passes(tmp_path, capsys):
         assert result.dx == (0 if passed else 2 * pitch)
 
 
+@pytest.mark.parametrize("model, ratio, pattern, passed", [
+    ("sg13_hv_pmos", (1, 8), patterns.centred, True),
+    ("sg13_hv_nmos", (1, 8), patterns.centred, True),
+    ("sg13_hv_pmos", (2, 2), patterns.centred, True),
+    ("sg13_hv_nmos", (2, 2), patterns.centred, True),
+    ("sg13_hv_pmos", (2, 2), patterns.interleave, False),
+    ("sg13_hv_nmos", (2, 2), patterns.interleave, False),
+])
+def test_mirror_primitive(tmp_path, capsys, model, ratio, pattern, passed):
+    cell = primitives.mirror("mirror", model, 2000, 1000, ratio, pattern=pattern)
+    cases.write_case(cell, tmp_path)
+    status, output = run_check(tmp_path, capsys)
+    result = centroid.check_folder(tmp_path)[0]
+    assert [one.fingers for one in result.centroids] == [2 * ratio[0], 2 * ratio[1]]
+    assert (status == 0) is passed and (FAILED in output) is not passed
+    assert result.passed is passed
+    if not passed:
+        # DAABBAABBD puts the diode's centroid two pitches left of the output's
+        _, pitch = hand_centres()
+        assert result.dx == 2 * pitch
+
+
+def test_latch_primitive_passes(tmp_path, capsys):
+    cases.write_case(primitives.latch(), tmp_path)
+    status, output = run_check(tmp_path, capsys)
+    assert status == 0, output
+    assert output.splitlines()[-1] == "centroid check passed: 3 groups"
+    names = {tuple(sorted(one.device for one in result.centroids)) for result in centroid.check_folder(tmp_path)}
+    assert names == {("MIA", "MIB"), ("MNA", "MNB"), ("MPA", "MPB")}
+
+
+def test_latch_in_aabb_rows_fails(tmp_path, capsys, monkeypatch):
+    """The latch's pairs drawn AABB instead of ABBA, by replacing the pattern for this test only."""
+    monkeypatch.setattr(patterns, "abba", patterns.aabb)
+    cases.write_case(primitives.latch(), tmp_path)
+    status, output = run_check(tmp_path, capsys)
+    assert status == 1
+    assert f"{FAILED}: 3 groups off centre" in output
+
+
 def test_diode_is_found_by_gate_and_drain():
-    fingers = [centroid.Finger(1, "BIAS", ("VDD", "BIAS"), Fraction(1), Fraction(0), Fraction(0)),
-               centroid.Finger(2, "BIAS", ("OUTB", "VDD"), Fraction(1), Fraction(1), Fraction(0))]
-    assert [one.device for one in centroid.member_fingers(fingers, {"gate": "BIAS", "drain": "BIAS"})] == [1]
-    assert [one.device for one in centroid.member_fingers(fingers, {"gate": "BIAS", "drain": "OUTB"})] == [2]
+    fingers = [centroid.Finger(1, "BIAS", ("VDD", "BIAS"), Fraction(1), Fraction(0), Fraction(0), "p"),
+               centroid.Finger(2, "BIAS", ("OUTB", "VDD"), Fraction(1), Fraction(1), Fraction(0), "p")]
+    assert [one.device for one in centroid.member_fingers(fingers, {"polarity": "p", "gate": "BIAS", "drain": "BIAS"})] == [1]
+    assert [one.device for one in centroid.member_fingers(fingers, {"polarity": "p", "gate": "BIAS", "drain": "OUTB"})] == [2]
+    assert centroid.member_fingers(fingers, {"polarity": "n", "gate": "BIAS", "drain": "OUTB"}) == []
+
+
+# Tell the two pairs of a latch apart, which share their gate and drain nets
+
+@pytest.mark.parametrize("order", [("n", "p"), ("p", "n")])
+def test_polarity_parts_the_latch_pairs(order):
+    fingers = [centroid.Finger(index, "LN", ("VDD" if polarity == "p" else "DIP", "LP"), Fraction(1), Fraction(index), Fraction(0), polarity)
+               for index, polarity in enumerate(order)]
+    for polarity in ("n", "p"):
+        found = centroid.member_fingers(fingers, {"polarity": polarity, "gate": "LN", "drain": "LP"})
+        assert [one.polarity for one in found] == [polarity]
 
 
 def test_poly_over_well_tie_is_no_nmos(tmp_path):
@@ -159,8 +211,9 @@ def test_shorted_or_split_net_fails():
 
 
 def test_members_that_share_fingers_fail():
-    fingers = [centroid.Finger(1, "BIAS", ("VDD", "OUTA"), Fraction(1), Fraction(0), Fraction(0))]
-    group = [{"device": "MA", "gate": "BIAS", "drain": "OUTA"}, {"device": "MB", "gate": "BIAS", "drain": "VDD"}]
+    fingers = [centroid.Finger(1, "BIAS", ("VDD", "OUTA"), Fraction(1), Fraction(0), Fraction(0), "p")]
+    group = [{"device": "MA", "polarity": "p", "gate": "BIAS", "drain": "OUTA"},
+             {"device": "MB", "polarity": "p", "gate": "BIAS", "drain": "VDD"}]
     names = {"BIAS": 1, "VDD": 1, "OUTA": 1}
     with pytest.raises(centroid.CentroidError, match="claim the same fingers"):
         centroid.check_group("shared", fingers, names, group)
@@ -200,7 +253,7 @@ def no_matched_key(description):
 
 
 @pytest.mark.parametrize("change, message", [
-    (unmatched_drain, "MA matches no finger with gate INP and a diffusion on DN"),
+    (unmatched_drain, "MA matches no p-channel finger with gate INP and a diffusion on DN"),
     (unknown_gate, "net NONET is missing from the layout"),
     (single_member, "at least two members"),
     (no_matched_key, "no list of matched groups"),
@@ -279,7 +332,7 @@ def test_cli_passes_on_build(tmp_path):
     assert check.returncode == 0
     assert FAILED not in check.stdout + check.stderr
     assert "cc_pair_test: XPAIR/MA (INP, DP, 4 fingers)" in check.stdout
-    assert check.stdout.splitlines()[-1] == "centroid check passed: 1 group"
+    assert check.stdout.splitlines()[-1] == "centroid check passed: 6 groups"
 
 
 def test_aabb_fault_is_caught(tmp_path):

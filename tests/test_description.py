@@ -13,8 +13,8 @@ from pawtile.description import DescriptionError
 def test_test_cell_group_reaches_the_description():
     groups = description.describe(testcells.cc_pair_test())["matched"]
     print(json.dumps(groups))
-    assert groups == [[{"device": "XPAIR/MA", "gate": "INP", "drain": "DP", "fingers": 4},
-                       {"device": "XPAIR/MB", "gate": "INN", "drain": "DN", "fingers": 4}]]
+    assert groups == [[{"device": "XPAIR/MA", "polarity": "p", "gate": "INP", "drain": "DP", "fingers": 4},
+                       {"device": "XPAIR/MB", "polarity": "p", "gate": "INN", "drain": "DN", "fingers": 4}]]
 
 
 def test_group_across_instances_is_kept_on_top_nets():
@@ -25,8 +25,8 @@ def test_group_across_instances_is_kept_on_top_nets():
     top.matched.append([f"{left.name}/M1", f"{right.name}/M1"])
     groups = description.describe(compile_cell(top))["matched"]
     print(json.dumps(groups))
-    assert groups == [[{"device": "XA/M1", "gate": "G", "drain": "OUTA", "fingers": 2},
-                       {"device": "XB/M1", "gate": "G", "drain": "OUTB", "fingers": 2}]]
+    assert groups == [[{"device": "XA/M1", "polarity": "n", "gate": "G", "drain": "OUTA", "fingers": 2},
+                       {"device": "XB/M1", "polarity": "n", "gate": "G", "drain": "OUTB", "fingers": 2}]]
 
 
 def test_rings_are_listed_once():
@@ -62,7 +62,9 @@ def test_folder_entries_fail_on_a_lone_file(tmp_path, removed, message):
 @pytest.mark.parametrize("text, message", [
     ("[1, 2", "is not valid JSON"),
     ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "gate": "G", "drain": "D", "fingers": 1}]]}', "at least two members"),
-    ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "gate": "G", "drain": "D", "fingers": 0}, {}]]}', "count of fingers"),
+    ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "polarity": "p", "gate": "G", "drain": "D", "fingers": 0}, {}]]}', "count of fingers"),
+    ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "gate": "G", "drain": "D", "fingers": 1}, {}]]}', "its polarity"),
+    ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "polarity": "x", "gate": "G", "drain": "D", "fingers": 1}, {}]]}', "its polarity"),
     ('{"top": "one", "rings": [], "matched": [[{"device": "MA", "gate": "G"}, {}]]}', "a device, a gate and a drain"),
 ])
 def test_garbled_description_fails(tmp_path, text, message):

@@ -14,7 +14,7 @@ from .. import description, rules
 from ..description import DescriptionError
 
 LIMIT_NM = 5  # widest centroid offset of a matched group, in x and in y separately
-LABEL_LAYERS = ("Metal1.text", "Metal2.text")
+LABEL_LAYERS = ("Metal1.text", "Metal2.text", "Metal3.text")
 
 
 class CentroidError(Exception):
@@ -29,6 +29,7 @@ class Finger:
     area: Fraction  # nm2
     x: Fraction  # centre of the channel, nm
     y: Fraction
+    polarity: str = ""  # "p" or "n"
 
 
 @dataclass
@@ -141,7 +142,7 @@ def extract_fingers(path, top_name):
     # Load the layers
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     drawn = {name: l2n.make_polygon_layer(layout.layer(*rules.LAYERS[name]), name)
-             for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")}
+             for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell")}
     texts = {name: l2n.make_text_layer(index, name) for name, index in scratch.items()}
     activ, poly = drawn["Activ"], drawn["GatPoly"]
 
@@ -159,13 +160,16 @@ def extract_fingers(path, top_name):
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"), {"SD": n_diffusion, "G": n_gate, "P": poly, "W": substrate})
 
     # Connect the nets
-    conductors = [p_diffusion, n_diffusion, p_gate, n_gate, poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"], drawn["Metal2"], drawn["NWell"]]
+    conductors = [p_diffusion, n_diffusion, p_gate, n_gate, poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"], drawn["Metal2"],
+                  drawn["Via2"], drawn["Metal3"], drawn["NWell"]]
     for region in conductors:
         l2n.connect(region)
     for lower, upper in ((p_diffusion, drawn["Cont"]), (n_diffusion, drawn["Cont"]), (poly, drawn["Cont"]),
                          (p_gate, poly), (n_gate, poly), (drawn["Cont"], drawn["Metal1"]),
                          (drawn["Metal1"], drawn["Via1"]), (drawn["Via1"], drawn["Metal2"]),
-                         (drawn["Metal1"], texts["Metal1.text"]), (drawn["Metal2"], texts["Metal2.text"])):
+                         (drawn["Metal2"], drawn["Via2"]), (drawn["Via2"], drawn["Metal3"]),
+                         (drawn["Metal1"], texts["Metal1.text"]), (drawn["Metal2"], texts["Metal2.text"]),
+                         (drawn["Metal3"], texts["Metal3.text"])):
         l2n.connect(lower, upper)
     l2n.connect_global(substrate, "SUBSTRATE")
     l2n.extract_netlist()
@@ -198,8 +202,9 @@ def extract_fingers(path, top_name):
             raise CentroidError(f"{path}: the gate of device {device.id()} has no channel area")
         device_class = device.device_class()
         diffusions = tuple(net_name(device.net_for_terminal(device_class.terminal_id(name))) for name in ("S", "D"))
+        polarity = {"PMOS": "p", "NMOS": "n"}[device_class.name]
         fingers.append(Finger(device.id(), net_name(terminal.net()), diffusions, area * nm_per_unit ** 2,
-                              moment_x / area * nm_per_unit, moment_y / area * nm_per_unit))
+                              moment_x / area * nm_per_unit, moment_y / area * nm_per_unit, polarity))
 
     names = Counter()
     for net in circuit.each_net():
@@ -222,8 +227,12 @@ def check_net(top, names, net):
 
 
 def member_fingers(fingers, member):
-    """The fingers of a member: its gate net on the gate and its drain net on either diffusion."""
-    return [finger for finger in fingers if finger.gate == member["gate"] and member["drain"] in finger.diffusions]
+    """The fingers of a member: its polarity, its gate net on the gate and its drain net on either diffusion.
+
+    The polarity parts a latch's NMOS and PMOS pairs, which share their gate and drain nets.
+    """
+    return [finger for finger in fingers if finger.gate == member["gate"] and member["drain"] in finger.diffusions
+            and finger.polarity == member["polarity"]]
 
 
 def centroid(member, fingers):
@@ -257,8 +266,8 @@ def check_group(top, fingers, names, group):
             check_net(top, names, net)
         found = member_fingers(fingers, member)
         if not found:
-            raise CentroidError(f"{top}: {member['device']} matches no finger with gate {member['gate']} "
-                                f"and a diffusion on {member['drain']}")
+            raise CentroidError(f"{top}: {member['device']} matches no {member['polarity']}-channel finger with gate "
+                                f"{member['gate']} and a diffusion on {member['drain']}")
         if "fingers" in member and len(found) != member["fingers"]:
             raise CentroidError(f"{top}: {member['device']} has {len(found)} fingers on gate {member['gate']} and drain "
                                 f"{member['drain']} in the layout, and {member['fingers']} in its description")
