@@ -1,15 +1,18 @@
 # Test cells of the primitives
 
 from . import patterns, rules, sizes
-from .cell import Cell, Device, Row, Wire, bounds, enlarged, ring_outer
-from .compiler import compile_cell
-from .primitives import cc_pair, extent, label_tracks, place, placed_extent, relabel, ring, snap, taps
+from .cell import Cell, Device, Port, Row, Wire, bounds, enlarged, ring_outer
+from .compiler import compile_cell, polarity_extent
+from .primitives import (cc_pair, extent, inv, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, place, placed_extent,
+                         relabel, ring, snap, starved, taps, tgate)
+from .router import Router, pin
 
 
-def strap_to_ring(cell, instance, net, ring_instance):
-    """Run net's Metal2 track of a placed cell sideways onto the left side of a placed ring, with a Via1 there."""
-    track = instance.cell.wire_of(net, "Metal2").box
-    track = (track[0] + instance.x, track[1] + instance.y, track[2] + instance.x, track[3] + instance.y)
+def strap_to_ring(cell, instance, port, ring_instance):
+    """Run the Metal2 track of a placed cell's port sideways onto the left side of a placed ring, with a Via1 there."""
+    net = instance.nets[port]
+    track = instance.cell.wire_of(port, "Metal2").box
+    track = instance.box(track)
     guard = ring_instance.cell.rings[0]
     x = ring_outer(guard)[0] + guard.width // 2 + ring_instance.x
     y = (track[1] + track[3]) // 2
@@ -75,4 +78,114 @@ def taps_test():
     return compile_cell(cell)
 
 
-TEST_CELLS = {"cc_pair_test": cc_pair_test, "ring_test": ring_test, "taps_test": taps_test}
+def guarded(name, child, supplies=("VDD", "VSS")):
+    """A two-polarity cell with an n ring on VDD around its PMOS rows and a p ring on VSS around everything.
+
+    The cell's bodies VPB and VNB go to the rings' nets, and its VDD and VSS tracks are strapped to the rings.
+    """
+    vdd, vss = supplies
+    cell = Cell(name)
+    inner = place(cell, child, nets={"VPB": vdd, "VNB": vss}, name="X1")
+    well_ring = place(cell, ring(f"{name}_nring", "n", vdd, enlarged(inner.box(polarity_extent(child, "p")), sizes.RING_MARGIN)),
+                      name="XNRING")
+    well = placed_extent(well_ring, ("Activ",), well=True)
+    hole = enlarged(bounds([well, placed_extent(inner)]), sizes.WELL_SPACE)
+    substrate_ring = place(cell, ring(f"{name}_pring", "p", vss, hole), name="XPRING")
+    for net, guard in ((vdd, well_ring), (vss, substrate_ring)):
+        if net in child.labelled():
+            strap_to_ring(cell, inner, net, guard)
+    for instance in (inner, well_ring, substrate_ring):
+        relabel(cell, instance)
+    return compile_cell(cell)
+
+
+def in_ring(name, child, kind, net):
+    """A one-polarity cell in a ring of kind on net, which ties its body and its source S."""
+    cell = Cell(name)
+    inner = place(cell, child, nets={"BULK": net, "S": net}, name="X1")
+    guard = place(cell, ring(f"{name}_ring", kind, net, enlarged(placed_extent(inner), sizes.RING_MARGIN)), name="XRING")
+    strap_to_ring(cell, inner, "S", guard)
+    relabel(cell, inner)
+    relabel(cell, guard)
+    return compile_cell(cell)
+
+
+def mirror_p_test():
+    """The comparator's 1:8 tail mirror, BBBBABBBB in sg13_hv_pmos, in its n ring on VDD."""
+    return in_ring("mirror_p_test", mirror("mirror_p", "sg13_hv_pmos", 2000, 2000, (1, 8)), "n", "VDD")
+
+
+def mirror_n_test():
+    """An NMOS mirror, ABBA, in a p ring on VSS."""
+    return in_ring("mirror_n_test", mirror("mirror_n", "sg13_hv_nmos", 2000, 2000, (2, 2)), "p", "VSS")
+
+
+def latch_test():
+    return guarded("latch_test", latch())
+
+
+def inv_test():
+    return guarded("inv_test", inv())
+
+
+def nand2_test():
+    return guarded("nand2_test", nand2())
+
+
+def nor2_test():
+    return guarded("nor2_test", nor2())
+
+
+def starved_test():
+    return guarded("starved_test", starved())
+
+
+def tgate_test():
+    """The comparator's series switches: a transmission gate from INP to GP and its mirror image from INN to GN.
+
+    EN and ENB are shared. GP and GN run as a mirrored pair on one channel, between shield tracks on VSS.
+    """
+    cell = Cell("tgate_test")
+    switch = tgate()
+    left, right = mirrored_pair(cell, switch, 2 * sizes.TRACK_PITCH, {"A": "INP", "B": "GP", "VPB": "VDD", "VNB": "VSS"},
+                                {"A": "INN", "B": "GN", "VPB": "VDD", "VNB": "VSS"})
+    router = Router(cell)
+
+    # Route the controls and the pair below the switches
+    floor = min(placed_extent(left)[1], placed_extent(right)[1]) - sizes.TRACK_PITCH
+    for index, net in enumerate(("EN", "ENB")):
+        router.route(net, [pin(left, net), pin(right, net)], floor - index * sizes.TRACK_PITCH)
+    channel = floor - 3 * sizes.TRACK_PITCH
+    inner = placed_extent(left)
+    router.route_mirrored(("GP", "GN"), [pin(left, "B")], 0, channel, span=[-2 * sizes.TRACK_PITCH],
+                          shield=("VSS", inner[0], -inner[0]))
+
+    # Ring the wells and the whole
+    wells = bounds([left.box(polarity_extent(switch, "p")), right.box(polarity_extent(switch, "p"))])
+    well_ring = place(cell, ring("tgate_test_nring", "n", "VDD", enlarged(wells, sizes.RING_MARGIN)), name="XNRING")
+    well = placed_extent(well_ring, ("Activ",), well=True)
+    wires = bounds(wire.box for wire in cell.wires)
+    hole = enlarged(bounds([well, placed_extent(left), placed_extent(right), wires]), sizes.WELL_SPACE)
+    hole = (min(hole[0], -hole[2]), hole[1], max(hole[2], -hole[0]), hole[3])
+    substrate_ring = place(cell, ring("tgate_test_pring", "p", "VSS", hole), name="XPRING")
+
+    # Tie the shields to the p ring on both sides
+    guard = substrate_ring.cell.rings[0]
+    sides = [ring_outer(guard)[0] + guard.width // 2, ring_outer(guard)[2] - guard.width // 2]
+    via = rules.value("V1.a")
+    for shield in [wire for wire in cell.wires if wire.net == "VSS" and wire.layer == "Metal2"]:
+        box, y = shield.box, (shield.box[1] + shield.box[3]) // 2
+        cell.wires.append(Wire("Metal2", "VSS", (sides[0] - sizes.TRACK_END, box[1], sides[1] + sizes.TRACK_END, box[3])))
+        for x in sides:
+            cell.wires.append(Wire("Via1", "VSS", (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
+    for instance in (left, right, well_ring, substrate_ring):
+        relabel(cell, instance)
+    cell.ports.append(Port("GP", "Metal2", -2 * sizes.TRACK_PITCH, channel))
+    cell.ports.append(Port("GN", "Metal2", 2 * sizes.TRACK_PITCH, channel))
+    return compile_cell(cell)
+
+
+TEST_CELLS = {"cc_pair_test": cc_pair_test, "ring_test": ring_test, "taps_test": taps_test,
+              "mirror_p_test": mirror_p_test, "mirror_n_test": mirror_n_test, "latch_test": latch_test,
+              "tgate_test": tgate_test, "inv_test": inv_test, "nand2_test": nand2_test, "nor2_test": nor2_test,
+              "starved_test": starved_test}

@@ -13,6 +13,10 @@ from tests.cases.ring_cases import GATE_LENGTH, GRID, RingCase, bridge, corner_c
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Every ring of the build: one around each one-polarity test cell, two around the others
+RING_CELLS = {"cc_pair_test_ring", "ring_test_nring", "ring_test_pring", "mirror_p_test_ring", "mirror_n_test_ring"}
+RING_CELLS |= {f"{name}_test_{kind}ring" for name in ("latch", "tgate", "inv", "nand2", "nor2", "starved") for kind in "np"}
+
 
 def findings_of(case, folder):
     path = case.write(folder)
@@ -58,7 +62,7 @@ def test_real_build_passes(built):
     assert result.returncode == 0
     assert "ring check failed" not in result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert lines[-1] == "ring check passed: 3 rings"
+    assert lines[-1] == f"ring check passed: {len(RING_CELLS)} rings"
     for name in ("cc_pair_test_ring", "ring_test_nring", "ring_test_pring"):
         assert any(line.endswith(", pass") and f": {name} (" in line for line in lines), name
 
@@ -67,7 +71,7 @@ def test_real_build_findings(built):
     findings = ring.check_folder(built, print)
     assert all(finding.passed for finding in findings)
     by_cell = {finding.cell: finding for finding in findings}
-    assert set(by_cell) == {"cc_pair_test_ring", "ring_test_nring", "ring_test_pring"}
+    assert set(by_cell) == RING_CELLS
     for finding in findings:
         assert finding.shapes == {"Activ": (1, 1), "Metal1": (1, 1)}
     assert by_cell["ring_test_nring"].gates == 2
@@ -85,7 +89,7 @@ def test_open_ring_fault_is_caught(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 1
     failures = [line for line in result.stdout.splitlines() if line.startswith("ring check failed: ")]
-    assert len(failures) == 3
+    assert len(failures) == len(RING_CELLS)
     assert all("has no hole, so the ring is open" in line for line in failures)
 
 
