@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
-.PHONY: all layouts test check-centroid check-rings own-checks signoff area-crosscheck check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules own-checks signoff area-crosscheck check clean
 
 all: layouts
 
@@ -29,7 +29,10 @@ check-centroid: layouts
 check-rings: layouts
 	$(PYTHON) -m pawtile.checks.ring $(BUILD)/gds
 
-own-checks: check-centroid check-rings
+check-own-rules: layouts
+	$(PYTHON) -m pawtile.checks.own_rules $(BUILD)/gds
+
+own-checks: check-centroid check-rings check-own-rules
 
 signoff: layouts
 	signoff run signoff/comparator.toml
