@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import rules
-from .cell import LayoutError, Row, Wire, finger_counts, snapshot, validate
+from .cell import LayoutError, Row, Wire, bounds, enlarged, finger_counts, snapshot, validate
 from .sizes import FIRST_TRACK, RING_MARGIN, STRAP, TAP_WIDTH, TRACK, TRACK_END, TRACK_PITCH
 
 
@@ -221,3 +221,28 @@ def polarity_extent(cell, polarity):
     bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
     boxes += [wire.box for wire in cell.wires if wire.layer in ("Metal1", "Metal2") and wire.box[1] >= bottom and wire.box[3] <= top]
     return (min(box[0] for box in boxes), bottom, max(box[2] for box in boxes), top)
+
+
+def join_wells(cell):
+    """Cover each run of neighbouring PMOS rows of a stacked cell with one NWell.
+
+    Each row draws its own NWell, so two PMOS rows with tracks between them would sit in two wells,
+    and the cell's own layout would leave its body port in two nets. Returns the boxes drawn.
+    """
+    runs, run = [], []
+    for row in cell.rows:
+        if row.plan is None:
+            raise LayoutError(f"{cell.name}: its wells are joined after it is compiled")
+        if row.plan.polarity == "p":
+            run.append(row)
+        elif run:
+            runs, run = runs + [run], []
+    if run:
+        runs.append(run)
+    drawn = []
+    for run in runs:
+        if len(run) > 1:
+            box = bounds(enlarged(row.plan.activ_box, row.plan.value("NW.c1")) for row in run)
+            cell.cover("NWell", box)
+            drawn.append(box)
+    return drawn

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import patterns, rules, sizes
 from .cell import Cell, Device, Finger, Instance, LayoutError, Port, Ring, Row, TapRow, ring_outer
-from .compiler import compile_cell, stack
+from .compiler import compile_cell, join_wells, stack
 from .router import Router
 from .tiler import layout_of
 
@@ -199,6 +199,7 @@ def latch(name="latch", input_size=(2000, 1000), cross_n=(1000, 1000), cross_p=(
     ]
     stack(cell, rows)
     compile_cell(cell)
+    join_wells(cell)
     join_all(cell, ["LT", "DIP", "DIN", "LP", "LN", "CK", "VSS", "VDD"])
 
     # Label the input pair's drains too, so that the centroid check can name the pair's devices
@@ -216,6 +217,7 @@ def two_rows(name, devices, rows, joined, labels):
         cell.add_device(device)
     stack(cell, [Row([Finger(*finger) for finger in row]) for row in rows])
     compile_cell(cell)
+    join_wells(cell)
     join_all(cell, joined)
     label_tracks(cell, labels)
     return cell

@@ -184,3 +184,29 @@ def test_switch_level_model_sees_a_fight():
         for index in order:
             cell.add_device(devices[index])
         assert levels(cell, {"A": 1, "B": 0})["Y"] == "X"
+
+
+# Wells: the kit's LVS deck compares cell by cell, so a primitive's own layout must join its body net
+
+def own_wells(cell, tmp_path):
+    """The merged NWell polygons that the cell draws itself, without what it places."""
+    import klayout.db as db
+    from pawtile.tiler import write_gds
+    path = tmp_path / f"{cell.name}.gds"
+    write_gds(cell, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell.name)
+    return db.Region(top.shapes(layout.layer(*rules.LAYERS["NWell"]))).merged().count()
+
+
+@pytest.mark.parametrize("maker", [primitives.latch, primitives.starved, primitives.inv, primitives.nand2,
+                                   primitives.nor2, primitives.tgate])
+def test_pmos_rows_share_one_well(tmp_path, maker):
+    assert own_wells(maker(), tmp_path) == 1
+
+
+def test_two_pmos_rows_without_joined_wells_draw_two(tmp_path, monkeypatch):
+    """The test above can see two wells: the starved stage with the join replaced by nothing, for this test only."""
+    monkeypatch.setattr(primitives, "join_wells", lambda cell: [])
+    assert own_wells(primitives.starved(), tmp_path) == 2
