@@ -174,12 +174,15 @@ def join_all(cell, nets):
         router.join(net)
 
 
-def latch(name="latch", input_size=(2000, 1000), cross_n=(1000, 1000), cross_p=(1000, 1000), tail=(2000, 1000),
-          reset=(1000, 500), units=1):
+def latch(name="latch", input_size=(2000, 500), cross_n=(1000, 500), cross_p=(1000, 500), tail=(2000, 500),
+          reset=(1000, 400), units=1):
     """The regenerative latch: an NMOS input pair on a clocked tail, cross-coupled NMOS and PMOS pairs, and
     PMOS switches that pull both latch nodes and both input-pair drains to VDD while CK is low.
 
-    Each size is (finger width, length) in nm. The pairs are ABBA rows with dummies, in units of two fingers.
+    Each size is (finger width, length) in nm. The defaults keep the lengths near the least that the kit
+    allows (Gat.a3, 0.45 um for an NMOS; Gat.a4, 0.4 um for a PMOS), with 50 nm more on the pairs, because
+    the latch must regenerate fast and its offset is divided by the preamplifier's gain. The pairs are ABBA
+    rows with dummies, in units of two fingers.
     LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports of their own (VPB, VNB).
     """
     cell = Cell(name)
