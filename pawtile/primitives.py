@@ -107,8 +107,6 @@ def relabel(cell, instance):
         cell.ports.append(Port(instance.nets[port.name], port.layer, *instance.point(port.x, port.y)))
 
 
-
-
 def dummy_maker(cell, model, w, length, gate, diffusion, body, prefix="MD"):
     """A function that adds the index-th dummy finger: gate tied off, both diffusions on one net."""
     def make(index):
@@ -143,9 +141,14 @@ def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(
     return cell
 
 
-def pair_row(cell, names, model, width, length, nets, units=1, dummy_gate=None, dummy_diffusion=None, body="VNB"):
+def pair_row(cell, names, model, width, length, nets, units=1, dummy_gate=None, dummy_diffusion=None, body="VNB",
+             diffusion_tracks=None):
     """A common-centroid row (ABBA and repeats) of two devices, with nets (drain, gate, source) for A and B,
-    in units of two fingers around the drain, with a dummy finger at each end."""
+    in units of two fingers around the drain, with a dummy finger at each end.
+
+    The gate tracks lie between two tracks of the dummies' gate net, so that both gates see the same
+    neighbours. diffusion_tracks orders the diffusion tracks from the row outward.
+    """
     (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = nets
     a = cell.add_device(Device(names[0], model, width, length, d=drain_a, g=gate_a, s=source_a, b=body))
     b = cell.add_device(Device(names[1], model, width, length, d=drain_b, g=gate_b, s=source_b, b=body))
@@ -153,7 +156,8 @@ def pair_row(cell, names, model, width, length, nets, units=1, dummy_gate=None, 
     maker = dummy_maker(cell, model, width, length, dummy_gate, dummy_diffusion, body, prefix=f"{names[0]}D")
     fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, maker)
     cell.matched.append(list(names))
-    return Row(fingers, gate_tracks=[gate_a, gate_b], balanced=[[gate_a, gate_b], [drain_a, drain_b]])
+    return Row(fingers, gate_tracks=[dummy_gate, gate_a, gate_b, dummy_gate], diffusion_tracks=diffusion_tracks or [],
+               balanced=[[gate_a, gate_b], [drain_a, drain_b]])
 
 
 def single_row(cell, devices, model, width, length, body):
@@ -192,18 +196,36 @@ def latch(name="latch", input_size=(2000, 500), cross_n=(1000, 500), cross_p=(10
     for device, drain in (("MR1", "LP"), ("MR2", "LN"), ("MR3", "DIP"), ("MR4", "DIN")):
         cell.add_device(Device(device, pmos, *reset, d=drain, g="CK", s="VDD", b="VPB"))
     reset_row = Row([Finger("MR3", "CK", "DIP", "VDD"), Finger("MR1", "CK", "VDD", "LP"), Finger("MR1", "CK", "LP", "VDD"),
-                     Finger("MR2", "CK", "VDD", "LN"), Finger("MR2", "CK", "LN", "VDD"), Finger("MR4", "CK", "VDD", "DIN")])
+                     Finger("MR2", "CK", "VDD", "LN"), Finger("MR2", "CK", "LN", "VDD"), Finger("MR4", "CK", "VDD", "DIN")],
+                    diffusion_tracks=["VDD", "LP", "DIP", "DIN", "LN", "VDD"], balanced=[["DIP", "DIN"], ["LP", "LN"]])
+
+    # Give each net of a pair the same kind of neighbour as its partner, in every row.
+    # The reset row puts DIP and DIN between LP and LN, so that the verticals of DIP and DIN span the same height.
     rows = [
         single_row(cell, [("MT", "LT", "CK", "VSS", 2)], nmos, *tail, "VNB"),
-        pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), units, "VSS", "LT"),
-        pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), units, "VSS", "VSS"),
+        pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), units, "VSS", "LT",
+                 diffusion_tracks=["LT", "DIP", "DIN", "LT"]),
+        pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), units, "VSS", "VSS",
+                 diffusion_tracks=["VSS", "DIP", "LP", "LN", "DIN", "VSS"]),
         reset_row,
-        pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), units, "VDD", "VDD", body="VPB"),
+        pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), units, "VDD", "VDD", body="VPB",
+                 diffusion_tracks=["VDD", "LP", "LN", "VDD"]),
     ]
     stack(cell, rows)
     compile_cell(cell)
     join_wells(cell)
-    join_all(cell, ["LT", "DIP", "DIN", "LP", "LN", "CK", "VSS", "VDD"])
+
+    # Join the other nets on the middle, or at mirrored places on both sides
+    router = Router(cell)
+    router.join("LT")
+    for first, second in (("CK", "CK"), ("VSS", "VSS")):
+        router.join_mirrored(first, second)
+    router.join("VDD")
+
+    # Run the pairs' verticals outside the rows, where each side sees the mirror image of the other
+    edge = min(row.plan.activ_box[0] for row in cell.rows) - sizes.TRACK_PITCH
+    for first, second in (("DIP", "DIN"), ("LP", "LN")):
+        router.join_mirrored(first, second, beyond=edge)
 
     # Label the input pair's drains too, so that the centroid check can name the pair's devices
     label_tracks(cell, ["INP", "INN", "LP", "LN", "DIP", "DIN", "CK", "VDD", "VSS"])

@@ -95,6 +95,24 @@ class Router:
             return 0
         return min(max(box[2] for box in boxes) for boxes in tracks.values()) - max(min(box[0] for box in boxes) for boxes in tracks.values())
 
+    def join_wires(self, net, tracks, x, stretch):
+        """The wires that join the tracks of net at x, or None where a track would need stretching and stretch is off."""
+        wires = self.reach(net, tracks, x)
+        if wires and not stretch:
+            return None
+        wires += self.vertical_wires(net, x, min(tracks), max(tracks))
+        wires += [square("Via2", net, x, y, rules.value("Vn.a")) for y in sorted(tracks)[1:-1]]
+        return wires
+
+    def candidates(self, prefer, step):
+        """Places for a vertical over the cell's Metal2, nearest prefer first, each with a via's room at both ends."""
+        metal = [wire.box for wire in self.drawn if wire.layer == "Metal2"]
+        low = min(box[0] for box in metal) + TRACK_END
+        high = max(box[2] for box in metal) - TRACK_END
+        start = min(max(prefer, low), high) // rules.GRID * rules.GRID
+        places = [x for x in range(low - low % step, high + 1, step) if low <= x <= high]
+        return sorted(places, key=lambda x: abs(x - start)), low, high
+
     def join(self, net, prefer=0, step=10 * rules.GRID):
         """Join every Metal2 track of net with one Metal3 vertical, stretching a track that does not reach it.
 
@@ -103,33 +121,48 @@ class Router:
         tracks = self.tracks(net)
         if len(tracks) < 2:
             return None
-        bottom, top = min(tracks), max(tracks)
+
         # Search the whole width of the cell's Metal2, because a track may stretch to a free place
-        metal = [wire.box for wire in self.drawn if wire.layer == "Metal2"]
-        low = min(box[0] for box in metal) + TRACK_END
-        high = max(box[2] for box in metal) - TRACK_END
-        start = min(max(prefer, low), high) // rules.GRID * rules.GRID
-        candidates = sorted(range(low - low % step, high + 1, step), key=lambda x: abs(x - start))
-        chosen = None
+        places, low, high = self.candidates(prefer, step)
         for stretch in (False, True):
-            for x in candidates:
-                if not low <= x <= high:
+            for x in places:
+                wires = self.join_wires(net, tracks, x, stretch)
+                if wires is not None and not any(self.clash(wire) for wire in wires):
+                    for wire in wires:
+                        self.add(wire)
+                    return x
+        raise LayoutError(f"{self.cell.name}: the tracks of {net} leave no free place for a vertical between x = {low} and {high}")
+
+    def join_mirrored(self, first, second, axis=0, step=10 * rules.GRID, beyond=None):
+        """Join the tracks of first left of axis and those of second at the mirror image of that place.
+
+        first and second may be one net, which then gets a vertical on each side. With beyond, the verticals
+        go no nearer the axis than beyond, stretching the tracks out to them. Returns the x of first's vertical.
+        """
+        tracks = self.tracks(first), self.tracks(second)
+        if min(len(found) for found in tracks) < 2:
+            raise LayoutError(f"{self.cell.name}: {first} and {second} need two tracks each to be joined as a pair")
+        places, low, high = self.candidates(axis, step)
+        least = TRACK // 2 + SPACE["Metal3"] // 2
+        if beyond is not None:
+            start = beyond // rules.GRID * rules.GRID
+            places, low = list(range(start, start - 40 * TRACK_PITCH, -step)), start - 40 * TRACK_PITCH
+        for stretch in (False, True):
+            for x in places:
+                if x > axis - least:
                     continue
-                wires = self.reach(net, tracks, x)
-                if wires and not stretch:
+                left = self.join_wires(first, tracks[0], x, stretch)
+                right = self.join_wires(second, tracks[1], 2 * axis - x, stretch)
+                if left is None or right is None or any(self.clash(wire) for wire in left + right):
                     continue
-                wires += self.vertical_wires(net, x, bottom, top)
-                wires += [square("Via2", net, x, y, rules.value("Vn.a")) for y in sorted(tracks)[1:-1]]
-                if not any(self.clash(wire) for wire in wires):
-                    chosen = (x, wires)
-                    break
-            if chosen:
-                break
-        if chosen is None:
-            raise LayoutError(f"{self.cell.name}: the tracks of {net} leave no free place for a vertical between x = {low} and {high}")
-        for wire in chosen[1]:
-            self.add(wire)
-        return chosen[0]
+                if first != second and any(one.layer == other.layer and overlaps(one.box, other.box, SPACE[one.layer])
+                                           for one in left for other in right):
+                    continue
+                for wire in left + right:
+                    self.add(wire)
+                return x
+        raise LayoutError(f"{self.cell.name}: the tracks of {first} and {second} leave no mirrored places for verticals "
+                          f"between x = {low} and {high}")
 
     def channel(self, net, y, left, right):
         """A Metal2 track of net at y from left to right, at least as long as Mn.d needs."""

@@ -179,3 +179,61 @@ def test_tgate_test_gp_and_gn_are_mirror_images_with_mirrored_neighbours():
 
     gp_side = [image(Wire(layer, net, box)) for layer, net, box in clipped(around_gp, gp)]
     assert sorted(gp_side) == clipped(around_gn, gn)
+
+
+# Mirrored joins
+
+def two_row_pair():
+    """Tracks of P and N in two rows, as a latch's pair has them, spanning the same width about x = 0."""
+    return cell_with(track("P", -3000, 3000, 0), track("N", -3000, 3000, TRACK_PITCH),
+                     track("P", -3000, 3000, 4 * TRACK_PITCH), track("N", -3000, 3000, 5 * TRACK_PITCH))
+
+
+def verticals(cell, net):
+    return [wire.box for wire in cell.wires if wire.layer == "Metal3" and wire.net == net]
+
+
+def test_join_mirrored_places_the_verticals_as_images():
+    cell = two_row_pair()
+    x = Router(cell).join_mirrored("P", "N")
+    (p,), (n,) = verticals(cell, "P"), verticals(cell, "N")
+    assert x < 0 and (p[0] + p[2]) // 2 == x and (n[0] + n[2]) // 2 == -x
+    assert n[0] - p[2] >= SPACE["Metal3"]
+
+
+def test_join_mirrored_beyond_stretches_the_tracks_outward():
+    cell = two_row_pair()
+    x = Router(cell).join_mirrored("P", "N", beyond=-4000)
+    assert x <= -4000
+    assert min(wire.box[0] for wire in cell.wires if wire.net == "P" and wire.layer == "Metal2") <= x - TRACK_END
+    assert max(wire.box[2] for wire in cell.wires if wire.net == "N" and wire.layer == "Metal2") >= -x + TRACK_END
+
+
+def test_join_mirrored_of_one_net_draws_two_verticals():
+    cell = two_row_pair()
+    x = Router(cell).join_mirrored("P", "P")
+    assert sorted((box[0] + box[2]) // 2 for box in verticals(cell, "P")) == [x, -x]
+
+
+def test_join_mirrored_steps_round_a_blocker_on_one_side():
+    """A blocker on the right only moves both verticals, so the pair stays mirrored."""
+    blocker = Wire("Metal3", "X", (0, -1000, 1500, 4000))
+    cell = cell_with(*two_row_pair().wires, blocker)
+    x = Router(cell).join_mirrored("P", "N")
+    assert -x - TRACK // 2 >= 1500 + SPACE["Metal3"]
+    assert [(box[0] + box[2]) // 2 for box in verticals(cell, "N")] == [-x]
+
+
+def test_join_mirrored_needs_two_tracks_each():
+    with pytest.raises(LayoutError, match="two tracks each"):
+        Router(cell_with(track("P", -3000, 3000, 0), track("N", -3000, 3000, TRACK_PITCH),
+                         track("N", -3000, 3000, 4 * TRACK_PITCH))).join_mirrored("P", "N")
+
+
+def test_latch_pairs_are_joined_at_mirrored_places():
+    from pawtile import primitives
+    cell = primitives.latch()
+    for first, second in (("DIP", "DIN"), ("LP", "LN"), ("CK", "CK"), ("VSS", "VSS")):
+        left = sorted((box[0] + box[2]) // 2 for box in verticals(cell, first))
+        right = sorted((box[0] + box[2]) // 2 for box in verticals(cell, second))
+        assert sorted(-x for x in left if x < 0) == [x for x in right if x > 0], (first, second)
