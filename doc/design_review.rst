@@ -41,7 +41,7 @@ The plan was reviewed in three rounds, the first before any design work. Each fi
      - In removal mode both gates fall from 3.3 V onto the inputs, so 1.9 fF of difference to ground, or 0.95 fF of coupling to a line that swings on the same edge, gives the 1.5 mV kickback limit. In DABBAD one gate strap is about 8 um of Metal2 longer than the other.
      - medium
      - GP and GN are routed as a mirrored pair, the switch cells are mirrored about the pair's axis, and an own check holds their extracted capacitances equal within 0.5 fF.
-     - not built yet (``pawtile:gate-symmetry`` and the kickback row in mode 2)
+     - The router's mirrored-pair mode (``Router.route_mirrored``) and ``tgate_test``, which draws the series switches from INP to GP and from INN to GN as mirror images. ``tests/test_router.py`` checks that the wires of GN are the image of those of GP, with mirrored neighbours, and that a pin image off its track, a route that reaches the axis and an asymmetric shield are refused. In signoff's extraction of ``tgate_test`` on commit 4656c6d, the capacitors on GP and on GN each add up to 3.519 fF. The comparator's own GP and GN and their 0.5 fF check are not built yet (``pawtile:gate-symmetry`` and the kickback row in mode 2).
    * - 7
      - The idle shift at the second decision is about 3.6 mV, so with a 1 mV second step the mitigation rows fail at any corner with more than 1 mV of systematic offset.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed in three rounds, the first before any design work. Each fi
      - The two devices of a mirror share one gate net, as do a diode load and its cross-coupled partner, so a centroid check that finds devices by gate net measures nothing there. Told apart by drain net, a plain ABAB mirror puts the centroids at least one finger pitch apart (two pitches, 2.76 um, in units of two fingers of L = 1 um).
      - low
      - Devices are found by gate and drain net together, and mirrors are drawn as common-centroid sequences (ABBA, or BBBBABBBB for 1:8).
-     - ``tests/test_centroid.py``: an ABAB mirror of two devices that share gate and source must fail and an ABBA one must pass. The mirror primitive itself is not built yet.
+     - ``tests/test_centroid.py``: the ``mirror`` primitive passes as BBBBABBBB (1:8) and ABBA (2:2) in either polarity and fails as ABAB, two finger pitches off. The ``latch`` primitive passes with its three pairs, which the check tells apart by polarity as well, because its NMOS and PMOS cross-coupled pairs share gate and drain nets, and fails with its rows drawn AABB. The whole build (``make check-centroid``) passes with 6 groups.
 
 Second review
 -------------

@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
-| `make check` | runs the tests, the centroid and ring checks, the sign-off (`signoff run signoff/comparator.toml`) and the area cross-check |
+| `make check` | runs the tests, the centroid, ring and own rules checks, the sign-off (`signoff run signoff/comparator.toml`) and the area cross-check |
 
 The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
@@ -81,47 +81,141 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=
 grep "Netlists match" build/klayout_lvs/cc_pair_test/cc_pair_test.log
 ```
 
-Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." All three test cells matched, in deep and in flat mode, when these commands were run on a clean clone of commit 67dca65.
+Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on every test cell of a clean clone of commit 4656c6d, all eleven matched in deep mode. In flat mode, seven matched and four did not:
+
+| Test cell | Flat mode |
+|---|---|
+| `mirror_p_test`, `mirror_n_test`, `latch_test` | the dummies whose gate, diffusions and body all lie on one net once the test cell ties its bodies (S and BULK on VDD or VSS) are missing from the extracted layout and present in the netlist |
+| `tgate_test` | every device matches, but a transmission gate is the same seen from either end, so the deck pairs the layout's INP with the netlist's GP and reports the names as a port mismatch |
+
+Neither is a wrong connection, and deep mode, which compares each primitive with its own subcircuit, matches all four.
 
 ## Primitives
 
-| Primitive | Cell | Test cell |
+| Primitive | Cell | Drawn as | Test cell |
+|---|---|---|---|
+| common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, four fingers each, DABBAD | `cc_pair_test`, inside an n+ ring on VDD |
+| current mirror | `mirror` | a diode MA and an output MB at a ratio, in a centred sequence with a dummy finger at each end (BBBBABBBB for 1:8, ABBA for 2:2) | `mirror_p_test`, the 1:8 tail in sg13_hv_pmos of 2/2 um a finger in an n+ ring on VDD, and `mirror_n_test`, a 2:2 sg13_hv_nmos mirror in a p+ ring on VSS |
+| cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in five rows | `latch_test`, with an n+ ring on VDD around its PMOS rows and a p+ ring on VSS around all |
+| transmission-gate switch | `tgate` | an NMOS on EN below a PMOS on ENB, each with an even finger count | `tgate_test`, the comparator's series switches from INP to GP and from INN to GN, drawn as mirror images |
+| logic gates | `inv`, `nand2`, `nor2` | an NMOS row below a PMOS row, in thick-oxide devices | `inv_test`, `nand2_test` and `nor2_test`, each in two rings like `latch_test` |
+| current-starved delay stage | `starved` | an inverter between an NMOS source on VBN and a PMOS source on VBP | `starved_test`, in two rings |
+| closed guard ring | `ring` | p+ on the substrate, or n+ in an NWell that the ring fills | `ring_test`, a PMOS in its n+ ring and an NMOS, both in a p+ ring on VSS |
+| tap row | `taps` | substrate or well contacts at the least pitch | `taps_test`, an NMOS with a substrate tap row |
+
+The primitives are in `pawtile/primitives.py` and the test cells in `pawtile/testcells.py`. Each test cell labels its ports on metal in its top cell. Its SPICE netlist is the schematic that signoff's LVS compares the layout with. Every primitive that holds devices leaves its bodies to the level above as ports of their own (BULK for a one-polarity cell, VPB and VNB for a cell of both), and the test cell ties them with its rings.
+
+### Ports
+
+| Primitive | Port | Net |
 |---|---|---|
-| common-centroid input pair with dummies | `cc_pair`: two sg13_hv_pmos of W/L = 28/1 um, four fingers each, DABBAD | `cc_pair_test`, inside an n+ ring on VDD |
-| closed guard ring | `ring`: p+ on the substrate, or n+ in an NWell that the ring fills | `ring_test`, a PMOS in its n+ ring and an NMOS, both in a p+ ring on VSS |
-| tap row | `taps`: substrate or well contacts at the least pitch | `taps_test`, an NMOS with a substrate tap row |
+| `cc_pair` | INP, INN | gates of MA and MB |
+| | DP, DN | drains of MA and MB |
+| | TAIL | the common source, and both diffusions of each dummy |
+| | VDD | the gates of the dummies, and the Metal2 shield tracks |
+| `mirror` | IN | the diode's gate and drain, and the output's gate |
+| | OUT | the output's drain |
+| | S | the common source, and the gates and diffusions of the dummies |
+| `latch` | INP, INN | the input pair's gates |
+| | LP, LN | the latch nodes, high in reset. LP falls first when INP is above INN |
+| | DIP, DIN | the input pair's drains, also reset to VDD |
+| | CK | the tail and reset gates. The latch is reset while CK is low |
+| | VDD, VSS | the supplies, and the dummies' gates |
+| `tgate` | A, B | the two ends of the switch |
+| | EN, ENB | the NMOS and PMOS gates |
+| `inv`, `nand2`, `nor2` | A, B, Y | inputs and output |
+| `starved` | A, Y | input and output |
+| | VBN, VBP | the gates of the NMOS and PMOS current sources, from mirrors of the bias current |
 
-The primitives are in `pawtile/primitives.py` and the test cells in `pawtile/testcells.py`. Each test cell labels its ports on metal in its top cell. Its SPICE netlist is the schematic that signoff's LVS compares the layout with.
+A ring has one port, its net, and a tap row has one too. The pair and the mirror are each drawn in one row. The 1:8 mirror at 2 um fingers of L = 2 um is therefore about 49 um long.
 
-The ports of `cc_pair` are:
+### Sizes
 
-| Port | Net |
+Sizes are arguments in nm, as (finger width, length). The defaults are the ones that the test cells use:
+
+| Primitive | Default sizes |
 |---|---|
-| INP, INN | gates of MA and MB |
-| DP, DN | drains of MA and MB |
-| TAIL | the common source, and both diffusions of each dummy |
-| VDD | the gates of the dummies, and the Metal2 shield tracks |
-| BULK | the bodies, in an NWell that the level above ties (unlabelled) |
+| `mirror` | 4/2 um a finger, units of two fingers, ratio 1:8 (the test cells use 2/2 um) |
+| `latch` | input pair 2/0.5 um, cross-coupled pairs 1/0.5 um, tail 2/0.5 um, reset switches 1/0.4 um, two fingers a unit |
+| `tgate` | NMOS 1/0.5 um and PMOS 2/0.5 um, two fingers each |
+| `inv`, `nand2`, `nor2`, `starved` | NMOS 1/0.45 um and PMOS 2/0.4 um, with the current sources of `starved` at 1/2 um |
 
-A ring has one port, its net, and a tap row has one too. The pair is drawn in one row.
+The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A.
 
-Because both gate tracks have the same length and the same neighbours, the two gates carry nearly the same wiring capacitance. In the extracted netlist of `cc_pair_test` from signoff's pex check (`build/signoff/comparator/netlists/cc_pair_test.spice`), the capacitors that touch INP add up to 8.74 fF and those that touch INN to 8.79 fF. These sums are from a run of `.ci/run` on a clean clone of commit 67dca65. The two-row form, mirrored in y for a centroid common in both directions, is not built yet.
+### Routing between rows and primitives
 
-The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are all the rows of `build/area.csv` from the same run on commit 67dca65:
+Inside a primitive, the compiler draws each row's Metal2 tracks. `pawtile/router.py` joins the tracks of one net across rows with a Metal3 vertical and a Via2 on each track, stretching a track that does not reach the vertical. It refuses any wire that would come closer than the rule's space to a wire of another net (M1.b, Mn.b, V1.b or Vn.b). Between primitives, it draws a Metal2 channel track at a given height and a Metal3 vertical from each port's track down or up to it.
+
+In `cc_pair`, both gate tracks have the same length and the same neighbours, so the two gates carry nearly the same wiring capacitance. In the extracted netlist of `cc_pair_test` from signoff's pex check (`build/signoff/comparator/netlists/cc_pair_test.spice`), the capacitors that touch INP add up to 8.739 fF and those that touch INN to 8.792 fF. The two-row form of the pair, mirrored in y for a centroid common in both directions, is not built yet.
+
+Two routes join nets that must match:
+
+| Call | Draws |
+|---|---|
+| `Router.join_mirrored(first, second)` | the verticals of a pair of nets at mirrored places about an axis, optionally outside the rows so that each sees the mirror image of what its partner sees |
+| `Router.route_mirrored((first, second), pins, axis, y, shield=...)` | the second net as the mirror image of the first, with equal straps, verticals and channel, and a shield track on each side of the channel |
+
+`route_mirrored` refuses a pin whose image lies on no track of the second net, a route that comes within half a Metal2 space of the axis, and a shield that is not symmetric about the axis. `tgate_test` uses it for GP and GN. In the extracted netlist of `tgate_test`, the capacitors that touch GP add up to 3.519 fF and those that touch GN to 3.519 fF, as do INP and INN at 2.694 fF each.
+
+In the latch, each net of a pair has a track of the same kind on either side in every row, and both pairs are joined by mirrored verticals outside the rows. In the extracted netlist of `latch_test`, the capacitors that touch each node add up to the following:
+
+| Pair | First (fF) | Second (fF) | Difference |
+|---|---|---|---|
+| INP, INN | 3.971 | 3.979 | 0.2% |
+| LP, LN | 20.568 | 20.692 | 0.6% |
+| DIP, DIN | 14.139 | 13.649 | 3.5% |
+
+Most of the difference between DIP and DIN is in their coupling to VSS (3.763 fF against 2.984 fF). The likely cause is the cross-coupled NMOS row, whose A units (sources on DIP) sit at the row ends beside the dummies on VSS, while the B units (sources on DIN) sit in the middle. No run has isolated it. The sums in this section are from a run of `.ci/run` on a clean clone of commit 4656c6d.
+
+### Areas
+
+The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are all the rows of `build/area.csv` from the same run on commit 4656c6d:
 
 | Cell | Kind | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|
 | cc_pair | primitive | 15.34 | 12.2 | 187.148 |
 | cc_pair_test | test cell | 16.9 | 14.64 | 247.416 |
 | cc_pair_test_ring | primitive | 16.9 | 14.64 | 247.416 |
+| inv | primitive | 2.32 | 8.44 | 19.581 |
+| inv_test | test cell | 6.42 | 12.2 | 78.324 |
+| inv_test_nring | primitive | 3.88 | 6.64 | 25.763 |
+| inv_test_pring | primitive | 6.42 | 12.2 | 78.324 |
+| latch | primitive | 13.74 | 32.28 | 443.527 |
+| latch_test | test cell | 18.72 | 36.04 | 674.669 |
+| latch_test_nring | primitive | 16.18 | 14.54 | 235.257 |
+| latch_test_pring | primitive | 18.72 | 36.04 | 674.669 |
+| mirror_n | primitive | 24.78 | 5.4 | 133.812 |
+| mirror_n_test | test cell | 25.84 | 7.14 | 184.498 |
+| mirror_n_test_ring | primitive | 25.84 | 7.14 | 184.498 |
+| mirror_p | primitive | 49.14 | 5.4 | 265.356 |
+| mirror_p_test | test cell | 50.7 | 7.84 | 397.488 |
+| mirror_p_test_ring | primitive | 50.7 | 7.84 | 397.488 |
+| nand2 | primitive | 3.1 | 9.98 | 30.938 |
+| nand2_test | test cell | 7.2 | 13.74 | 98.928 |
+| nand2_test_nring | primitive | 4.66 | 7.24 | 33.738 |
+| nand2_test_pring | primitive | 7.2 | 13.74 | 98.928 |
+| nor2 | primitive | 3.1 | 9.98 | 30.938 |
+| nor2_test | test cell | 7.2 | 13.74 | 98.928 |
+| nor2_test_nring | primitive | 4.66 | 7.84 | 36.534 |
+| nor2_test_pring | primitive | 7.2 | 13.74 | 98.928 |
 | ring_test | test cell | 12.16 | 8.18 | 99.469 |
 | ring_test_n | primitive | 3.74 | 3.2 | 11.968 |
 | ring_test_nring | primitive | 5.86 | 5.64 | 33.05 |
 | ring_test_p | primitive | 4.3 | 3.2 | 13.76 |
 | ring_test_pring | primitive | 12.16 | 8.18 | 99.469 |
+| starved | primitive | 3.92 | 15.44 | 60.525 |
+| starved_test | test cell | 8.02 | 19.2 | 153.984 |
+| starved_test_nring | primitive | 5.48 | 10.14 | 55.567 |
+| starved_test_pring | primitive | 8.02 | 19.2 | 153.984 |
 | taps_test | test cell | 6.5 | 3.64 | 23.66 |
 | taps_test_n | primitive | 6.5 | 2.7 | 17.55 |
 | taps_test_row | primitive | 6.36 | 0.84 | 5.342 |
+| tgate | primitive | 3.3 | 8.44 | 27.852 |
+| tgate_test | test cell | 11.91 | 15.35 | 182.819 |
+| tgate_test_nring | primitive | 9.37 | 6.64 | 62.217 |
+| tgate_test_pring | primitive | 11.91 | 15.35 | 182.819 |
+
+Each test cell's area is also signoff's `CELL.area_um2` from that run, which `make area-crosscheck` compares with `build/area.csv`.
 
 ## Own checks
 
@@ -129,6 +223,19 @@ The area of every cell that `make` writes (bounding box) is in `build/area.csv`.
 |---|---|---|
 | centroid | `make check-centroid` | two gate-area centroids of a matched group differ by more than 5 nm in x or y |
 | ring | `make check-rings` | a ring's Activ or Metal1 is not one polygon with exactly one hole, or a guarded gate is not inside the hole clear of its edge |
+| own rules | `make check-own-rules` | a layout breaks LU.b (N+ Activ outside NWell more than 20 um from a substrate tie) or one of the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, or cannot be read |
 | area | `make area-crosscheck` | `build/area.csv` and signoff's `CELL.area_um2` differ for a cell, a cell is listed by only one of them, or a row of `build/area.csv` does not parse |
 
 Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Two planted faults, each a patch in `tests/faults/`, show that the checks catch what they guard: `aabb_pattern` turns the pair's ABBA into AABB, and `open_ring` leaves a gap in the ring.
+
+The own rules check measures two of the kit's rules that the project holds itself to, on every GDS file in `build/gds`, flattened from its one top cell. For LU.b it takes N+ area as Activ outside pSD and NWell, and a substrate tie as Activ inside pSD and outside NWell that holds a contact. It grows the ties by discs of growing radius until they cover every N+ area, and prints the least radius that does, which is exact along x and y and at most 3 nm too large elsewhere. For the wide-line rules, the wide part of a metal polygon is what remains after shrinking and growing it by half the rule's width. Rays cast outward from its edges find the spaces to other polygons of the layer below the rule's space, and a continuous run of such spaces longer than the rule's run fails.
+
+| Rule | Layers | Applies to lines wider than | Over a parallel run above | Least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| Mn.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
+
+The check leaves out notches within one polygon, corner-to-corner spaces, which have no run, and non-Manhattan metal, which fails the layout instead. Its tests in `tests/test_own_rules.py` draw small layouts (`tests/cases/own_rules_cases.py`) exactly at each limit, which pass, and one 5 nm grid step past it, which fail, with the distances known from the drawing. A missing, unreadable or empty input fails too. No layout of the build has a wide line yet, so only LU.b measures anything there. The worst LU.b distance in the build is 8.79 um, in `latch_test`, from the run on commit 4656c6d.
