@@ -2,10 +2,12 @@
 
 import itertools
 
+import klayout.db as db
 import pytest
 
 from pawtile import patterns, primitives, rules
-from pawtile.cell import LayoutError
+from pawtile.cell import Cell, Device, LayoutError
+from pawtile.tiler import write_gds
 
 
 def sequence_of(cell, row=0):
@@ -176,7 +178,6 @@ def test_starved_inverts_when_biased_and_floats_when_not():
 
 def test_switch_level_model_sees_a_fight():
     """The model itself: a cell with Y pulled both ways reads X, in either device order."""
-    from pawtile.cell import Cell, Device
     for order in ((0, 1), (1, 0)):
         cell = Cell("fight")
         devices = [Device("MN", "sg13_hv_nmos", 1000, 450, d="Y", g="A", s="VSS", b="VSS"),
@@ -190,8 +191,6 @@ def test_switch_level_model_sees_a_fight():
 
 def own_wells(cell, tmp_path):
     """The merged NWell polygons that the cell draws itself, without what it places."""
-    import klayout.db as db
-    from pawtile.tiler import write_gds
     path = tmp_path / f"{cell.name}.gds"
     write_gds(cell, path)
     layout = db.Layout()

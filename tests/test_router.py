@@ -2,7 +2,7 @@
 
 import pytest
 
-from pawtile import rules, testcells
+from pawtile import primitives, rules, testcells
 from pawtile.cell import Cell, LayoutError, Wire
 from pawtile.router import SPACE, Router, drawn_wires
 from pawtile.sizes import TRACK, TRACK_END, TRACK_PITCH
@@ -231,7 +231,6 @@ def test_join_mirrored_needs_two_tracks_each():
 
 
 def test_latch_pairs_are_joined_at_mirrored_places():
-    from pawtile import primitives
     cell = primitives.latch()
     for first, second in (("DIP", "DIN"), ("LP", "LN"), ("CK", "CK"), ("VSS", "VSS")):
         left = sorted((box[0] + box[2]) // 2 for box in verticals(cell, first))
