@@ -346,3 +346,15 @@ def test_aabb_fault_is_caught(tmp_path):
     check = build_and_check(copy, copy / "build")
     assert check.returncode == 1
     assert f"{FAILED}: 1 group off centre: cc_pair_test: XPAIR/MA and XPAIR/MB are" in check.stdout
+
+
+def test_abab_mirror_fault_is_caught(tmp_path):
+    copy = tmp_path / "repo"
+    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(ROOT / "tests" / "faults" / "abab_mirror.patch") as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
+    print(applied.stdout + applied.stderr, end="")
+    assert applied.returncode == 0
+    check = build_and_check(copy, copy / "build")
+    assert check.returncode == 1
+    assert f"{FAILED}: 1 group off centre: mirror_n_test: X1/MA and X1/MB are" in check.stdout

@@ -1,5 +1,6 @@
 # Latch-up and wide-line check tests
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -401,3 +402,21 @@ def test_clean_cases_pass_through_module(tmp_path):
     result = run_cli(tmp_path)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == "own rules check passed: 2 layouts"
+
+
+# Catch the planted fault in a real build
+
+def test_far_taps_fault_is_caught(tmp_path):
+    copy = tmp_path / "repo"
+    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(ROOT / "tests" / "faults" / "far_taps.patch") as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
+    print(applied.stdout + applied.stderr, end="")
+    assert applied.returncode == 0
+    build = subprocess.run([sys.executable, "-m", "pawtile.build", "build"], cwd=copy, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    check = subprocess.run([sys.executable, "-m", "pawtile.checks.own_rules", "build/gds"], cwd=copy, capture_output=True, text=True)
+    print(check.stdout + check.stderr, end="")
+    assert check.returncode == 1
+    failed = [line for line in check.stdout.splitlines() if line.startswith("own rules check failed: ")]
+    assert len(failed) == 1 and failed[0].startswith("own rules check failed: taps_test.gds: taps_test: LU.b: N+ area near")

@@ -226,7 +226,7 @@ Each test cell's area is also signoff's `CELL.area_um2` from that run, which `ma
 | own rules | `make check-own-rules` | a layout breaks LU.b (N+ Activ outside NWell more than 20 um from a substrate tie) or one of the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, or cannot be read |
 | area | `make area-crosscheck` | `build/area.csv` and signoff's `CELL.area_um2` differ for a cell, a cell is listed by only one of them, or a row of `build/area.csv` does not parse |
 
-Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Two planted faults, each a patch in `tests/faults/`, show that the checks catch what they guard: `aabb_pattern` turns the pair's ABBA into AABB, and `open_ring` leaves a gap in the ring.
+Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Four planted faults, each a patch in `tests/faults/` that signoff's faults check applies to a copy, show that the checks catch what they guard: `aabb_pattern` turns the pair's ABBA into AABB, `abab_mirror` draws the NMOS mirror of `mirror_n_test` as ABAB, `open_ring` leaves a gap in the ring, and `far_taps` moves the tap row of `taps_test` 20 um away from its NMOS, which the own rules check must fail as LU.b.
 
 The own rules check measures two of the kit's rules that the project holds itself to, on every GDS file in `build/gds`, flattened from its one top cell. For LU.b it takes N+ area as Activ outside pSD and NWell, and a substrate tie as Activ inside pSD and outside NWell that holds a contact. It grows the ties by discs of growing radius until they cover every N+ area, and prints the least radius that does, which is exact along x and y and at most 3 nm too large elsewhere. For the wide-line rules, the wide part of a metal polygon is what remains after shrinking and growing it by half the rule's width. Rays cast outward from its edges find the spaces to other polygons of the layer below the rule's space, and a continuous run of such spaces longer than the rule's run fails.
 
