@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from tests import planted
 from tests.cases import centroid_cases as cases
 from pawtile import patterns, primitives, rules
 from pawtile.checks import centroid
@@ -317,44 +318,23 @@ def test_usage_error_fails(capsys):
 
 # Check the real build and the planted fault
 
-def build_and_check(root, folder):
-    build = subprocess.run([sys.executable, "-m", "pawtile.build", str(folder)], cwd=root, capture_output=True, text=True)
-    print(build.stdout + build.stderr, end="")
-    assert build.returncode == 0
-    check = subprocess.run([sys.executable, "-m", "pawtile.checks.centroid", str(folder / "gds")],
-                           cwd=root, capture_output=True, text=True)
+def run_centroid(root, gds):
+    check = subprocess.run([sys.executable, "-m", "pawtile.checks.centroid", str(gds)], cwd=root, capture_output=True, text=True)
     print(check.stdout + check.stderr, end="")
     return check
 
 
-def test_cli_passes_on_build(tmp_path):
-    check = build_and_check(ROOT, tmp_path / "build")
+def test_cli_passes_on_build(built):
+    check = run_centroid(ROOT, built)
     assert check.returncode == 0
     assert FAILED not in check.stdout + check.stderr
     assert "cc_pair_test: XPAIR/MA (INP, DP, 4 fingers)" in check.stdout
     assert check.stdout.splitlines()[-1] == "centroid check passed: 6 groups"
 
 
-def test_aabb_fault_is_caught(tmp_path):
-    assert shutil.which("patch"), "the fault test needs patch on PATH"
-    copy = tmp_path / "repo"
-    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
-    with open(ROOT / "tests" / "faults" / "aabb_pattern.patch") as patch:
-        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
-    print(applied.stdout + applied.stderr, end="")
-    assert applied.returncode == 0
-    check = build_and_check(copy, copy / "build")
+@pytest.mark.parametrize("fault, cell, first", [("aabb_pattern", "cc_pair_test", "XPAIR/MA"), ("abab_mirror", "mirror_n_test", "X1/MA")])
+def test_fault_is_caught(tmp_path, fault, cell, first):
+    copy = planted.patched_copy(fault, tmp_path / "repo")
+    check = run_centroid(copy, planted.build(copy, copy / "build"))
     assert check.returncode == 1
-    assert f"{FAILED}: 1 group off centre: cc_pair_test: XPAIR/MA and XPAIR/MB are" in check.stdout
-
-
-def test_abab_mirror_fault_is_caught(tmp_path):
-    copy = tmp_path / "repo"
-    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
-    with open(ROOT / "tests" / "faults" / "abab_mirror.patch") as patch:
-        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
-    print(applied.stdout + applied.stderr, end="")
-    assert applied.returncode == 0
-    check = build_and_check(copy, copy / "build")
-    assert check.returncode == 1
-    assert f"{FAILED}: 1 group off centre: mirror_n_test: X1/MA and X1/MB are" in check.stdout
+    assert f"{FAILED}: 1 group off centre: {cell}: {first} and" in check.stdout

@@ -1,6 +1,5 @@
 # Latch-up and wide-line check tests
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import pytest
 
 from pawtile import rules
 from pawtile.checks import own_rules
+from tests import planted
 from tests.cases.own_rules_cases import (GRID, MARGIN, TIE, WIDE_CASES, Case, latchup_case, narrow_width, nplus_diagonal,
                                          nplus_left, nplus_right, tie, wide_pair, wide_rule)
 
@@ -49,13 +49,6 @@ def assert_cli_fails(capsys, arguments, reason):
 
 
 # Check the real build
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "pawtile.build", str(folder)], cwd=ROOT, check=True, timeout=120)
-    return folder / "gds"
-
 
 def test_real_build_passes(built):
     result = run_cli(built)
@@ -407,15 +400,9 @@ def test_clean_cases_pass_through_module(tmp_path):
 # Catch the planted fault in a real build
 
 def test_far_taps_fault_is_caught(tmp_path):
-    copy = tmp_path / "repo"
-    shutil.copytree(ROOT / "pawtile", copy / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
-    with open(ROOT / "tests" / "faults" / "far_taps.patch") as patch:
-        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
-    print(applied.stdout + applied.stderr, end="")
-    assert applied.returncode == 0
-    build = subprocess.run([sys.executable, "-m", "pawtile.build", "build"], cwd=copy, capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-    check = subprocess.run([sys.executable, "-m", "pawtile.checks.own_rules", "build/gds"], cwd=copy, capture_output=True, text=True)
+    copy = planted.patched_copy("far_taps", tmp_path / "repo")
+    gds = planted.build(copy, copy / "build")
+    check = subprocess.run([sys.executable, "-m", "pawtile.checks.own_rules", str(gds)], cwd=copy, capture_output=True, text=True)
     print(check.stdout + check.stderr, end="")
     assert check.returncode == 1
     failed = [line for line in check.stdout.splitlines() if line.startswith("own rules check failed: ")]

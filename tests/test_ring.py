@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from pawtile.checks import ring
+from tests import planted
 from tests.cases.ring_cases import GATE_LENGTH, GRID, RingCase, bridge, corner_cut, side_gap
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,13 +51,6 @@ def assert_cli_fails(capsys, arguments, reason):
 
 # Check the real build
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "pawtile.build", str(folder)], cwd=ROOT, check=True, timeout=120)
-    return folder / "gds"
-
-
 def test_real_build_passes(built):
     result = run_cli(built)
     assert result.returncode == 0
@@ -80,11 +74,9 @@ def test_real_build_findings(built):
 
 
 def test_open_ring_fault_is_caught(tmp_path):
-    shutil.copytree(ROOT / "pawtile", tmp_path / "pawtile", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "open_ring.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, timeout=60)
-    subprocess.run([sys.executable, "-m", "pawtile.build", "build"], cwd=tmp_path, check=True, timeout=120)
-    result = subprocess.run([sys.executable, "-m", "pawtile.checks.ring", "build/gds"], cwd=tmp_path,
+    copy = planted.patched_copy("open_ring", tmp_path)
+    gds = planted.build(copy, copy / "build")
+    result = subprocess.run([sys.executable, "-m", "pawtile.checks.ring", str(gds)], cwd=copy,
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 1

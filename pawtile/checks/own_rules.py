@@ -33,6 +33,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import rules
+from . import Outcome, conclude
 
 LATCHUP_RULE = "LU.b"
 
@@ -108,24 +109,12 @@ class WideResult:
 
 
 @dataclass
-class Finding:
+class Finding(Outcome):
     source: str
     cell: str = ""
     latchup: Latchup | None = None
     wide: list = field(default_factory=list)
     problems: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.problems
-
-    @property
-    def where(self):
-        return f"{self.source}: {self.cell}" if self.cell else self.source
-
-    @property
-    def reason(self):
-        return "; ".join(self.problems)
 
     def line(self):
         if self.latchup is None:
@@ -468,22 +457,7 @@ def main(argv=None):
             return 1
         return 0
 
-    # Report a crash as a failure of the check
-    try:
-        findings = check(arguments.paths, lambda line: print(line, flush=True))
-    except Exception as error:  # noqa: BLE001
-        print(f"own rules check failed: the check crashed: {type(error).__name__}: {error}")
-        return 1
-
-    failed = [finding for finding in findings if not finding.passed]
-    if not findings:
-        failed = [Finding(" ".join(arguments.paths), problems=["nothing was checked"])]
-    if failed:
-        for finding in failed:
-            print(f"own rules check failed: {finding.where}: {finding.reason}")
-        return 1
-    print(f"own rules check passed: {count(len(findings), 'layout')}")
-    return 0
+    return conclude("own rules", "layout", arguments.paths, lambda paths: check(paths, lambda line: print(line, flush=True)))
 
 
 if __name__ == "__main__":

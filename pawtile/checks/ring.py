@@ -9,12 +9,13 @@ import klayout.db as db
 
 from .. import description, rules
 from ..description import DescriptionError
+from . import Outcome, conclude
 
 RING_LAYERS = ("Activ", "Metal1")
 
 
 @dataclass
-class Finding:
+class Finding(Outcome):
     source: str
     cell: str = ""
     kind: str = ""
@@ -23,18 +24,6 @@ class Finding:
     gates: int = 0
     gates_checked: bool = False
     problems: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.problems
-
-    @property
-    def where(self):
-        return f"{self.source}: {self.cell}" if self.cell else self.source
-
-    @property
-    def reason(self):
-        return "; ".join(self.problems)
 
     def line(self):
         if not self.cell:
@@ -243,23 +232,7 @@ def main(argv=None):
     parser.add_argument("paths", nargs="*", default=["build/gds"], metavar="PATH",
                         help="a folder of descriptions (*.json beside their GDS), or one description; default build/gds")
     arguments = parser.parse_args(argv)
-
-    # Report a crash as a failure of the check
-    try:
-        findings = check(arguments.paths, print)
-    except Exception as error:  # noqa: BLE001
-        print(f"ring check failed: the check crashed: {type(error).__name__}: {error}")
-        return 1
-
-    failed = [finding for finding in findings if not finding.passed]
-    if not findings:
-        failed = [Finding(" ".join(arguments.paths), problems=["nothing was checked"])]
-    if failed:
-        for finding in failed:
-            print(f"ring check failed: {finding.where}: {finding.reason}")
-        return 1
-    print(f"ring check passed: {count(len(findings), 'ring')}")
-    return 0
+    return conclude("ring", "ring", arguments.paths, lambda paths: check(paths, print))
 
 
 if __name__ == "__main__":
