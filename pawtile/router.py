@@ -231,6 +231,8 @@ class Router:
         draws a track of that net on each side of the channel, so that both nets see the same neighbours.
         """
         first, second = nets
+        if shield is not None and shield[1] + shield[2] != 2 * axis:
+            raise LayoutError(f"{self.cell.name}: the shield from {shield[1]} to {shield[2]} is not symmetric about x = {axis}")
         points = []
         for box in pins:
             point, stretch = self.place_pin(first, box, y, [(second, axis)])
@@ -249,8 +251,6 @@ class Router:
         self.draw_route(second, images, y, [2 * axis - x for x in span])
         if shield is not None:
             net, left, right = shield
-            if left + right != 2 * axis:
-                raise LayoutError(f"{self.cell.name}: the shield from {left} to {right} is not symmetric about x = {axis}")
             for offset in (-TRACK_PITCH, TRACK_PITCH):
                 self.add(Wire("Metal2", net, (left, y + offset - TRACK // 2, right, y + offset + TRACK // 2)))
 

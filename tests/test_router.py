@@ -124,6 +124,7 @@ def test_shield_off_the_axis_fails(left, right):
     cell = pair_cell()
     with pytest.raises(LayoutError, match="not symmetric"):
         Router(cell).route_mirrored(("P", "N"), [cell.wires[0].box], 0, -3 * TRACK_PITCH, shield=("VSS", left, right))
+    assert len(cell.wires) == 2, "a refused route draws nothing"
 
 
 def test_mirrored_stretch_is_drawn_on_both_sides():
