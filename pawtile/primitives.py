@@ -59,10 +59,7 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, patt
     b = cell.add_device(Device("MB", "sg13_hv_pmos", w, length, d="DN", g="INN", s="TAIL", b="BULK"))
     units = fingers // 2
     sequence = patterns.with_dummies(pattern(units, units), dummies)
-
-    def dummy(index):
-        return cell.add_device(Device(f"MD{index + 1}", "sg13_hv_pmos", w, length, d="TAIL", g="VDD", s="TAIL", b="BULK", dummy=True))
-
+    dummy = dummy_maker(cell, "sg13_hv_pmos", w, length, "VDD", "TAIL", "BULK")
     fingers_of, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy)
     # Shield the gate and drain tracks on both sides, so that INP and INN (and DP and DN) see the same neighbours.
     cell.rows.append(Row(fingers_of, gate_tracks=["VDD", "INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN", "TAIL"],
@@ -112,11 +109,6 @@ def dummy_maker(cell, model, w, length, gate, diffusion, body, prefix="MD"):
     def make(index):
         return cell.add_device(Device(f"{prefix}{index + 1}", model, w, length, d=diffusion, g=gate, s=diffusion, b=body, dummy=True))
     return make
-
-
-def off_net(model, nets):
-    """The supply that turns a device of model off: VDD for a PMOS, VSS for an NMOS."""
-    return nets["VDD"] if rules.MODELS[model][1] == "p" else nets["VSS"]
 
 
 def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(1, 8), dummies=1, pattern=patterns.centred):
