@@ -36,8 +36,16 @@ class RowPlan:
     def poly_head(self):
         return self.value("Cnt.e") + self.value("Cnt.a") + self.value("Cnt.d")
 
+    def gate_centre(self, gate):
+        """The middle of a gate, rounded down to the grid.
+
+        A length that is an odd multiple of the grid has its true middle half a grid step off it, so its
+        gate contact and strap sit 2.5 nm left of centre, well inside Cnt.d on either side.
+        """
+        return gate + self.l // 2 // rules.GRID * rules.GRID
+
     def gate_contact(self, gate):
-        size, centre = self.value("Cnt.a"), gate + self.l // 2
+        size, centre = self.value("Cnt.a"), self.gate_centre(gate)
         bottom = self.y + self.w + self.value("Cnt.e")
         return (centre - size // 2, bottom, centre + size // 2, bottom + size)
 
@@ -116,7 +124,7 @@ def route_row(cell, row):
 
     # Strap the gates up to theirs
     for gate, finger in zip(plan.gates, row.fingers):
-        centre, highest = gate + plan.l // 2, max(plan.tracks["gate", finger.gate])
+        centre, highest = plan.gate_centre(gate), max(plan.tracks["gate", finger.gate])
         contact = plan.gate_contact(gate)
         cell.wires.append(Wire("Metal1", finger.gate, (centre - STRAP // 2, contact[1] - plan.value("M1.c1"), centre + STRAP // 2, highest + reach)))
         vias(("gate", finger.gate), centre)

@@ -160,6 +160,30 @@ def test_length_at_minimum(model, name, tmp_path):
     assert gate_lengths(cell) == {length}
 
 
+# Draw lengths that are odd multiples of the grid
+
+@pytest.mark.parametrize("model, length", [(PMOS, 405), (PMOS, 1005), (NMOS, 455), (NMOS, 1005)])
+def test_odd_grid_length_draws(model, length, tmp_path):
+    cell = testcells.simple_row("odd", model, dict(d="D", g="G", s="S", b="VSS"), 2000, length, 2)
+    write_gds(cell, tmp_path / "odd.gds")
+    assert gate_lengths(cell) == {length}
+
+    # Find each gate contact in its poly, off centre by half a grid step at most
+    layout, top = layout_of(cell)
+    poly = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["GatPoly"]))).each()]
+    contacts = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["Cont"]))).each()]
+    margins = []
+    for gate in poly:
+        inside = [contact for contact in contacts if gate.contains(contact.p1) and gate.contains(contact.p2)]
+        assert len(inside) == 1
+        margins.append((inside[0].left - gate.left, gate.right - inside[0].right))
+    print(f"{model} l={length}: contact margins {margins}")
+    assert len(margins) == 2
+    for left, right in margins:
+        assert min(left, right) >= rule("Cnt.d")
+        assert abs(left - right) == length % (2 * GRID)
+
+
 def test_pmos_length_is_not_held_to_nmos_minimum():
     cases.single(model=PMOS, l=rule("Gat.a3") - GRID)
 
