@@ -48,11 +48,15 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, patt
     """The input pair: two sg13_hv_pmos of width/length each, in units of two fingers around a shared drain.
 
     The units are placed in a common-centroid row (ABBA and its repeats) with dummy fingers at both ends.
-    The dummies' gates are tied to VDD and their diffusions to the common source. The NWell is left
-    to the level above, which ties it with a ring, so the body is a port of its own (BULK).
+    ABBA needs an even number of units of each device, so fingers per device is a multiple of 4
+    (4, 8, 12 and so on), and every other count is refused. The dummies' gates are tied to VDD and their
+    diffusions to the common source. The NWell is left to the level above, which ties it with a ring,
+    so the body is a port of its own (BULK).
     """
-    if fingers % 2:
-        raise LayoutError(f"{name}: {fingers} fingers per device is odd, and the pair is drawn in units of two fingers")
+    if fingers < 4 or fingers % 4:
+        raise LayoutError(f"{name}: {fingers} fingers per device cannot be drawn. The pair is drawn in units of two "
+                          "fingers, and its ABBA row needs an even number of units of each device, so the count "
+                          "must be a multiple of 4 (4, 8, 12 and so on)")
     w = finger_width(width, fingers)
     cell = Cell(name)
     a = cell.add_device(Device("MA", "sg13_hv_pmos", w, length, d="DP", g="INP", s="TAIL", b="BULK"))

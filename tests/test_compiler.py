@@ -25,7 +25,9 @@ def files_under(folder):
 FAULTS = [
     ("abba_2_3", lambda: cases.pair(2, 3), r"ABBA needs equal units of A and B, got 2 and 3"),
     ("abba_3_2", lambda: cases.pair(3, 2), r"ABBA needs equal units of A and B, got 3 and 2"),
-    ("cc_pair_3_fingers", lambda: primitives.cc_pair(fingers=3), r"3 fingers per device is odd"),
+    ("cc_pair_2_fingers", lambda: primitives.cc_pair(fingers=2, width=2000), r"2 fingers per device cannot be drawn.*multiple of 4"),
+    ("cc_pair_3_fingers", lambda: primitives.cc_pair(fingers=3, width=3000), r"3 fingers per device cannot be drawn.*multiple of 4"),
+    ("cc_pair_6_fingers", lambda: primitives.cc_pair(fingers=6, width=6000), r"6 fingers per device cannot be drawn.*multiple of 4"),
     ("unit_of_3_fingers", lambda: cases.single(fingers_per_unit=3), r"even number of fingers.*got 3"),
     ("width_off_grid", lambda: cases.single(w=7002), r"finger width 7002 nm is off the 5 nm grid"),
     ("length_off_grid", lambda: cases.single(l=1003), r"finger length 1003 nm is off the 5 nm grid"),

@@ -39,6 +39,20 @@ def test_centred_sequence_refuses(units):
         patterns.centred(*units)
 
 
+# Input pair finger counts
+
+@pytest.mark.parametrize("fingers, expected", [
+    (4, "DAABBBBAAD"),
+    (8, "DAABBBBAAAABBBBAAD"),
+    (12, "D" + "AABBBBAA" * 3 + "D"),
+])
+def test_pair_counts_drawn(fingers, expected):
+    cell = primitives.cc_pair(width=1200 * fingers, fingers=fingers)
+    print(f"{fingers} fingers: {sequence_of(cell)}")
+    assert sequence_of(cell) == expected
+    assert cell.devices["MA"].fingers == cell.devices["MB"].fingers == fingers
+
+
 # Mirror
 
 @pytest.mark.parametrize("model", ["sg13_hv_pmos", "sg13_hv_nmos"])
