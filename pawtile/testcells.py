@@ -78,6 +78,23 @@ def taps_test():
     return compile_cell(cell)
 
 
+def tapped(name, child, sides=("below", "above")):
+    """An NMOS cell with a substrate tap row on VSS along each of sides, one ThickGateOx over all."""
+    cell = Cell(name)
+    inner = place(cell, child, name="X1")
+    box = placed_extent(inner)
+    width = sizes.TAP_WIDTH
+    rows = {"below": box[1] - sizes.RING_MARGIN - width, "above": box[3] + sizes.RING_MARGIN}
+    instances = [inner]
+    for side in sides:
+        instances.append(place(cell, taps(f"{name}_{side}", "p", "VSS", box[0], rows[side], box[2] - box[0], width)))
+    activ = bounds(placed_extent(instance, ("Activ",)) for instance in instances)
+    cell.cover("ThickGateOx", enlarged(activ, rules.value("TGO.c")))
+    for instance in instances:
+        relabel(cell, instance)
+    return compile_cell(cell)
+
+
 def guarded(name, child, supplies=("VDD", "VSS")):
     """A two-polarity cell with an n ring on VDD around its PMOS rows and a p ring on VSS around everything.
 
@@ -185,7 +202,74 @@ def tgate_test():
     return compile_cell(cell)
 
 
+# Edge sizes
+
+def least(model):
+    return rules.min_length(model)
+
+
+def least_and_a_step(model):
+    return rules.min_length(model) + rules.GRID
+
+
+# Total width (None for the narrowest finger), length, finger counts of a single row and of the pair
+EDGE_SIZES = {
+    "narrow": (None, least, (2, 8), (4, 8)),
+    "w40l4": (40000, 4000, (2, 8), (4, 8)),
+    "w40lmin": (40000, least, (2, 8), (4, 8)),
+    "w2l1005": (2000, 1005, (2,), (4,)),
+    "w2lmin5": (2000, least_and_a_step, (2,), (4,)),
+}
+
+
+def edge_size(model, size, fingers):
+    """Total width and length of an edge size, in nm."""
+    width, length = EDGE_SIZES[size][:2]
+    return width or rules.min_finger_width(model) * fingers, length(model) if callable(length) else length
+
+
+def edge_pair(size, fingers):
+    """The input pair at an edge size inside its n+ ring on VDD."""
+    name = f"edge_pair_{size}_f{fingers}_test"
+    width, length = edge_size("sg13_hv_pmos", size, fingers)
+    cell = Cell(name)
+    pair = place(cell, cc_pair(f"{name}_pair", width, length, fingers), nets={"BULK": "VDD"}, name="XPAIR")
+    guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(pair), sizes.RING_MARGIN)), name="XRING")
+    strap_to_ring(cell, pair, "VDD", guard)
+    relabel(cell, pair)
+    cell.matched.append(["XPAIR/MA", "XPAIR/MB"])
+    return compile_cell(cell)
+
+
+def edge_row(model, size, fingers):
+    """One device at an edge size: a PMOS in its n+ ring on VDD, an NMOS between tap rows on VSS."""
+    polarity = rules.MODELS[model][1]
+    name = f"edge_{polarity}_{size}_f{fingers}_test"
+    width, length = edge_size(model, size, fingers)
+    if polarity == "n":
+        return tapped(name, simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="VSS"), width, length, fingers))
+    cell = Cell(name)
+    row = place(cell, simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="BULK"), width, length, fingers),
+                nets={"BULK": "VDD"}, name="X1")
+    guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(row), sizes.RING_MARGIN)), name="XRING")
+    relabel(cell, row)
+    relabel(cell, guard)
+    return compile_cell(cell)
+
+
+def edge_cells():
+    cells = {}
+    for size, (_, _, row_counts, pair_counts) in EDGE_SIZES.items():
+        for fingers in pair_counts:
+            cells[f"edge_pair_{size}_f{fingers}_test"] = lambda size=size, fingers=fingers: edge_pair(size, fingers)
+        for model in ("sg13_hv_pmos", "sg13_hv_nmos"):
+            for fingers in row_counts:
+                name = f"edge_{rules.MODELS[model][1]}_{size}_f{fingers}_test"
+                cells[name] = lambda model=model, size=size, fingers=fingers: edge_row(model, size, fingers)
+    return cells
+
+
 TEST_CELLS = {"cc_pair_test": cc_pair_test, "ring_test": ring_test, "taps_test": taps_test,
               "mirror_p_test": mirror_p_test, "mirror_n_test": mirror_n_test, "latch_test": latch_test,
               "tgate_test": tgate_test, "inv_test": inv_test, "nand2_test": nand2_test, "nor2_test": nor2_test,
-              "starved_test": starved_test}
+              "starved_test": starved_test} | edge_cells()

@@ -11,7 +11,7 @@ import pytest
 
 from tests import planted
 from tests.cases import centroid_cases as cases
-from pawtile import patterns, primitives, rules
+from pawtile import patterns, primitives, rules, testcells
 from pawtile.checks import centroid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -329,7 +329,9 @@ def test_cli_passes_on_build(built):
     assert check.returncode == 0
     assert FAILED not in check.stdout + check.stderr
     assert "cc_pair_test: XPAIR/MA (INP, DP, 4 fingers)" in check.stdout
-    assert check.stdout.splitlines()[-1] == "centroid check passed: 6 groups"
+    pairs = sum(name.startswith("edge_pair_") for name in testcells.TEST_CELLS)
+    assert pairs == 8
+    assert check.stdout.splitlines()[-1] == f"centroid check passed: {6 + pairs} groups"
 
 
 @pytest.mark.parametrize("fault, cell, first", [("aabb_pattern", "cc_pair_test", "XPAIR/MA"), ("abab_mirror", "mirror_n_test", "X1/MA")])
@@ -337,4 +339,6 @@ def test_fault_is_caught(tmp_path, fault, cell, first):
     copy = planted.patched_copy(fault, tmp_path / "repo")
     check = run_centroid(copy, planted.build(copy, copy / "build"))
     assert check.returncode == 1
-    assert f"{FAILED}: 1 group off centre: {cell}: {first} and" in check.stdout
+    # The planted AABB reaches every input pair, the edge pairs too
+    off = 1 + sum(name.startswith("edge_pair_") for name in testcells.TEST_CELLS) if fault == "aabb_pattern" else 1
+    assert f"{FAILED}: {off} group{'s' if off > 1 else ''} off centre: {cell}: {first} and" in check.stdout
