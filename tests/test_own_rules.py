@@ -11,7 +11,7 @@ from pawtile import rules
 from pawtile.checks import own_rules
 from tests import planted
 from tests.cases.own_rules_cases import (GRID, MARGIN, TIE, WIDE_CASES, Case, latchup_case, narrow_width, nplus_diagonal,
-                                         nplus_left, nplus_right, tie, wide_pair, wide_rule)
+                                         nplus_left, nplus_right, tie, wide_nmos_taps, wide_pair, wide_rule)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT = rules.value("LU.b")
@@ -132,6 +132,37 @@ def test_nearest_of_two_ties_counts(tmp_path):
     finding = judged(case, tmp_path)
     assert finding.latchup.ties == 2
     assert finding.latchup.worst == 11000
+
+
+# Hold a taps cell with wide NMOS fingers to LU.b
+
+def straight_distance(path):
+    """From the top of the N+ area straight down to the top of the tie below it, in nm."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    activ, psd = (own_rules.flat(layout, top, name) for name in ("Activ", "pSD"))
+    nplus, tie = (activ - psd).bbox(), (activ & psd).bbox()
+    assert tie.left <= nplus.left and nplus.right <= tie.right and tie.top < nplus.bottom
+    return (nplus.top - tie.top) * layout.dbu * 1000
+
+
+@pytest.mark.parametrize("finger_width", [20000, 18305])
+def test_wide_nmos_fingers_with_one_tap_row_fail(tmp_path, finger_width):
+    path = wide_nmos_taps(finger_width, tmp_path)
+    finding = own_rules.check_file(path, print)
+    expected = straight_distance(path)
+    print(f"{finger_width} nm fingers: worst {finding.latchup.worst} nm, straight down {expected} nm")
+    assert not finding.passed
+    assert finding.latchup.worst == pytest.approx(expected, abs=GRID)
+    assert finding.reason.startswith("LU.b: N+ area near")
+
+
+def test_wide_nmos_fingers_at_the_limit_pass(tmp_path):
+    path = wide_nmos_taps(18300, tmp_path)
+    finding = own_rules.check_file(path, print)
+    assert straight_distance(path) == LIMIT
+    assert finding.passed
 
 
 # Fail N+ area without a tie

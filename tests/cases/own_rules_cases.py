@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from pawtile import rules
+from pawtile import rules, testcells
+from pawtile.tiler import write_gds
 
 GRID = rules.GRID
 TIE = (0, 0, 2000, 2000)
@@ -78,6 +79,22 @@ def latchup_case(distance, rotation=0, name="case"):
     nplus_right(case, distance)
     case.transform(db.Trans(rotation, False, 0, 0))
     return case
+
+
+
+def wide_nmos_taps(finger_width, folder, name="wide_taps"):
+    """A taps cell of the build's kind, with its one tap row below an NMOS of two fingers of finger_width.
+
+    Past 18.3 um of finger the top of the N+ area lies more than 20 um from the row, which the
+    kit's deck passes. Written as <name>.gds into folder, whose path it returns.
+    """
+    model = "sg13_hv_nmos"
+    row = testcells.simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="VSS"), 2 * finger_width,
+                               rules.min_length(model), 2)
+    cell = testcells.tapped(name, row, sides=("below",))
+    path = folder / f"{name}.gds"
+    write_gds(cell, path)
+    return path
 
 
 # Wide-line spacing
