@@ -57,6 +57,8 @@ Patterns return sequences of unit labels:
 
 `unit_fingers` turns a sequence into fingers in units of two, with the drain between the fingers of a unit and the source shared with the next unit. The compiler refuses an ABBA pattern with unequal units, an odd finger count where units of two are needed, a width or length off the 5 nm grid or below the rule minimum, and a net that no port or device names. It also refuses a ring or tap row that holds no contact or is of a kind other than p or n, a ring whose hole is inverted or narrower than Act.b, a port on a layer without a text layer, and a matched group that names a device that the cell lacks. Nothing is written in that case.
 
+Every length on the 5 nm grid is drawn. Where the length is an odd multiple of 5 nm (405 nm or 1005 nm, say), the gate contact and its Metal1 strap cannot sit exactly in the middle of the gate, so they are drawn 2.5 nm left of it, with at least Cnt.d of poly on either side.
+
 The routing sizes (strap and track widths, track pitch, ring margin and well spacing) are in `pawtile/sizes.py`. Each is derived from its rules or is a choice checked against the least value that its rules allow.
 
 ## Netlists
@@ -94,7 +96,7 @@ Neither is a wrong connection, and deep mode, which compares each primitive with
 
 | Primitive | Cell | Drawn as | Test cell |
 |---|---|---|---|
-| common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, four fingers each, DABBAD | `cc_pair_test`, inside an n+ ring on VDD |
+| common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, four fingers each, DABBAD. Any multiple of 4 fingers per device is drawn (ABBAABBA for 8) | `cc_pair_test`, inside an n+ ring on VDD |
 | current mirror | `mirror` | a diode MA and an output MB at a ratio, in a centred sequence with a dummy finger at each end (BBBBABBBB for 1:8, ABBA for 2:2) | `mirror_p_test`, the 1:8 tail in sg13_hv_pmos of 2/2 um a finger in an n+ ring on VDD, and `mirror_n_test`, a 2:2 sg13_hv_nmos mirror in a p+ ring on VSS |
 | cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in five rows | `latch_test`, with an n+ ring on VDD around its PMOS rows and a p+ ring on VSS around all |
 | transmission-gate switch | `tgate` | an NMOS on EN below a PMOS on ENB, each with an even finger count | `tgate_test`, the comparator's series switches from INP to GP and from INN to GN, drawn as mirror images |
@@ -140,7 +142,7 @@ Sizes are arguments in nm, as (finger width, length). The defaults are the ones 
 | `tgate` | NMOS 1/0.5 um and PMOS 2/0.5 um, two fingers each |
 | `inv`, `nand2`, `nor2`, `starved` | NMOS 1/0.45 um and PMOS 2/0.4 um, with the current sources of `starved` at 1/2 um |
 
-The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A.
+The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A. The pair is drawn in units of two fingers, and ABBA needs an even number of units of each device, so `cc_pair` refuses a finger count per device that is not a multiple of 4.
 
 ### Routing between rows and primitives
 
@@ -169,7 +171,7 @@ Most of the difference between DIP and DIN is in their coupling to VSS (3.763 fF
 
 ### Areas
 
-The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are all the rows of `build/area.csv` from the same run on commit 4656c6d:
+The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are the rows of the primitives and their test cells in `build/area.csv` from the same run on commit 4656c6d. The edge cells follow in the next section.
 
 | Cell | Kind | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|
@@ -216,6 +218,41 @@ The area of every cell that `make` writes (bounding box) is in `build/area.csv`.
 | tgate_test_pring | primitive | 11.91 | 15.35 | 182.819 |
 
 Each test cell's area is also signoff's `CELL.area_um2` from that run, which `make area-crosscheck` compares with `build/area.csv`.
+
+### Edge sizes
+
+A set of edge cells is built and checked with the test cells, so that a change to the compiler cannot break the extreme sizes unseen. Each is drawn as the pair inside its n+ ring on VDD (`edge_pair_*`), as a single PMOS row in its n+ ring on VDD (`edge_p_*`), or as a single NMOS row with a substrate tap row on VSS above and below it (`edge_n_*`). The sizes are the narrowest finger (0.3 um) at the least length, 40/4 um, and 40 um at the least length, each with 2 and 8 fingers (4 and 8 for the pair), and two lengths that are odd multiples of 5 nm (1.005 um, and the least length plus 5 nm) with 2 fingers (4 for the pair). W is the total width of one device.
+
+| Cell | Model | W/L (um) | Fingers | Finger (um) | Size (um) | Area (um2) |
+|---|---|---|---|---|---|---|
+| `edge_pair_narrow_f4_test` | sg13_hv_pmos | 1.2/0.4 | 4 | 0.3 | 10.9 x 7.94 | 86.546 |
+| `edge_pair_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 17.14 x 7.94 | 136.092 |
+| `edge_p_narrow_f2_test` | sg13_hv_pmos | 0.6/0.4 | 2 | 0.3 | 4.66 x 4.94 | 23.02 |
+| `edge_p_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 9.34 x 4.94 | 46.14 |
+| `edge_n_narrow_f2_test` | sg13_hv_nmos | 0.6/0.45 | 2 | 0.3 | 2.64 x 4.38 | 11.563 |
+| `edge_n_narrow_f8_test` | sg13_hv_nmos | 2.4/0.45 | 8 | 0.3 | 7.62 x 4.38 | 33.376 |
+| `edge_pair_w40l4_f4_test` | sg13_hv_pmos | 40/4 | 4 | 10 | 46.9 x 17.64 | 827.316 |
+| `edge_pair_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 81.94 x 12.64 | 1035.722 |
+| `edge_p_w40l4_f2_test` | sg13_hv_pmos | 40/4 | 2 | 20 | 11.86 x 24.64 | 292.23 |
+| `edge_p_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 38.14 x 9.64 | 367.67 |
+| `edge_n_w40l4_f2_test` | sg13_hv_nmos | 40/4 | 2 | 20 | 9.74 x 24.08 | 234.539 |
+| `edge_n_w40l4_f8_test` | sg13_hv_nmos | 40/4 | 8 | 5 | 36.02 x 9.08 | 327.062 |
+| `edge_pair_w40lmin_f4_test` | sg13_hv_pmos | 40/0.4 | 4 | 10 | 10.9 x 17.64 | 192.276 |
+| `edge_pair_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 17.14 x 12.64 | 216.65 |
+| `edge_p_w40lmin_f2_test` | sg13_hv_pmos | 40/0.4 | 2 | 20 | 4.66 x 24.64 | 114.822 |
+| `edge_p_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 9.34 x 9.64 | 90.038 |
+| `edge_n_w40lmin_f2_test` | sg13_hv_nmos | 40/0.45 | 2 | 20 | 2.64 x 24.08 | 63.571 |
+| `edge_n_w40lmin_f8_test` | sg13_hv_nmos | 40/0.45 | 8 | 5 | 7.62 x 9.08 | 69.19 |
+| `edge_pair_w2l1005_f4_test` | sg13_hv_pmos | 2/1.005 | 4 | 0.5 | 16.95 x 8.14 | 137.973 |
+| `edge_p_w2l1005_f2_test` | sg13_hv_pmos | 2/1.005 | 2 | 1 | 5.87 x 5.64 | 33.107 |
+| `edge_n_w2l1005_f2_test` | sg13_hv_nmos | 2/1.005 | 2 | 1 | 3.75 x 5.08 | 19.05 |
+| `edge_pair_w2lmin5_f4_test` | sg13_hv_pmos | 2/0.405 | 4 | 0.5 | 10.95 x 8.14 | 89.133 |
+| `edge_p_w2lmin5_f2_test` | sg13_hv_pmos | 2/0.405 | 2 | 1 | 4.67 x 5.64 | 26.339 |
+| `edge_n_w2lmin5_f2_test` | sg13_hv_nmos | 2/0.455 | 2 | 1 | 2.65 x 5.08 | 13.462 |
+
+The areas are from `make` on commit 30ec3de, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode on the edge cells built from the same sources, matched all 24.
+
+A single tap row beside an NMOS keeps LU.b only while the fingers are short enough. With the row below the device, the far edge of the N+ area lies the finger width plus 1.7 um from it, so at most 18.3 um of finger passes (21.7 um at 20 um fingers), and the kit's deck does not flag it. The edge NMOS cells therefore have a tap row on each side, which puts every N+ point within 11.4 um of a tie at 20 um fingers. The one-sided form stays in the own rules tests, where it passes at 18.3 um and fails at 18.305 um and 20 um.
 
 ## Own checks
 
