@@ -32,15 +32,19 @@ def simple_row(name, model, nets, width=2000, length=1000, fingers=2):
     return cell
 
 
-def cc_pair_test():
-    """The input pair inside its n+ ring on VDD, which ties the pair's well."""
-    cell = Cell("cc_pair_test")
-    pair = place(cell, cc_pair(), nets={"BULK": "VDD"}, name="XPAIR")
-    guard = place(cell, ring("cc_pair_test_ring", "n", "VDD", enlarged(placed_extent(pair), sizes.RING_MARGIN)), name="XRING")
-    strap_to_ring(cell, pair, "VDD", guard)
-    relabel(cell, pair)
+def pair_test(name, pair):
+    """An input pair inside its n+ ring on VDD, which ties the pair's well."""
+    cell = Cell(name)
+    placed = place(cell, pair, nets={"BULK": "VDD"}, name="XPAIR")
+    guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(placed), sizes.RING_MARGIN)), name="XRING")
+    strap_to_ring(cell, placed, "VDD", guard)
+    relabel(cell, placed)
     cell.matched.append(["XPAIR/MA", "XPAIR/MB"])
     return compile_cell(cell)
+
+
+def cc_pair_test():
+    return pair_test("cc_pair_test", cc_pair())
 
 
 def ring_test():
@@ -116,12 +120,13 @@ def guarded(name, child, supplies=("VDD", "VSS")):
     return compile_cell(cell)
 
 
-def in_ring(name, child, kind, net):
-    """A one-polarity cell in a ring of kind on net, which ties its body and its source S."""
+def in_ring(name, child, kind, net, source="S"):
+    """A one-polarity cell in a ring of kind on net, which ties its body, and its source too unless source is None."""
     cell = Cell(name)
-    inner = place(cell, child, nets={"BULK": net, "S": net}, name="X1")
+    inner = place(cell, child, nets={"BULK": net} | ({source: net} if source else {}), name="X1")
     guard = place(cell, ring(f"{name}_ring", kind, net, enlarged(placed_extent(inner), sizes.RING_MARGIN)), name="XRING")
-    strap_to_ring(cell, inner, "S", guard)
+    if source:
+        strap_to_ring(cell, inner, source, guard)
     relabel(cell, inner)
     relabel(cell, guard)
     return compile_cell(cell)
@@ -229,16 +234,9 @@ def edge_size(model, size, fingers):
 
 
 def edge_pair(size, fingers):
-    """The input pair at an edge size inside its n+ ring on VDD."""
     name = f"edge_pair_{size}_f{fingers}_test"
     width, length = edge_size("sg13_hv_pmos", size, fingers)
-    cell = Cell(name)
-    pair = place(cell, cc_pair(f"{name}_pair", width, length, fingers), nets={"BULK": "VDD"}, name="XPAIR")
-    guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(pair), sizes.RING_MARGIN)), name="XRING")
-    strap_to_ring(cell, pair, "VDD", guard)
-    relabel(cell, pair)
-    cell.matched.append(["XPAIR/MA", "XPAIR/MB"])
-    return compile_cell(cell)
+    return pair_test(name, cc_pair(f"{name}_pair", width, length, fingers))
 
 
 def edge_row(model, size, fingers):
@@ -248,13 +246,8 @@ def edge_row(model, size, fingers):
     width, length = edge_size(model, size, fingers)
     if polarity == "n":
         return tapped(name, simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="VSS"), width, length, fingers))
-    cell = Cell(name)
-    row = place(cell, simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="BULK"), width, length, fingers),
-                nets={"BULK": "VDD"}, name="X1")
-    guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(row), sizes.RING_MARGIN)), name="XRING")
-    relabel(cell, row)
-    relabel(cell, guard)
-    return compile_cell(cell)
+    row = simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="BULK"), width, length, fingers)
+    return in_ring(name, row, "n", "VDD", source=None)
 
 
 def edge_cells():
