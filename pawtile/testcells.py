@@ -233,8 +233,13 @@ def edge_size(model, size, fingers):
     return width or rules.min_finger_width(model) * fingers, length(model) if callable(length) else length
 
 
+def edge_name(kind, size, fingers):
+    """The name of an edge cell: kind is pair, p or n."""
+    return f"edge_{kind}_{size}_f{fingers}_test"
+
+
 def edge_pair(size, fingers):
-    name = f"edge_pair_{size}_f{fingers}_test"
+    name = edge_name("pair", size, fingers)
     width, length = edge_size("sg13_hv_pmos", size, fingers)
     return pair_test(name, cc_pair(f"{name}_pair", width, length, fingers))
 
@@ -242,7 +247,7 @@ def edge_pair(size, fingers):
 def edge_row(model, size, fingers):
     """One device at an edge size: a PMOS in its n+ ring on VDD, an NMOS between tap rows on VSS."""
     polarity = rules.MODELS[model][1]
-    name = f"edge_{polarity}_{size}_f{fingers}_test"
+    name = edge_name(polarity, size, fingers)
     width, length = edge_size(model, size, fingers)
     if polarity == "n":
         return tapped(name, simple_row(f"{name}_row", model, dict(d="D", g="G", s="S", b="VSS"), width, length, fingers))
@@ -254,11 +259,10 @@ def edge_cells():
     cells = {}
     for size, (_, _, row_counts, pair_counts) in EDGE_SIZES.items():
         for fingers in pair_counts:
-            cells[f"edge_pair_{size}_f{fingers}_test"] = lambda size=size, fingers=fingers: edge_pair(size, fingers)
+            cells[edge_name("pair", size, fingers)] = lambda size=size, fingers=fingers: edge_pair(size, fingers)
         for model in ("sg13_hv_pmos", "sg13_hv_nmos"):
             for fingers in row_counts:
-                name = f"edge_{rules.MODELS[model][1]}_{size}_f{fingers}_test"
-                cells[name] = lambda model=model, size=size, fingers=fingers: edge_row(model, size, fingers)
+                cells[edge_name(rules.MODELS[model][1], size, fingers)] = lambda model=model, size=size, fingers=fingers: edge_row(model, size, fingers)
     return cells
 
 

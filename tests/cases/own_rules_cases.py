@@ -81,7 +81,6 @@ def latchup_case(distance, rotation=0, name="case"):
     return case
 
 
-
 def wide_nmos_taps(finger_width, folder, name="wide_taps"):
     """A taps cell of the build's kind, with its one tap row below an NMOS of two fingers of finger_width.
 
