@@ -116,6 +116,11 @@ class Cell:
     covers: dict = field(default_factory=dict)
     # matched groups, each a list of device paths ("MA", or "X1/MA" through an instance), for the centroid check
     matched: list = field(default_factory=list)
+    # differential pairs for the pair-symmetry check, each (first, second, kind), with the net map under
+    # which the layout's reflection swaps them (first: second and second: first) and the supply nets
+    pairs: list = field(default_factory=list)
+    images: dict = field(default_factory=dict)
+    supplies: list = field(default_factory=list)
     # the devices and rows as the compiler last saw them
     compiled: tuple = None
 
@@ -127,6 +132,15 @@ class Cell:
 
     def cover(self, layer, box):
         self.covers.setdefault(layer, []).append(tuple(box))
+
+    def swap(self, first, second):
+        """Map first and second onto each other, as the reflection of the layout about its axis does."""
+        self.images.update({first: second, second: first})
+
+    def pair(self, first, second, kind):
+        """Declare first and second a pair whose extracted capacitances must match, swapped by the net map."""
+        self.pairs.append((first, second, kind))
+        self.swap(first, second)
 
     def labelled(self):
         return [port.name for port in self.ports]
@@ -282,6 +296,21 @@ def check_matched(cell):
             cell.device_path(path)
 
 
+def check_pairs(cell):
+    known = cell.nets()
+    for net, image in cell.images.items():
+        if net not in known or image not in known:
+            raise LayoutError(f"{cell.name}: the net map takes {net} to {image}, and the cell has no net {net if net not in known else image}")
+        if cell.images.get(image) != net:
+            raise LayoutError(f"{cell.name}: the net map takes {net} to {image} but {image} to {cell.images.get(image)}")
+    for first, second, kind in cell.pairs:
+        if first == second or cell.images.get(first) != second:
+            raise LayoutError(f"{cell.name}: the pair {first} and {second} is not swapped by the net map")
+    for net in cell.supplies:
+        if net not in known:
+            raise LayoutError(f"{cell.name}: supply {net} is no net of the cell")
+
+
 def check_bodies(cell):
     """Refuse a body that the netlist would join to a wired net of this cell without a tie drawn here."""
     wired, ties = cell.wired_nets(), cell.tie_nets()
@@ -347,6 +376,7 @@ def validate(cell):
         if tie.net not in known:
             raise LayoutError(f"{cell.name}: net {tie.net} of a {tie.kind}+ ring or tap is named by no port or device")
     check_matched(cell)
+    check_pairs(cell)
     check_bodies(cell)
 
 

@@ -47,9 +47,41 @@ def resolve(cell, path, nets):
     return device, lambda net: nets.get(net, net)
 
 
+def symmetry(top):
+    """The pairs, net map and supplies of top and the cells that it places, on top's nets.
+
+    A pair, image or supply of a placed cell must reach top through its ports, because the extracted
+    netlist names inner nets in its own way.
+    """
+    pairs, images, supplies = [], {}, []
+
+    def walk(cell, nets, path):
+        def lift(net):
+            if nets is not None and net not in nets:
+                raise DescriptionError(f"{top.name}: {path}{net} of {cell.name} is no port there, so the extraction cannot name it")
+            return net if nets is None else nets[net]
+
+        for first, second, kind in cell.pairs:
+            pair = {"first": lift(first), "second": lift(second), "kind": kind}
+            if pair not in pairs:
+                pairs.append(pair)
+        for net, image in cell.images.items():
+            images[lift(net)] = lift(image)
+        for net in map(lift, cell.supplies):
+            if net not in supplies:
+                supplies.append(net)
+        for instance in cell.instances:
+            walk(instance.cell, instance.nets if nets is None else {port: nets[net] for port, net in instance.nets.items() if net in nets},
+                 f"{path}{instance.name}/")
+
+    walk(top, None, "")
+    return {"pairs": pairs, "map": images, "supplies": supplies}
+
+
 def describe(top):
     rings = [{"cell": one.name, "kind": one.rings[0].kind, "net": one.rings[0].net} for one in all_cells(top) if one.rings]
-    return {"top": top.name, "rings": list({ring["cell"]: ring for ring in rings}.values()), "matched": matched_groups(top)}
+    return {"top": top.name, "ports": top.port_names(), "rings": list({ring["cell"]: ring for ring in rings}.values()),
+            "matched": matched_groups(top)} | symmetry(top)
 
 
 def write(top, folder):
@@ -62,8 +94,12 @@ def text(value):
     return isinstance(value, str) and bool(value)
 
 
+def names(value):
+    return isinstance(value, list) and all(text(name) for name in value)
+
+
 def read(path):
-    """A description with every field checked: {"top", "rings", "matched"}."""
+    """A description with every field checked: {"top", "ports", "rings", "matched", "pairs", "map", "supplies"}."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -92,6 +128,23 @@ def read(path):
                 raise DescriptionError(f"{path.name}: a member needs its polarity, p or n, got {member!r}")
             if not isinstance(member.get("fingers"), int) or member["fingers"] < 1:
                 raise DescriptionError(f"{path.name}: a member needs its count of fingers, got {member!r}")
+
+    # Check the pair-symmetry fields
+    if not names(data.get("ports")):
+        raise DescriptionError(f"{path.name} has no list of port names")
+    if not isinstance(data.get("pairs"), list):
+        raise DescriptionError(f"{path.name} has no list of pairs")
+    for pair in data["pairs"]:
+        if not isinstance(pair, dict) or not all(text(pair.get(key)) for key in ("first", "second", "kind")):
+            raise DescriptionError(f"{path.name}: a pair needs a first net, a second net and a kind, got {pair!r}")
+    images = data.get("map")
+    if not isinstance(images, dict) or not all(text(net) and text(image) for net, image in images.items()):
+        raise DescriptionError(f"{path.name} has no net map from net names to net names")
+    for net, image in images.items():
+        if images.get(image, image) != net:
+            raise DescriptionError(f"{path.name}: the net map takes {net} to {image} but {image} to {images.get(image, image)}")
+    if not names(data.get("supplies")):
+        raise DescriptionError(f"{path.name} has no list of supply nets")
     return data
 
 

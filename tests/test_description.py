@@ -13,8 +13,8 @@ from pawtile.description import DescriptionError
 def test_test_cell_group_reaches_the_description():
     groups = description.describe(testcells.cc_pair_test())["matched"]
     print(json.dumps(groups))
-    assert groups == [[{"device": "XPAIR/MA", "polarity": "p", "gate": "INP", "drain": "DP", "fingers": 4},
-                       {"device": "XPAIR/MB", "polarity": "p", "gate": "INN", "drain": "DN", "fingers": 4}]]
+    assert groups == [[{"device": "XPAIR/MA", "polarity": "p", "gate": "INP", "drain": "DP", "fingers": 8},
+                       {"device": "XPAIR/MB", "polarity": "p", "gate": "INN", "drain": "DN", "fingers": 8}]]
 
 
 def test_group_across_instances_is_kept_on_top_nets():
@@ -42,7 +42,8 @@ def test_written_description_reads_back(tmp_path):
 def write_pair(folder, names=("one",)):
     for name in names:
         (folder / f"{name}.gds").write_bytes(b"")
-        (folder / f"{name}.json").write_text(json.dumps({"top": name, "rings": [], "matched": []}))
+        (folder / f"{name}.json").write_text(json.dumps({"top": name, "ports": [], "rings": [], "matched": [], "pairs": [], "map": {},
+                                                         "supplies": []}))
 
 
 def test_folder_entries_pair_each_gds(tmp_path):
@@ -72,3 +73,44 @@ def test_garbled_description_fails(tmp_path, text, message):
     (tmp_path / "one.json").write_text(text)
     with pytest.raises(DescriptionError, match=message):
         description.folder_entries(tmp_path)
+
+
+SYMMETRIC = {"top": "one", "ports": ["DP", "DN", "VDD"], "rings": [], "matched": [],
+             "pairs": [{"first": "DP", "second": "DN", "kind": "latch_input"}], "map": {"DP": "DN", "DN": "DP"}, "supplies": ["VDD"]}
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("ports", None, "has no list of port names"),
+    ("ports", ["DP", 3], "has no list of port names"),
+    ("ports", "DP DN", "has no list of port names"),
+    ("pairs", None, "has no list of pairs"),
+    ("pairs", {"first": "DP"}, "has no list of pairs"),
+    ("pairs", [["DP", "DN", "latch_input"]], "a pair needs a first net, a second net and a kind"),
+    ("pairs", [{"first": "DP", "second": "DN"}], "a pair needs a first net, a second net and a kind"),
+    ("pairs", [{"first": "DP", "second": "", "kind": "gate"}], "a pair needs a first net, a second net and a kind"),
+    ("map", None, "has no net map from net names to net names"),
+    ("map", [["DP", "DN"]], "has no net map from net names to net names"),
+    ("map", {"DP": 1}, "has no net map from net names to net names"),
+    ("map", {"DP": "DN"}, "the net map takes DP to DN but DN to DN"),
+    ("map", {"DP": "DN", "DN": "VDD", "VDD": "DP"}, "the net map takes DP to DN but DN to VDD"),
+    ("supplies", None, "has no list of supply nets"),
+    ("supplies", "VDD", "has no list of supply nets"),
+])
+def test_garbled_symmetry_field_fails(tmp_path, field, value, message):
+    data = dict(SYMMETRIC)
+    if value is None:
+        del data[field]
+    else:
+        data[field] = value
+    path = tmp_path / "one.json"
+    path.write_text(json.dumps(data))
+    print(field, json.dumps(value))
+    with pytest.raises(DescriptionError, match=message) as raised:
+        description.read(path)
+    print(raised.value)
+
+
+def test_symmetry_fields_read_back(tmp_path):
+    path = tmp_path / "one.json"
+    path.write_text(json.dumps(SYMMETRIC))
+    assert description.read(path) == SYMMETRIC

@@ -82,7 +82,8 @@ class RingCase:
         return self.gate(((self.hole[0] + self.hole[2]) // 2) // GRID * GRID)
 
     def description(self):
-        return {"top": self.name, "rings": [{"cell": self.ring_name, "kind": self.kind, "net": self.net}], "matched": []}
+        return {"top": self.name, "ports": [self.net], "rings": [{"cell": self.ring_name, "kind": self.kind, "net": self.net}],
+                "matched": [], "pairs": [], "map": {}, "supplies": [self.net]}
 
     def write(self, folder):
         """Write <name>.gds and <name>.json into folder, and return the description's path."""
