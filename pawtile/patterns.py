@@ -18,6 +18,24 @@ def abba(units_a, units_b, a="A", b="B"):
     return [a, b, b, a] * (units_a // 2)
 
 
+def swapped(units_a, units_b, a="A", b="B"):
+    """ABBABAAB for four units each, ABBAABBABAABBAAB for eight, and so on.
+
+    Its reflection about the middle swaps A and B, and both devices keep one centroid. The first half is
+    ABBA and its repeats, and the second is the first reversed with A and B exchanged, so each device
+    needs a multiple of 4 units.
+    """
+    _equal_units("ABBABAAB", units_a, units_b, 4)
+    half = abba(units_a // 2, units_b // 2, a, b)
+    return half + [b if label == a else a for label in reversed(half)]
+
+
+def swaps(sequence, a="A", b="B"):
+    """Whether reflecting sequence about its middle exchanges a and b and leaves every other label in place."""
+    image = {a: b, b: a}
+    return list(reversed(sequence)) == [image.get(label, label) for label in sequence]
+
+
 def aabb(units_a, units_b, a="A", b="B"):
     """Side by side, for comparison only: it has no common centroid."""
     _equal_units("AABB", units_a, units_b, 1)

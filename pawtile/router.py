@@ -57,12 +57,27 @@ class Router:
         return wire
 
     def tracks(self, net):
-        """The Metal2 wires of net, drawn here or placed, by centre y."""
+        """The horizontal Metal2 tracks of net, drawn here or placed, by centre y. A crossover's jog is no track."""
         found = {}
         for wire in self.drawn:
-            if wire.layer == "Metal2" and wire.net == net:
+            if wire.layer == "Metal2" and wire.net == net and wire.box[3] - wire.box[1] == TRACK:
                 found.setdefault((wire.box[1] + wire.box[3]) // 2, []).append(wire.box)
         return found
+
+    def outermost(self, net, tracks, left):
+        """The tracks of net that no other net's Metal2 on the same line lies beyond, on the left or the right.
+
+        A pair whose lines swap at a crossover has a piece on each line, and only the outer one reaches a
+        vertical beside the row.
+        """
+        kept = {}
+        for y, boxes in tracks.items():
+            others = [wire.box for wire in self.drawn if wire.layer == "Metal2" and wire.net != net and wire.box[1] < y < wire.box[3]]
+            if left and not any(box[0] < min(mine[0] for mine in boxes) for box in others):
+                kept[y] = boxes
+            if not left and not any(box[2] > max(mine[2] for mine in boxes) for box in others):
+                kept[y] = boxes
+        return kept
 
     def vertical_wires(self, net, x, bottom, top):
         via = rules.value("Vn.a")
@@ -133,17 +148,21 @@ class Router:
                     return x
         raise LayoutError(f"{self.cell.name}: the tracks of {net} leave no free place for a vertical between x = {low} and {high}")
 
-    def join_mirrored(self, first, second, axis=0, step=10 * rules.GRID, beyond=None):
+    def join_mirrored(self, first, second, axis=0, step=10 * rules.GRID, beyond=None, clear=0):
         """Join the tracks of first left of axis and those of second at the mirror image of that place.
 
-        first and second may be one net, which then gets a vertical on each side. With beyond, the verticals
-        go no nearer the axis than beyond, stretching the tracks out to them. Returns the x of first's vertical.
+        first and second may be one net, which then gets a vertical on each side. axis may lie half a grid
+        step off the grid, as the middle of a row can. With beyond, the verticals
+        go no nearer the axis than beyond, stretching the outermost track of each line out to them. clear keeps
+        the verticals that far from the axis, away from the crossovers there. Returns the x of first's vertical.
         """
         tracks = self.tracks(first), self.tracks(second)
+        if beyond is not None:
+            tracks = self.outermost(first, tracks[0], True), self.outermost(second, tracks[1], False)
         if min(len(found) for found in tracks) < 2:
             raise LayoutError(f"{self.cell.name}: {first} and {second} need two tracks each to be joined as a pair")
         places, low, high = self.candidates(axis, step)
-        least = TRACK // 2 + SPACE["Metal3"] // 2
+        least = max(TRACK // 2 + SPACE["Metal3"] // 2, clear)
         if beyond is not None:
             start = beyond // rules.GRID * rules.GRID
             places, low = list(range(start, start - 40 * TRACK_PITCH, -step)), start - 40 * TRACK_PITCH
@@ -152,7 +171,7 @@ class Router:
                 if x > axis - least:
                     continue
                 left = self.join_wires(first, tracks[0], x, stretch)
-                right = self.join_wires(second, tracks[1], 2 * axis - x, stretch)
+                right = self.join_wires(second, tracks[1], round(2 * axis) - x, stretch)
                 if left is None or right is None or any(self.clash(wire) for wire in left + right):
                     continue
                 if first != second and any(one.layer == other.layer and overlaps(one.box, other.box, SPACE[one.layer])

@@ -185,6 +185,9 @@ def test_odd_grid_length_draws(model, length, tmp_path):
         assert min(left, right) >= rule("Cnt.d")
         assert abs(left - right) == length % (2 * GRID)
 
+    # Mirror the contacts of the right half, so that the row stays its own mirror image
+    assert margins[1] == margins[0][::-1]
+
 
 def test_pmos_length_is_not_held_to_nmos_minimum():
     cases.single(model=PMOS, l=rule("Gat.a3") - GRID)
@@ -253,12 +256,14 @@ def test_share_then_break():
     assert drawn(cell) == (plan.segments, plan.gates)
 
 
-def test_dabbad_is_one_piece():
-    cell = primitives.cc_pair()
+@pytest.mark.parametrize("fingers, pattern, expected", [(4, patterns.abba, "DABBAD"), (8, patterns.swapped, "DABBABAABD")])
+def test_pair_row_is_one_piece(fingers, pattern, expected):
+    cell = primitives.cc_pair(fingers=fingers, pattern=pattern)
     plan = cell.rows[0].plan
-    sequence = patterns.with_dummies(patterns.abba(2, 2))
-    assert sequence == list("DABBAD")
-    assert len(plan.gates) == 2 * 4 + 2
+    sequence = patterns.with_dummies(pattern(fingers // 2, fingers // 2))
+    print(f"{''.join(sequence)}: {len(plan.gates)} gates, {len(plan.segments)} Activ piece")
+    assert sequence == list(expected)
+    assert len(plan.gates) == 2 * fingers + 2
     assert len(plan.segments) == 1
     assert {right - left for left, right in zip(plan.gates, plan.gates[1:])} == {pitch(plan.l)}
     assert plan.segments[0] == (plan.gates[0] - end_diffusion(), plan.gates[-1] + plan.l + end_diffusion())

@@ -16,7 +16,7 @@ def vias_at(cell, net, y):
 
 
 def test_shield_tracks_on_both_sides_of_the_gates():
-    pair = primitives.cc_pair()
+    pair = primitives.cc_pair(fingers=4, pattern=patterns.abba)
     supply, inputs = tracks(pair, "VDD"), tracks(pair, "INP") + tracks(pair, "INN")
     print(f"VDD tracks at y = {[box[1] for box in supply]}, gate tracks at y = {[box[1] for box in inputs]}")
     assert len(supply) == 2
@@ -25,7 +25,7 @@ def test_shield_tracks_on_both_sides_of_the_gates():
 
 @pytest.mark.parametrize("net, straps", [("VDD", 2), ("TAIL", 7)])
 def test_shield_straps_land_on_every_track_of_their_net(net, straps):
-    pair = primitives.cc_pair()
+    pair = primitives.cc_pair(fingers=4, pattern=patterns.abba)
     found = tracks(pair, net)
     assert len(found) == 2
     for box in found:
@@ -36,7 +36,7 @@ def test_shield_straps_land_on_every_track_of_their_net(net, straps):
 
 @pytest.mark.parametrize("first, second", [("INP", "INN"), ("DP", "DN")])
 def test_balanced_tracks_span_the_same_length(first, second):
-    pair = primitives.cc_pair()
+    pair = primitives.cc_pair(fingers=4, pattern=patterns.abba)
     (one,), (other,) = tracks(pair, first), tracks(pair, second)
     assert (one[0], one[2]) == (other[0], other[2])
 
