@@ -44,14 +44,14 @@ def label_tracks(cell, nets):
         cell.ports.append(Port(net, "Metal2", snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2)))
 
 
-def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, pattern=patterns.abba):
+def cc_pair(name="cc_pair", width=28000, length=1000, fingers=8, dummies=1, pattern=patterns.swapped):
     """The input pair: two sg13_hv_pmos of width/length each, in units of two fingers around a shared drain.
 
-    The units are placed in a common-centroid row (ABBA and its repeats) with dummy fingers at both ends.
-    ABBA needs an even number of units of each device, so fingers per device is a multiple of 4
-    (4, 8, 12 and so on), and every other count is refused. The dummies' gates are tied to VDD and their
-    diffusions to the common source. The NWell is left to the level above, which ties it with a ring,
-    so the body is a port of its own (BULK).
+    The units are placed in a common-centroid row with dummy fingers at both ends. The default ABBABAAB, at 8
+    fingers per device (a multiple of 8), is swapped by its reflection, so DP and DN see the same wiring and
+    the pair declares them. ABBA (patterns.abba) draws 4, 8, 12 and so on, and keeps only the gates balanced.
+    The dummies' gates are tied to VDD and their diffusions to the common source. The NWell is left to the
+    level above, which ties it with a ring, so the body is a port of its own (BULK).
     """
     if fingers < 4 or fingers % 4:
         raise LayoutError(f"{name}: {fingers} fingers per device cannot be drawn. The pair is drawn in units of two "
@@ -62,14 +62,30 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=4, dummies=1, patt
     a = cell.add_device(Device("MA", "sg13_hv_pmos", w, length, d="DP", g="INP", s="TAIL", b="BULK"))
     b = cell.add_device(Device("MB", "sg13_hv_pmos", w, length, d="DN", g="INN", s="TAIL", b="BULK"))
     units = fingers // 2
-    sequence = patterns.with_dummies(pattern(units, units), dummies)
+    try:
+        sequence = patterns.with_dummies(pattern(units, units), dummies)
+    except LayoutError as error:
+        raise LayoutError(f"{name}: {fingers} fingers per device cannot be drawn in this pattern: {error}. "
+                          "ABBABAAB needs a multiple of 8 fingers, and patterns.abba draws 4, 12 and so on") from None
     dummy = dummy_maker(cell, "sg13_hv_pmos", w, length, "VDD", "TAIL", "BULK")
     fingers_of, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy)
-    # Shield the gate and drain tracks on both sides, so that INP and INN (and DP and DN) see the same neighbours.
-    cell.rows.append(Row(fingers_of, gate_tracks=["VDD", "INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN", "TAIL"],
-                         balanced=[["INP", "INN"], ["DP", "DN"]]))
+
+    # Shield the gate and drain tracks on both sides. A swapped row crosses each pair's lines at the axis, and
+    # only then are the pairs declared, because ABBA maps each device onto itself.
+    if patterns.swaps(sequence):
+        row = Row(fingers_of, gate_tracks=["VDD", ("INP", "INN"), "VDD"], diffusion_tracks=["TAIL", "VDD", ("DP", "DN"), "VDD"])
+        cell.pair("DP", "DN", "latch_input")
+        cell.pair("INP", "INN", "gate")
+        cell.supplies.append("VDD")
+    else:
+        row = Row(fingers_of, gate_tracks=["VDD", "INP", "INN", "VDD"], diffusion_tracks=["TAIL", "DP", "DN", "TAIL"],
+                  balanced=[["INP", "INN"], ["DP", "DN"]])
+    cell.rows.append(row)
     cell.matched.append(["MA", "MB"])
     compile_cell(cell)
+    if patterns.swaps(sequence):
+        left, _, right, _ = row.plan.activ_box
+        Router(cell).join_mirrored("VDD", "VDD", axis=(left + right) / 2, beyond=left - sizes.TRACK_PITCH)
     label_tracks(cell, ["INP", "INN", "VDD", "TAIL", "DP", "DN"])
     return cell
 
@@ -137,23 +153,23 @@ def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(
     return cell
 
 
-def pair_row(cell, names, model, width, length, nets, units=1, dummy_gate=None, dummy_diffusion=None, body="VNB",
-             diffusion_tracks=None):
-    """A common-centroid row (ABBA and repeats) of two devices, with nets (drain, gate, source) for A and B,
-    in units of two fingers around the drain, with a dummy finger at each end.
+def pair_row(cell, names, model, width, length, nets, units=4, dummy_gate=None, dummy_diffusion=None, body="VNB",
+             gate_tracks=None, diffusion_tracks=None, ends=()):
+    """A row of two devices, swapped by its reflection (ABBABAAB and repeats), with nets (drain, gate, source)
+    for A and B, in units of two fingers around the drain, with a dummy finger at each end.
 
-    The gate tracks lie between two tracks of the dummies' gate net, so that both gates see the same
-    neighbours. diffusion_tracks orders the diffusion tracks from the row outward.
+    ends are fingers placed outside the dummies on the left, and drawn in mirror image on the right. The track
+    orders run from the row outward and name the pairs as (first, second), whose lines cross at the axis.
     """
     (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = nets
     a = cell.add_device(Device(names[0], model, width, length, d=drain_a, g=gate_a, s=source_a, b=body))
     b = cell.add_device(Device(names[1], model, width, length, d=drain_b, g=gate_b, s=source_b, b=body))
-    sequence = patterns.with_dummies(patterns.abba(2 * units, 2 * units), 1)
+    sequence = patterns.with_dummies(patterns.swapped(units, units), 1)
     maker = dummy_maker(cell, model, width, length, dummy_gate, dummy_diffusion, body, prefix=f"{names[0]}D")
     fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, maker)
+    fingers = list(ends) + fingers + [Finger(finger.device, finger.gate, finger.right, finger.left) for finger in reversed(ends)]
     cell.matched.append(list(names))
-    return Row(fingers, gate_tracks=[dummy_gate, gate_a, gate_b, dummy_gate], diffusion_tracks=diffusion_tracks or [],
-               balanced=[[gate_a, gate_b], [drain_a, drain_b]])
+    return Row(fingers, gate_tracks=gate_tracks or [dummy_gate, (gate_a, gate_b), dummy_gate], diffusion_tracks=diffusion_tracks or [])
 
 
 def single_row(cell, devices, model, width, length, body):
@@ -174,54 +190,64 @@ def join_all(cell, nets):
         router.join(net)
 
 
-def latch(name="latch", input_size=(2000, 500), cross_n=(1000, 500), cross_p=(1000, 500), tail=(2000, 500),
-          reset=(1000, 400), units=1):
+def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500, 500), reset=(1000, 400), tail_fingers=4):
     """The regenerative latch: an NMOS input pair on a clocked tail, cross-coupled NMOS and PMOS pairs, and
     PMOS switches that pull both latch nodes and both input-pair drains to VDD while CK is low.
 
-    Each size is (finger width, length) in nm. The defaults keep the lengths near the least that the kit
-    allows (Gat.a3, 0.45 um for an NMOS; Gat.a4, 0.4 um for a PMOS), with 50 nm more on the pairs, because
-    the latch must regenerate fast and its offset is divided by the preamplifier's gain. The pairs are ABBA
-    rows with dummies, in units of two fingers.
+    Each size is (finger width, length) in nm, and each pair has 8 fingers a device, so the defaults draw
+    the input pair at 8/0.5 um, the cross-coupled pairs at 4/0.5 um and the tail at 4/0.5 um. The lengths sit
+    near the least that the kit allows (Gat.a3, 0.45 um for an NMOS; Gat.a4, 0.4 um for a PMOS), with 50 nm
+    more on the pairs, because the latch must regenerate fast and its offset is divided by the preamplifier's
+    gain. The tail shares the input pair's row and fingers, half of it at each end.
     LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports of their own (VPB, VNB).
     """
+    if tail_fingers < 2 or tail_fingers % 2:
+        raise LayoutError(f"{name}: the tail needs an even number of fingers, half at each end of the input row, got {tail_fingers}")
     cell = Cell(name)
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+
+    # Split the tail between the row's ends, sharing LT with the dummies
+    cell.add_device(Device("MT", nmos, *input_size, d="LT", g="CK", s="VSS", b="VNB"))
+    tail = [Finger("MT", "CK", *(("LT", "VSS") if index % 2 == 0 else ("VSS", "LT"))) for index in range(tail_fingers // 2)]
+    if len(tail) % 2:
+        raise LayoutError(f"{name}: {tail_fingers} tail fingers leave VSS beside the input pair's dummy; use a multiple of 4")
 
     # Order the reset switches DIP, LP, LN, DIN about the middle, sharing VDD between them
     for device, drain in (("MR1", "LP"), ("MR2", "LN"), ("MR3", "DIP"), ("MR4", "DIN")):
         cell.add_device(Device(device, pmos, *reset, d=drain, g="CK", s="VDD", b="VPB"))
     reset_row = Row([Finger("MR3", "CK", "DIP", "VDD"), Finger("MR1", "CK", "VDD", "LP"), Finger("MR1", "CK", "LP", "VDD"),
                      Finger("MR2", "CK", "VDD", "LN"), Finger("MR2", "CK", "LN", "VDD"), Finger("MR4", "CK", "VDD", "DIN")],
-                    diffusion_tracks=["VDD", "LP", "DIP", "DIN", "LN", "VDD"], balanced=[["DIP", "DIN"], ["LP", "LN"]])
+                    gate_tracks=["CK", "VDD"], diffusion_tracks=["VDD", ("LP", "LN"), ("DIP", "DIN"), "VDD"])
 
-    # Give each net of a pair the same kind of neighbour as its partner, in every row.
-    # The reset row puts DIP and DIN between LP and LN, so that the verticals of DIP and DIN span the same height.
+    # Stack rows whose reflection swaps every pair, with a shield line on each side of every crossover and
+    # two supply lines between a crossover and any other signal. The second net of a pair climbs over the
+    # first, and in each row the latch nodes take turns, so that their crossovers add up alike.
     rows = [
-        single_row(cell, [("MT", "LT", "CK", "VSS", 2)], nmos, *tail, "VNB"),
-        pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), units, "VSS", "LT",
-                 diffusion_tracks=["LT", "DIP", "DIN", "LT"]),
-        pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), units, "VSS", "VSS",
-                 diffusion_tracks=["VSS", "DIP", "LP", "LN", "DIN", "VSS"]),
+        pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), 4, "VSS", "LT",
+                 gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS", "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
+        pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), 4, "VSS", "VSS",
+                 gate_tracks=["VSS", ("LP", "LN"), "VSS"], diffusion_tracks=["VSS", ("DIN", "DIP"), "VSS", "VSS", ("LN", "LP"), "VSS"]),
         reset_row,
-        pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), units, "VDD", "VDD", body="VPB",
-                 diffusion_tracks=["VDD", "LP", "LN", "VDD"]),
+        pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), 4, "VDD", "VDD", body="VPB",
+                 gate_tracks=["VDD", ("LN", "LP"), "VDD"], diffusion_tracks=["VDD", ("LP", "LN"), "VDD"]),
     ]
     stack(cell, rows)
     compile_cell(cell)
     join_wells(cell)
 
-    # Join the other nets on the middle, or at mirrored places on both sides
+    # Join the supplies at mirrored places clear of the crossovers
     router = Router(cell)
-    router.join("LT")
-    for first, second in (("CK", "CK"), ("VSS", "VSS")):
-        router.join_mirrored(first, second)
-    router.join("VDD")
+    for net in ("VSS", "VDD"):
+        router.join_mirrored(net, net, clear=4 * sizes.TRACK_PITCH)
 
-    # Run the pairs' verticals outside the rows, where each side sees the mirror image of the other
+    # Run the pairs' and the clock's verticals outside the rows, where each side sees the mirror image of the other
     edge = min(row.plan.activ_box[0] for row in cell.rows) - sizes.TRACK_PITCH
-    for first, second in (("DIP", "DIN"), ("LP", "LN")):
+    for first, second in (("DIP", "DIN"), ("LP", "LN"), ("CK", "CK")):
         router.join_mirrored(first, second, beyond=edge)
+
+    for first, second, kind in (("DIP", "DIN", "latch_node"), ("LP", "LN", "latch_node"), ("INP", "INN", "latch_input")):
+        cell.pair(first, second, kind)
+    cell.supplies += ["VDD", "VSS", "VPB", "VNB"]
 
     # Label the input pair's drains too, so that the centroid check can name the pair's devices
     label_tracks(cell, ["INP", "INN", "LP", "LN", "DIP", "DIN", "CK", "VDD", "VSS"])

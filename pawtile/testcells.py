@@ -3,22 +3,27 @@
 from . import patterns, rules, sizes
 from .cell import Cell, Device, Port, Row, Wire, bounds, enlarged, ring_outer
 from .compiler import compile_cell, polarity_extent
-from .primitives import (cc_pair, extent, inv, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, place, placed_extent,
-                         relabel, ring, snap, starved, taps, tgate)
+from .primitives import (cc_pair, extent, inv, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row, place,
+                         placed_extent, relabel, ring, snap, starved, taps, tgate)
 from .router import Router, pin
 
 
-def strap_to_ring(cell, instance, port, ring_instance):
-    """Run the Metal2 track of a placed cell's port sideways onto the left side of a placed ring, with a Via1 there."""
+def strap_to_ring(cell, instance, port, ring_instance, both=False):
+    """Run the Metal2 track of a placed cell's port sideways onto the left side of a placed ring, with a Via1 there,
+    and onto the right side too where both is set, so that a symmetric cell stays symmetric."""
     net = instance.nets[port]
     track = instance.cell.wire_of(port, "Metal2").box
     track = instance.box(track)
     guard = ring_instance.cell.rings[0]
-    x = ring_outer(guard)[0] + guard.width // 2 + ring_instance.x
+    outer = ring_outer(guard)
     y = (track[1] + track[3]) // 2
     via = rules.value("V1.a")
-    cell.wires.append(Wire("Metal2", net, (x - sizes.TRACK_END, track[1], track[0], track[3])))
-    cell.wires.append(Wire("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
+    sides = [(outer[0] + guard.width // 2 + ring_instance.x, track[0])]
+    if both:
+        sides.append((outer[2] - guard.width // 2 + ring_instance.x, track[2]))
+    for x, end in sides:
+        cell.wires.append(Wire("Metal2", net, (min(x - sizes.TRACK_END, end), track[1], max(x + sizes.TRACK_END, end), track[3])))
+        cell.wires.append(Wire("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
 
 
 def simple_row(name, model, nets, width=2000, length=1000, fingers=2):
@@ -37,7 +42,7 @@ def pair_test(name, pair):
     cell = Cell(name)
     placed = place(cell, pair, nets={"BULK": "VDD"}, name="XPAIR")
     guard = place(cell, ring(f"{name}_ring", "n", "VDD", enlarged(placed_extent(placed), sizes.RING_MARGIN)), name="XRING")
-    strap_to_ring(cell, placed, "VDD", guard)
+    strap_to_ring(cell, placed, "VDD", guard, both=True)
     relabel(cell, placed)
     cell.matched.append(["XPAIR/MA", "XPAIR/MB"])
     return compile_cell(cell)
@@ -82,10 +87,10 @@ def taps_test():
     return compile_cell(cell)
 
 
-def tapped(name, child, sides=("below", "above")):
+def tapped(name, child, sides=("below", "above"), nets=None):
     """An NMOS cell with a substrate tap row on VSS along each of sides, one ThickGateOx over all."""
     cell = Cell(name)
-    inner = place(cell, child, name="X1")
+    inner = place(cell, child, nets=nets, name="X1")
     box = placed_extent(inner)
     width = sizes.TAP_WIDTH
     rows = {"below": box[1] - sizes.RING_MARGIN - width, "above": box[3] + sizes.RING_MARGIN}
@@ -99,10 +104,11 @@ def tapped(name, child, sides=("below", "above")):
     return compile_cell(cell)
 
 
-def guarded(name, child, supplies=("VDD", "VSS")):
+def guarded(name, child, supplies=("VDD", "VSS"), both=False):
     """A two-polarity cell with an n ring on VDD around its PMOS rows and a p ring on VSS around everything.
 
-    The cell's bodies VPB and VNB go to the rings' nets, and its VDD and VSS tracks are strapped to the rings.
+    The cell's bodies VPB and VNB go to the rings' nets, and its VDD and VSS tracks are strapped to the rings,
+    on both sides where both is set.
     """
     vdd, vss = supplies
     cell = Cell(name)
@@ -114,19 +120,20 @@ def guarded(name, child, supplies=("VDD", "VSS")):
     substrate_ring = place(cell, ring(f"{name}_pring", "p", vss, hole), name="XPRING")
     for net, guard in ((vdd, well_ring), (vss, substrate_ring)):
         if net in child.labelled():
-            strap_to_ring(cell, inner, net, guard)
+            strap_to_ring(cell, inner, net, guard, both)
     for instance in (inner, well_ring, substrate_ring):
         relabel(cell, instance)
     return compile_cell(cell)
 
 
-def in_ring(name, child, kind, net, source="S"):
-    """A one-polarity cell in a ring of kind on net, which ties its body, and its source too unless source is None."""
+def in_ring(name, child, kind, net, source="S", both=False):
+    """A one-polarity cell in a ring of kind on net, which ties its body, and its source too unless source is None.
+    both straps the source to both sides of the ring."""
     cell = Cell(name)
     inner = place(cell, child, nets={"BULK": net} | ({source: net} if source else {}), name="X1")
     guard = place(cell, ring(f"{name}_ring", kind, net, enlarged(placed_extent(inner), sizes.RING_MARGIN)), name="XRING")
     if source:
-        strap_to_ring(cell, inner, source, guard)
+        strap_to_ring(cell, inner, source, guard, both)
     relabel(cell, inner)
     relabel(cell, guard)
     return compile_cell(cell)
@@ -142,8 +149,24 @@ def mirror_n_test():
     return in_ring("mirror_n_test", mirror("mirror_n", "sg13_hv_nmos", 2000, 2000, (2, 2)), "p", "VSS")
 
 
+def crossover_test():
+    """An NMOS pair in one swapped row, whose gate and drain lines cross at the axis, in a p ring on VSS."""
+    cell = Cell("crossover_test_row")
+    row = pair_row(cell, ("MA", "MB"), "sg13_hv_nmos", 1000, 500, (("DA", "GA", "S"), ("DB", "GB", "S")), 4, "VSS", "VSS",
+                   body="BULK", diffusion_tracks=["S", "VSS", ("DA", "DB"), "VSS"])
+    cell.rows.append(row)
+    compile_cell(cell)
+    left, _, right, _ = row.plan.activ_box
+    Router(cell).join_mirrored("VSS", "VSS", axis=(left + right) / 2, beyond=left - sizes.TRACK_PITCH)
+    for first, second in (("GA", "GB"), ("DA", "DB")):
+        cell.pair(first, second, "latch_node")
+    cell.supplies.append("VSS")
+    label_tracks(cell, ["GA", "GB", "DA", "DB", "S", "VSS"])
+    return in_ring("crossover_test", cell, "p", "VSS", source="VSS", both=True)
+
+
 def latch_test():
-    return guarded("latch_test", latch())
+    return guarded("latch_test", latch(), both=True)
 
 
 def inv_test():
@@ -168,6 +191,9 @@ def tgate_test():
     EN and ENB are shared. GP and GN run as a mirrored pair on one channel, between shield tracks on VSS.
     """
     cell = Cell("tgate_test")
+    cell.pair("GP", "GN", "gate")
+    cell.swap("INP", "INN")
+    cell.supplies += ["VDD", "VSS"]
     switch = tgate()
     left, right = mirrored_pair(cell, switch, 2 * sizes.TRACK_PITCH, {"A": "INP", "B": "GP", "VPB": "VDD", "VNB": "VSS"},
                                 {"A": "INN", "B": "GN", "VPB": "VDD", "VNB": "VSS"})
@@ -241,7 +267,8 @@ def edge_name(kind, size, fingers):
 def edge_pair(size, fingers):
     name = edge_name("pair", size, fingers)
     width, length = edge_size("sg13_hv_pmos", size, fingers)
-    return pair_test(name, cc_pair(f"{name}_pair", width, length, fingers))
+    pattern = patterns.swapped if fingers % 8 == 0 else patterns.abba
+    return pair_test(name, cc_pair(f"{name}_pair", width, length, fingers, pattern=pattern))
 
 
 def edge_row(model, size, fingers):
@@ -266,7 +293,7 @@ def edge_cells():
     return cells
 
 
-TEST_CELLS = {"cc_pair_test": cc_pair_test, "ring_test": ring_test, "taps_test": taps_test,
+TEST_CELLS = {"cc_pair_test": cc_pair_test, "crossover_test": crossover_test, "ring_test": ring_test, "taps_test": taps_test,
               "mirror_p_test": mirror_p_test, "mirror_n_test": mirror_n_test, "latch_test": latch_test,
               "tgate_test": tgate_test, "inv_test": inv_test, "nand2_test": nand2_test, "nor2_test": nor2_test,
               "starved_test": starved_test} | edge_cells()

@@ -328,10 +328,10 @@ def test_cli_passes_on_build(built):
     check = run_centroid(ROOT, built)
     assert check.returncode == 0
     assert FAILED not in check.stdout + check.stderr
-    assert "cc_pair_test: XPAIR/MA (INP, DP, 4 fingers)" in check.stdout
+    assert "cc_pair_test: XPAIR/MA (INP, DP, 8 fingers)" in check.stdout
     pairs = sum(name.startswith("edge_pair_") for name in testcells.TEST_CELLS)
     assert pairs == 8
-    assert check.stdout.splitlines()[-1] == f"centroid check passed: {6 + pairs} groups"
+    assert check.stdout.splitlines()[-1] == f"centroid check passed: {7 + pairs} groups"
 
 
 @pytest.mark.parametrize("fault, cell, first", [("aabb_pattern", "cc_pair_test", "XPAIR/MA"), ("abab_mirror", "mirror_n_test", "X1/MA")])

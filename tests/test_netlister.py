@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pawtile import primitives, rules, testcells
+from pawtile import patterns, primitives, rules, testcells
 from pawtile.netlister import PREFIX, netlist
 from pawtile.cell import all_cells
 
@@ -110,7 +110,7 @@ def test_header(built):
 
 
 def test_header_names_make_only_for_a_built_source():
-    pair = primitives.cc_pair(width=28000, length=1000, fingers=4)
+    pair = primitives.cc_pair(width=28000, length=1000, fingers=4, pattern=patterns.abba)
     assert "make rebuilds it" not in netlist(pair)
     assert "from pawtile.testcells; make rebuilds it" in netlist(pair, source="pawtile.testcells")
 

@@ -41,13 +41,15 @@ def test_centred_sequence_refuses(units):
 
 # Input pair finger counts
 
-@pytest.mark.parametrize("fingers, expected", [
-    (4, "DAABBBBAAD"),
-    (8, "DAABBBBAAAABBBBAAD"),
-    (12, "D" + "AABBBBAA" * 3 + "D"),
+@pytest.mark.parametrize("fingers, pattern, expected", [
+    (4, patterns.abba, "DAABBBBAAD"),
+    (8, patterns.abba, "DAABBBBAAAABBBBAAD"),
+    (12, patterns.abba, "D" + "AABBBBAA" * 3 + "D"),
+    (8, patterns.swapped, "DAABBBBAABBAAAABBD"),
+    (16, patterns.swapped, "DAABBBBAAAABBBBAABBAAAABBBBAAAABBD"),
 ])
-def test_pair_counts_drawn(fingers, expected):
-    cell = primitives.cc_pair(width=1200 * fingers, fingers=fingers)
+def test_pair_counts_drawn(fingers, pattern, expected):
+    cell = primitives.cc_pair(width=1200 * fingers, fingers=fingers, pattern=pattern)
     print(f"{fingers} fingers: {sequence_of(cell)}")
     assert sequence_of(cell) == expected
     assert cell.devices["MA"].fingers == cell.devices["MB"].fingers == fingers
@@ -103,11 +105,13 @@ def test_latch_devices():
     for name, device in cell.devices.items():
         assert device.b == ("VPB" if rules.MODELS[device.model][1] == "p" else "VNB"), name
 
-    # Three matched pairs, each a centred row with a dummy at each end; the tail and the reset row are single
+    # Three matched pairs, each swapped by its row's reflection, with a dummy at each end; the tail's fingers
+    # end the input row, and the reset row is single
     assert sorted(map(tuple, cell.matched)) == [("MIA", "MIB"), ("MNA", "MNB"), ("MPA", "MPB")]
-    for row in (1, 2, 4):
+    for row, ends in ((0, "TT"), (1, ""), (3, "")):
         letters = "".join("D" if cell.devices[finger.device].dummy else finger.device[-1] for finger in cell.rows[row].fingers)
-        assert letters == "DAABBBBAAD"
+        print(f"row {row}: {letters}")
+        assert letters == ends + "DAABBBBAABBAAAABBD" + ends
 
 
 def test_latch_dummies_are_off():

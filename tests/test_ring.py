@@ -16,7 +16,7 @@ from tests.cases.ring_cases import GATE_LENGTH, GRID, RingCase, bridge, corner_c
 ROOT = Path(__file__).resolve().parents[1]
 
 # Every ring of the build: one around each one-polarity test cell, two around the others
-RING_CELLS = {"cc_pair_test_ring", "ring_test_nring", "ring_test_pring", "mirror_p_test_ring", "mirror_n_test_ring"}
+RING_CELLS = {"cc_pair_test_ring", "crossover_test_ring", "ring_test_nring", "ring_test_pring", "mirror_p_test_ring", "mirror_n_test_ring"}
 RING_CELLS |= {f"{name}_test_{kind}ring" for name in ("latch", "tgate", "inv", "nand2", "nor2", "starved") for kind in "np"}
 RING_CELLS |= {f"{name}_ring" for name in testcells.TEST_CELLS if name.startswith(("edge_pair_", "edge_p_"))}
 
@@ -72,7 +72,7 @@ def test_real_build_findings(built):
         assert finding.shapes == {"Activ": (1, 1), "Metal1": (1, 1)}
     assert by_cell["ring_test_nring"].gates == 2
     assert by_cell["ring_test_pring"].gates == 4
-    assert by_cell["cc_pair_test_ring"].gates == 10
+    assert by_cell["cc_pair_test_ring"].gates == 18
 
 
 def test_open_ring_fault_is_caught(tmp_path):
@@ -329,7 +329,7 @@ def test_empty_folder_fails(tmp_path, capsys):
 
 def test_folder_without_rings_fails(tmp_path, capsys):
     path = RingCase(name="taps").write(tmp_path)
-    path.write_text('{"top": "taps", "rings": [], "matched": []}')
+    path.write_text('{"top": "taps", "ports": [], "rings": [], "matched": [], "pairs": [], "map": {}, "supplies": []}')
     assert_cli_fails(capsys, [tmp_path], f"no description in {tmp_path} lists a ring")
 
 
@@ -341,7 +341,7 @@ def test_gds_without_description_fails(built, tmp_path, capsys):
 
 def test_description_without_rings_fails(tmp_path, capsys):
     path = tmp_path / "taps.json"
-    path.write_text('{"top": "taps", "rings": [], "matched": []}')
+    path.write_text('{"top": "taps", "ports": [], "rings": [], "matched": [], "pairs": [], "map": {}, "supplies": []}')
     assert_cli_fails(capsys, [path], "taps.json lists no ring")
 
 
