@@ -3,8 +3,10 @@
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
+NETLIST ?= $(BUILD)/signoff/comparator/netlists/latch_test.spice
+SCHEMATIC ?= netlist/latch_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules own-checks signoff area-crosscheck check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules own-checks signoff area-crosscheck check-symmetry latch-bench check clean
 
 all: layouts
 
@@ -40,7 +42,15 @@ signoff: layouts
 area-crosscheck: $(VENV)/installed
 	$(PYTHON) -m pawtile.area $(BUILD)/area.csv $(BUILD)/signoff/comparator/report.json
 
-check: layouts test own-checks signoff area-crosscheck
+# Compare the extracted capacitances and junctions of every declared pair, after the sign-off has extracted them
+check-symmetry: $(VENV)/installed
+	$(PYTHON) -m pawtile.checks.symmetry $(BUILD)/gds $(BUILD)/signoff/comparator/netlists signoff/pending
+
+# Find the latch's trip point on NETLIST and SCHEMATIC, at each common mode and load
+latch-bench: $(VENV)/installed
+	$(PYTHON) benches/latch_bench.py sweep --netlist $(NETLIST) --schematic $(SCHEMATIC) --build $(BUILD)/latch_bench
+
+check: layouts test own-checks signoff area-crosscheck check-symmetry latch-bench
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,6 @@
+* Stand-in latch_test, -41.7 mV offset
+.include latch_behavioural.spice
+
+.subckt latch_test INP INN LP LN DIP DIN CK VDD VSS
+X1 INP INN LP LN DIP DIN CK VDD VSS latch_behavioural offset=-41.7m
+.ends latch_test
