@@ -310,24 +310,18 @@ def test_line_not_understood_fails(tmp_path, capsys, lines, message):
     assert_fails(code, out, f"pair_test.spice {message}")
 
 
-def test_netlist_of_another_cell_fails(tmp_path, capsys):
+@pytest.mark.parametrize("old, new, message", [
+    ("pair_test", "other_test", "pair_test.spice holds the subcircuit other_test, not pair_test"),
+    (".ends pair_test\n", "", "pair_test.spice: the subcircuit pair_test has no .ends"),
+])
+def test_netlist_of_the_wrong_frame_fails(tmp_path, capsys, old, new, message):
     case = Case()
     gds, netlists, pending = write_all(tmp_path, case)
-    (netlists / "pair_test.spice").write_text(case.deck().replace("pair_test", "other_test"))
+    (netlists / "pair_test.spice").write_text(case.deck().replace(old, new))
     code = symmetry.main([str(gds), str(netlists), str(pending)])
     out = capsys.readouterr().out
     print(out)
-    assert_fails(code, out, "pair_test.spice holds the subcircuit other_test, not pair_test")
-
-
-def test_netlist_without_ends_fails(tmp_path, capsys):
-    case = Case()
-    gds, netlists, pending = write_all(tmp_path, case)
-    (netlists / "pair_test.spice").write_text(case.deck().replace(".ends pair_test\n", ""))
-    code = symmetry.main([str(gds), str(netlists), str(pending)])
-    out = capsys.readouterr().out
-    print(out)
-    assert_fails(code, out, "pair_test.spice: the subcircuit pair_test has no .ends")
+    assert_fails(code, out, message)
 
 
 def test_continuation_lines_are_joined(tmp_path):
