@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed in three rounds, the first before any design work. Each finding below gives the failing case, how the plan was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its rows stay in ``signoff/pending``.
+The plan was reviewed in four rounds, the first before any design work. Each finding below gives the failing case, how the plan was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its rows stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,58 @@ One reviewer read the plan after findings 9 to 13 were folded in and worked the 
      - medium
      - The register stores each decision on RDY rising, and the stored bit is applied to the CDAC on the next rising CLK.
      - not built yet (the comparator's datasheet timing and the benches that drive it)
+
+Review of the dense and symmetric layout
+----------------------------------------
+
+Measurements on the landed primitives changed the floorplan, the routing and the symmetry rules of the plan, and one reviewer then read the changed plan with the kit's rule values and extraction deck. Findings 18 to 20 are the measurements that started the change. The figures in the last column come from the run of ``.ci/run`` on a clean clone of commit 9c80455.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The primitives' bounding boxes add up to about 1970 um2, and stacked in the floorplan with their rings they come to about 5200 um2 against 3000 um2. Metal2 bands at a 600 nm pitch beside every row set the area, not the devices.
+     - high
+     - Dense rows, a two-row tail mirror, a three-row latch and a short delay, with each primitive's area against the kit's PCells.
+     - not built yet (the dense-rows and compact-primitives issues). The swapped rows made latch_test larger, 907 um2 against 675 um2.
+   * - 19
+     - The extracted latch_test of the first layout has a trip point of +10.45 mV at a 1.5 V common mode, because its ABBA cross-coupled row puts DIP's units beside the VSS dummies (DIP 0.49 fF above DIN).
+     - high
+     - Rows whose reflection swaps each pair (ABBABAAB), and the own check ``pawtile:pair-symmetry`` on the extracted netlists.
+     - ``make check-symmetry`` and the latch bench. The extracted latch's trip point is -0.05, -0.08 and -0.11 mV at 1.0, 1.5 and 2.0 V, against +5.53, +10.50 and +14.32 mV for the first layout.
+   * - 20
+     - A starved stage takes 7.50 ns at tt, 7.19 ns at ss_hot and 7.97 ns at ff_cold at a fixed 2.5 uA, while the recovery is slowest at ss_hot, so two stages leave too little margin.
+     - medium
+     - Three stages, the settling row at every corner, and the decision-time budget held at ff_cold too.
+     - not built yet (the compact delay and the comparator's benches)
+   * - 21
+     - A horizontal track that crosses the axis reflects onto itself, so the two nets of a pair run on different lines with different neighbours.
+     - high
+     - The pair's lines swap at the axis in a short crossover with shields on both sides. One net jogs on Metal2 and the other climbs over it on Metal3.
+     - ``tests/test_pairs.py`` checks that each net of the latch, cc_pair and the crossover row reflects onto its partner everywhere outside 1.2 um of the axis. ``crossover_test`` is in the sign-off run, and its pairs differ by 0.013 and 0.015 fF in total.
+   * - 22
+     - Comparing only totals passes a pair whose nodes couple to the clock on one side and to VSS on the other. In the first latch INP and INN matched within 0.008 fF in total but coupled 0.045 and 0.106 fF to CK.
+     - high
+     - The check compares every coupling term under the cell's net map, with couplings to supplies counted only in the totals.
+     - ``tests/test_symmetry.py``, whose case moves 0.3 fF from CK to VSS with equal totals and must fail. In the swapped latch INP and INN couple alike to CK, and the worst term of any latch pair is 0.008 fF.
+   * - 23
+     - cc_pair is DABBAD, so DP and DN of cc_pair_test differ by 0.134 fF in total, above their 0.1 fF.
+     - high
+     - cc_pair draws DABBABAABD at 8 fingers a device. The ``aabb_pattern`` fault turns its first ABBA into AABB, which still moves the centroids apart.
+     - DP and DN differ by 0.011 fF, and the centroid check catches ``aabb_pattern`` in the sign-off's faults.
+   * - 24
+     - The first area budget had no line for dead space, and the rings, wells and channels take about 15 um of the block's height.
+     - high
+     - The block's width is set by its widest group, and the budget carries rings, channels and dead space.
+     - not built yet (the comparator's floorplan estimate)
+   * - 25
+     - The symmetry limits were not derived from their sensitivities.
+     - low
+     - Each limit is given with its sensitivity, and LP and LN keep the limits of DIP and DIN unless the latch bench finds them more sensitive.
+     - The latch bench. LP and LN move the trip point by 13.3 mV/fF at 1.5 V against 21.8 mV/fF for DIP and DIN, and they are less sensitive at 1.0 and 2.0 V too, so their limits stay.

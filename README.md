@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
-| `make check` | runs the tests, the centroid, ring and own rules checks, the sign-off (`signoff run signoff/comparator.toml`) and the area cross-check |
+| `make check` | runs the tests, the centroid, ring and own rules checks, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists and the latch bench |
 
 The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
@@ -27,7 +27,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is
 
 ## Describing a primitive
 
-A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length. A net that you name twice in a row's track order gets a track at both places, which is how the pair's gate and drain tracks are shielded by VDD and TAIL on both sides.
+A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length. A net that you name twice in a row's track order gets a track at both places, which is how a pair's tracks are shielded on both sides.
+
+A row whose reflection about its middle swaps the two nets of a pair (ABBABAAB, say) names the pair in its track order as a tuple, `("DP", "DN")`. The compiler refuses the tuple unless reflecting the row maps every strap of one net onto a strap of the other. Where both nets have straps on both sides of the axis they take two lines, and the lines swap at the axis, so that the reflection maps one net's route onto the other's. A horizontal track cannot do that on one line, because it reflects onto itself. The swap is a short crossover at the axis. The net whose strap lies nearest the axis on the left takes the line nearer the row there, and jogs to the far line on Metal2 at the axis. The second net of the tuple climbs over it on Metal3. The lines beside the pair should be supply shields, and the compiler covers the crossover with Metal3 on them: over the whole crossover on the near side, and with the least Metal3 that Mn.d allows on the far side, which brings the two nets' capacitance together (see Pair symmetry). A pair whose nets lie on one side of the axis each shares one line. A shield net that has no strap on that side of the row (VDD below `cc_pair`, say) is drawn across the row, and the primitive joins it.
+
+A cell declares its pairs for the pair symmetry check with `Cell.pair(first, second, kind)`, which also maps each net onto the other, and `Cell.swap` maps two nets that are not compared. `Cell.supplies` names the supply nets.
 
 `compiler.compile_cell` plans and routes the rows once and sets each device's finger count. Every primitive compiles the cell that it returns. A cell that places others is compiled after its last device, row or instance is added. Both writers refuse a cell that is not compiled, or whose devices or rows were changed after compiling, because its row plans would no longer match its netlist.
 
@@ -38,7 +42,7 @@ from pawtile import primitives
 from pawtile.netlister import write_cdl, write_spice
 from pawtile.tiler import write_gds
 
-pair = primitives.cc_pair(width=28000, length=1000, fingers=4)  # nm
+pair = primitives.cc_pair(width=28000, length=1000, fingers=8)  # nm
 write_gds(pair, "build/gds/cc_pair.gds")
 write_spice(pair, "build/netlist/cc_pair.spice")
 write_cdl(pair, "build/netlist/cc_pair.cdl")
@@ -52,12 +56,14 @@ Patterns return sequences of unit labels:
 |---|---|
 | `abba(2, 2)` | ABBA |
 | `abba(4, 4)` | ABBAABBA |
+| `swapped(4, 4)` | ABBABAAB, which its reflection swaps |
+| `swapped(8, 8)` | ABBAABBABAABBAAB |
 | `interleave(2, 2)` | ABAB |
 | `with_dummies(sequence)` | one dummy finger at each end |
 
-`unit_fingers` turns a sequence into fingers in units of two, with the drain between the fingers of a unit and the source shared with the next unit. The compiler refuses an ABBA pattern with unequal units, an odd finger count where units of two are needed, a width or length off the 5 nm grid or below the rule minimum, and a net that no port or device names. It also refuses a ring or tap row that holds no contact or is of a kind other than p or n, a ring whose hole is inverted or narrower than Act.b, a port on a layer without a text layer, and a matched group that names a device that the cell lacks. Nothing is written in that case.
+`unit_fingers` turns a sequence into fingers in units of two, with the drain between the fingers of a unit and the source shared with the next unit. The compiler refuses an ABBA pattern with unequal units, an ABBABAAB pattern with a unit count that is not a multiple of 4, an odd finger count where units of two are needed, a width or length off the 5 nm grid or below the rule minimum, and a net that no port or device names. It also refuses a ring or tap row that holds no contact or is of a kind other than p or n, a ring whose hole is inverted or narrower than Act.b, a port on a layer without a text layer, and a matched group that names a device that the cell lacks. Nothing is written in that case.
 
-Every length on the 5 nm grid is drawn. Where the length is an odd multiple of 5 nm (405 nm or 1005 nm, say), the gate contact and its Metal1 strap cannot sit exactly in the middle of the gate, so they are drawn 2.5 nm left of it, with at least Cnt.d of poly on either side.
+Every length on the 5 nm grid is drawn. Where the length is an odd multiple of 5 nm (405 nm or 1005 nm, say), the gate contact and its Metal1 strap cannot sit exactly in the middle of the gate, so they are drawn 2.5 nm left of it in the left half of the row and 2.5 nm right of it in the right half, with at least Cnt.d of poly on either side. The row thus stays its own mirror image.
 
 The routing sizes (strap and track widths, track pitch, ring margin and well spacing) are in `pawtile/sizes.py`. Each is derived from its rules or is a choice checked against the least value that its rules allow.
 
@@ -83,7 +89,7 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=
 grep "Netlists match" build/klayout_lvs/cc_pair_test/cc_pair_test.log
 ```
 
-Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on every test cell of a clean clone of commit 4656c6d, all eleven matched in deep mode. In flat mode, seven matched and four did not:
+Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on every test cell of a clean clone of commit 4656c6d, all eleven matched in deep mode. On the sources of commit 9c80455, the six cells that the swapped rows changed (`cc_pair_test`, `latch_test`, `crossover_test` and the three edge pairs of 8 fingers) matched in deep mode too, and flat mode was not run on them. In flat mode on commit 4656c6d, seven matched and four did not:
 
 | Test cell | Flat mode |
 |---|---|
@@ -96,14 +102,15 @@ Neither is a wrong connection, and deep mode, which compares each primitive with
 
 | Primitive | Cell | Drawn as | Test cell |
 |---|---|---|---|
-| common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, four fingers each, DABBAD. Any multiple of 4 fingers per device is drawn (ABBAABBA for 8) | `cc_pair_test`, inside an n+ ring on VDD |
+| common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, eight fingers each, DABBABAABD, whose reflection swaps DP and DN. ABBA (`pattern=patterns.abba`) draws 4, 8, 12 and so on, and declares no pair | `cc_pair_test`, inside an n+ ring on VDD |
 | current mirror | `mirror` | a diode MA and an output MB at a ratio, in a centred sequence with a dummy finger at each end (BBBBABBBB for 1:8, ABBA for 2:2) | `mirror_p_test`, the 1:8 tail in sg13_hv_pmos of 2/2 um a finger in an n+ ring on VDD, and `mirror_n_test`, a 2:2 sg13_hv_nmos mirror in a p+ ring on VSS |
-| cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in five rows | `latch_test`, with an n+ ring on VDD around its PMOS rows and a p+ ring on VSS around all |
+| cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in four rows. Each pair's row is swapped by its reflection, and the tail's fingers end the input pair's row | `latch_test`, with an n+ ring on VDD around its PMOS rows and a p+ ring on VSS around all |
 | transmission-gate switch | `tgate` | an NMOS on EN below a PMOS on ENB, each with an even finger count | `tgate_test`, the comparator's series switches from INP to GP and from INN to GN, drawn as mirror images |
 | logic gates | `inv`, `nand2`, `nor2` | an NMOS row below a PMOS row, in thick-oxide devices | `inv_test`, `nand2_test` and `nor2_test`, each in two rings like `latch_test` |
 | current-starved delay stage | `starved` | an inverter between an NMOS source on VBN and a PMOS source on VBP | `starved_test`, in two rings |
 | closed guard ring | `ring` | p+ on the substrate, or n+ in an NWell that the ring fills | `ring_test`, a PMOS in its n+ ring and an NMOS, both in a p+ ring on VSS |
 | tap row | `taps` | substrate or well contacts at the least pitch | `taps_test`, an NMOS with a substrate tap row |
+| pair crossover | (the compiler) | a pair of lines that swap at a row's axis | `crossover_test`, an NMOS pair of 1/0.5 um fingers in DABBABAABD, whose gate and drain lines cross, in a p+ ring on VSS |
 
 The primitives are in `pawtile/primitives.py` and the test cells in `pawtile/testcells.py`. Each test cell labels its ports on metal in its top cell. Its SPICE netlist is the schematic that signoff's LVS compares the layout with. Every primitive that holds devices leaves its bodies to the level above as ports of their own (BULK for a one-polarity cell, VPB and VNB for a cell of both), and the test cell ties them with its rings.
 
@@ -138,17 +145,17 @@ Sizes are arguments in nm, as (finger width, length). The defaults are the ones 
 | Primitive | Default sizes |
 |---|---|
 | `mirror` | 4/2 um a finger, units of two fingers, ratio 1:8 (the test cells use 2/2 um) |
-| `latch` | input pair 2/0.5 um, cross-coupled pairs 1/0.5 um, tail 2/0.5 um, reset switches 1/0.4 um, two fingers a unit |
+| `latch` | input pair 1/0.5 um, cross-coupled pairs 0.5/0.5 um, reset switches 1/0.4 um, eight fingers a device in units of two, and a tail of four fingers of the input pair's size |
 | `tgate` | NMOS 1/0.5 um and PMOS 2/0.5 um, two fingers each |
 | `inv`, `nand2`, `nor2`, `starved` | NMOS 1/0.45 um and PMOS 2/0.4 um, with the current sources of `starved` at 1/2 um |
 
-The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A. The pair is drawn in units of two fingers, and ABBA needs an even number of units of each device, so `cc_pair` refuses a finger count per device that is not a multiple of 4.
+The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A. The pair is drawn in units of two fingers, and ABBA needs an even number of units of each device, so `cc_pair` refuses a finger count per device that is not a multiple of 4. ABBABAAB needs four units of each device, so it refuses any count but a multiple of 8. The latch keeps the total sizes of the first latch (input pair 8/0.5 um, cross-coupled pairs 4/0.5 um, tail 4/0.5 um), drawn in twice as many fingers of half the width.
 
 ### Routing between rows and primitives
 
 Inside a primitive, the compiler draws each row's Metal2 tracks. `pawtile/router.py` joins the tracks of one net across rows with a Metal3 vertical and a Via2 on each track, stretching a track that does not reach the vertical. It refuses any wire that would come closer than the rule's space to a wire of another net (M1.b, Mn.b, V1.b or Vn.b). Between primitives, it draws a Metal2 channel track at a given height and a Metal3 vertical from each port's track down or up to it.
 
-In `cc_pair`, both gate tracks have the same length and the same neighbours, so the two gates carry nearly the same wiring capacitance. In the extracted netlist of `cc_pair_test` from signoff's pex check (`build/signoff/comparator/netlists/cc_pair_test.spice`), the capacitors that touch INP add up to 8.739 fF and those that touch INN to 8.792 fF. The two-row form of the pair, mirrored in y for a centroid common in both directions, is not built yet.
+In `cc_pair`, the gate lines and the drain lines of the pair swap at the axis, so each net sees the mirror image of what its partner sees, except inside the two crossovers. The two-row form of the pair, mirrored in y for a centroid common in both directions, is not built yet.
 
 Two routes join nets that must match:
 
@@ -159,33 +166,55 @@ Two routes join nets that must match:
 
 `route_mirrored` refuses a pin whose image lies on no track of the second net, a route that comes within half a Metal2 space of the axis, and a shield that is not symmetric about the axis. `tgate_test` uses it for GP and GN. In the extracted netlist of `tgate_test`, the capacitors that touch GP add up to 3.519 fF and those that touch GN to 3.519 fF, as do INP and INN at 2.694 fF each.
 
-In the latch, each net of a pair has a track of the same kind on either side in every row, and both pairs are joined by mirrored verticals outside the rows. In the extracted netlist of `latch_test`, the capacitors that touch each node add up to the following:
+In the latch, every row that carries both nets of a pair is swapped by its reflection, and each pair's lines cross at the axis. Two supply lines lie between a crossover and any other signal, and in each row the latch nodes take turns at climbing over, so that their crossovers add up alike. The pairs are joined by mirrored verticals outside the rows, and so is CK. The supplies are joined at mirrored places at least 2.4 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
 
-| Pair | First (fF) | Second (fF) | Difference |
-|---|---|---|---|
-| INP, INN | 3.971 | 3.979 | 0.2% |
-| LP, LN | 20.568 | 20.692 | 0.6% |
-| DIP, DIN | 14.139 | 13.649 | 3.5% |
+The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit 9c80455. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
 
-Most of the difference between DIP and DIN is in their coupling to VSS (3.763 fF against 2.984 fF). The likely cause is the cross-coupled NMOS row, whose A units (sources on DIP) sit at the row ends beside the dummies on VSS, while the B units (sources on DIN) sit in the middle. No run has isolated it. The sums in this section are from a run of `.ci/run` on a clean clone of commit 4656c6d.
+| Cell | Pair | Kind | First (fF) | Second (fF) | Total apart (fF) | Worst term apart (fF) |
+|---|---|---|---|---|---|---|
+| `latch_test` | DIP, DIN | latch_node | 19.086 | 19.094 | 0.009 | 0.008 (LP against LN) |
+| `latch_test` | LP, LN | latch_node | 35.973 | 35.944 | 0.030 | 0.008 (DIP against DIN) |
+| `latch_test` | INP, INN | latch_input | 7.144 | 7.168 | 0.024 | 0.007 (LN against LP) |
+| `cc_pair_test` | DP, DN | latch_input | 8.037 | 8.048 | 0.011 | 0.000 |
+| `cc_pair_test` | INP, INN | gate | 12.857 | 12.867 | 0.010 | 0.000 |
+| `crossover_test` | GA, GB | latch_node | 6.573 | 6.587 | 0.013 | 0.000 |
+| `crossover_test` | DA, DB | latch_node | 5.271 | 5.286 | 0.015 | 0.000 |
+| `tgate_test` | GP, GN | gate | 3.519 | 3.519 | 0.000 | 0.000 |
+
+The junction area and perimeter of every pair agree to the last printed digit. The edge pairs of 8 fingers a device are drawn swapped too, and their pairs pass within the same limits. The first layout's latch_test had DIP and DIN 0.490 fF apart and LP and LN 0.123 fF, and its INP and INN coupled 0.045 and 0.106 fF to CK. The short covers on the far side were chosen from signoff's extraction of crossover_test in three trial builds made before commit a9fb7e1 and not kept. With no cover, the jogging gate net carried 0.092 fF more than the climbing one. With the near cover alone it carried 0.038 fF more, and with whole covers on both sides 0.100 fF less. The short far cover leaves it 0.013 fF less.
+
+### Latch trip point
+
+The latch bench (`make latch-bench`, which `make check` runs after the sign-off) finds the trip point of latch_test, the input difference at which LP starts to fall first, by a binary search of 15 decisions over plus and minus 60 mV. It runs the extracted netlist and the schematic at three input common modes, and the schematic again with 0.5 fF from DIP, DIN, LP or LN to VSS, which gives each node's sensitivity. `doc/latch_bench.rst` describes its testbench (CK rises in 350 ps, tt models at 27 C) and how to run one search by hand.
+
+| Common mode | Extracted, first layout | Extracted, swapped rows | Schematic | DIP and DIN | LP and LN |
+|---|---|---|---|---|---|
+| 1.0 V | +5.53 mV | -0.05 mV | +0.002 mV | +12.75 and -12.76 mV/fF | +7.32 and -7.33 mV/fF |
+| 1.5 V | +10.50 mV | -0.08 mV | +0.002 mV | +21.83 and -21.83 mV/fF | +13.33 and -13.34 mV/fF |
+| 2.0 V | +14.32 mV | -0.11 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
+
+The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The other columns are from the run on commit 9c80455. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the swapped latch adds about 0.02 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
 
 ### Areas
 
-The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are the rows of the primitives and their test cells in `build/area.csv` from the same run on commit 4656c6d. The edge cells follow in the next section.
+The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are the rows of the primitives and their test cells in `build/area.csv` from the run of `.ci/run` on a clean clone of commit 9c80455. The edge cells follow in the next section.
 
 | Cell | Kind | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|
-| cc_pair | primitive | 15.34 | 12.2 | 187.148 |
-| cc_pair_test | test cell | 16.9 | 14.64 | 247.416 |
-| cc_pair_test_ring | primitive | 16.9 | 14.64 | 247.416 |
+| cc_pair | primitive | 26.64 | 9.3 | 247.752 |
+| cc_pair_test | test cell | 29.08 | 11.74 | 341.399 |
+| cc_pair_test_ring | primitive | 29.08 | 11.74 | 341.399 |
+| crossover_test | test cell | 20.4 | 8.54 | 174.216 |
+| crossover_test_ring | primitive | 20.4 | 8.54 | 174.216 |
+| crossover_test_row | primitive | 18.66 | 6.8 | 126.888 |
 | inv | primitive | 2.32 | 8.44 | 19.581 |
 | inv_test | test cell | 6.42 | 12.2 | 78.324 |
 | inv_test_nring | primitive | 3.88 | 6.64 | 25.763 |
 | inv_test_pring | primitive | 6.42 | 12.2 | 78.324 |
-| latch | primitive | 13.74 | 32.28 | 443.527 |
-| latch_test | test cell | 18.72 | 36.04 | 674.669 |
-| latch_test_nring | primitive | 16.18 | 14.54 | 235.257 |
-| latch_test_pring | primitive | 18.72 | 36.04 | 674.669 |
+| latch | primitive | 23.41 | 28.18 | 659.694 |
+| latch_test | test cell | 28.39 | 31.94 | 906.777 |
+| latch_test_nring | primitive | 25.85 | 13.44 | 347.424 |
+| latch_test_pring | primitive | 28.39 | 31.94 | 906.777 |
 | mirror_n | primitive | 24.78 | 5.4 | 133.812 |
 | mirror_n_test | test cell | 25.84 | 7.14 | 184.498 |
 | mirror_n_test_ring | primitive | 25.84 | 7.14 | 184.498 |
@@ -226,19 +255,19 @@ A set of edge cells is built and checked with the test cells, so that a change t
 | Cell | Model | W/L (um) | Fingers | Finger (um) | Size (um) | Area (um2) |
 |---|---|---|---|---|---|---|
 | `edge_pair_narrow_f4_test` | sg13_hv_pmos | 1.2/0.4 | 4 | 0.3 | 10.9 x 7.94 | 86.546 |
-| `edge_pair_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 17.14 x 7.94 | 136.092 |
+| `edge_pair_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 18.28 x 8.54 | 156.111 |
 | `edge_p_narrow_f2_test` | sg13_hv_pmos | 0.6/0.4 | 2 | 0.3 | 4.66 x 4.94 | 23.02 |
 | `edge_p_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 9.34 x 4.94 | 46.14 |
 | `edge_n_narrow_f2_test` | sg13_hv_nmos | 0.6/0.45 | 2 | 0.3 | 2.64 x 4.38 | 11.563 |
 | `edge_n_narrow_f8_test` | sg13_hv_nmos | 2.4/0.45 | 8 | 0.3 | 7.62 x 4.38 | 33.376 |
 | `edge_pair_w40l4_f4_test` | sg13_hv_pmos | 40/4 | 4 | 10 | 46.9 x 17.64 | 827.316 |
-| `edge_pair_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 81.94 x 12.64 | 1035.722 |
+| `edge_pair_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 83.08 x 13.24 | 1099.979 |
 | `edge_p_w40l4_f2_test` | sg13_hv_pmos | 40/4 | 2 | 20 | 11.86 x 24.64 | 292.23 |
 | `edge_p_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 38.14 x 9.64 | 367.67 |
 | `edge_n_w40l4_f2_test` | sg13_hv_nmos | 40/4 | 2 | 20 | 9.74 x 24.08 | 234.539 |
 | `edge_n_w40l4_f8_test` | sg13_hv_nmos | 40/4 | 8 | 5 | 36.02 x 9.08 | 327.062 |
 | `edge_pair_w40lmin_f4_test` | sg13_hv_pmos | 40/0.4 | 4 | 10 | 10.9 x 17.64 | 192.276 |
-| `edge_pair_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 17.14 x 12.64 | 216.65 |
+| `edge_pair_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 18.28 x 13.24 | 242.027 |
 | `edge_p_w40lmin_f2_test` | sg13_hv_pmos | 40/0.4 | 2 | 20 | 4.66 x 24.64 | 114.822 |
 | `edge_p_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 9.34 x 9.64 | 90.038 |
 | `edge_n_w40lmin_f2_test` | sg13_hv_nmos | 40/0.45 | 2 | 20 | 2.64 x 24.08 | 63.571 |
@@ -250,7 +279,7 @@ A set of edge cells is built and checked with the test cells, so that a change t
 | `edge_p_w2lmin5_f2_test` | sg13_hv_pmos | 2/0.405 | 2 | 1 | 4.67 x 5.64 | 26.339 |
 | `edge_n_w2lmin5_f2_test` | sg13_hv_nmos | 2/0.455 | 2 | 1 | 2.65 x 5.08 | 13.462 |
 
-The areas are from `make` on commit 30ec3de, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode on the edge cells built from the same sources, matched all 24.
+The areas are from the same run on commit 9c80455, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode, matched all 24 edge cells built from the sources of commit 30ec3de, and the three pairs of 8 fingers again on commit 9c80455.
 
 A single tap row beside an NMOS keeps LU.b only while the fingers are short enough. With the row below the device, the far edge of the N+ area lies the finger width plus 1.7 um from it, so at most 18.3 um of finger passes (21.7 um at 20 um fingers), and the kit's deck does not flag it. The edge NMOS cells therefore have a tap row on each side, which puts every N+ point within 11.4 um of a tie at 20 um fingers. The one-sided form stays in the own rules tests, where it passes at 18.3 um and fails at 18.305 um and 20 um.
 
@@ -262,8 +291,9 @@ A single tap row beside an NMOS keeps LU.b only while the fingers are short enou
 | ring | `make check-rings` | a ring's Activ or Metal1 is not one polygon with exactly one hole, or a guarded gate is not inside the hole clear of its edge |
 | own rules | `make check-own-rules` | a layout breaks LU.b (N+ Activ outside NWell more than 20 um from a substrate tie) or one of the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, or cannot be read |
 | area | `make area-crosscheck` | `build/area.csv` and signoff's `CELL.area_um2` differ for a cell, a cell is listed by only one of them, or a row of `build/area.csv` does not parse |
+| pair symmetry | `make check-symmetry` | the extracted capacitances or junction sums of the two nets of a declared pair differ by more than the limits below, and no row of `signoff/pending` covers the pair |
 
-Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Four planted faults, each a patch in `tests/faults/` that signoff's faults check applies to a copy, show that the checks catch what they guard: `aabb_pattern` turns the pair's ABBA into AABB, `abab_mirror` draws the NMOS mirror of `mirror_n_test` as ABAB, `open_ring` leaves a gap in the ring, and `far_taps` moves the tap row of `taps_test` 20 um away from its NMOS, which the own rules check must fail as LU.b.
+Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Four planted faults, each a patch in `tests/faults/` that signoff's faults check applies to a copy, show that the checks catch what they guard: `aabb_pattern` turns the first ABBA of every input pair into AABB, `abab_mirror` draws the NMOS mirror of `mirror_n_test` as ABAB, `open_ring` leaves a gap in the ring, and `far_taps` moves the tap row of `taps_test` 20 um away from its NMOS, which the own rules check must fail as LU.b.
 
 The own rules check measures two of the kit's rules that the project holds itself to, on every GDS file in `build/gds`, flattened from its one top cell. For LU.b it takes N+ area as Activ outside pSD and NWell, and a substrate tie as Activ inside pSD and outside NWell that holds a contact. It grows the ties by discs of growing radius until they cover every N+ area, and prints the least radius that does, which is exact along x and y and at most 3 nm too large elsewhere. For the wide-line rules, the wide part of a metal polygon is what remains after shrinking and growing it by half the rule's width. Rays cast outward from its edges find the spaces to other polygons of the layer below the rule's space, and a continuous run of such spaces longer than the rule's run fails.
 
@@ -275,4 +305,28 @@ The own rules check measures two of the kit's rules that the project holds itsel
 | Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
 | TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
 
-The check leaves out notches within one polygon, corner-to-corner spaces, which have no run, and non-Manhattan metal, which fails the layout instead. Its tests in `tests/test_own_rules.py` draw small layouts (`tests/cases/own_rules_cases.py`) exactly at each limit, which pass, and one 5 nm grid step past it, which fail, with the distances known from the drawing. A missing, unreadable or empty input fails too. No layout of the build has a wide line yet, so only LU.b measures anything there. The worst LU.b distance in the build is 8.79 um, in `latch_test`, from the run on commit 4656c6d.
+The check leaves out notches within one polygon, corner-to-corner spaces, which have no run, and non-Manhattan metal, which fails the layout instead. Its tests in `tests/test_own_rules.py` draw small layouts (`tests/cases/own_rules_cases.py`) exactly at each limit, which pass, and one 5 nm grid step past it, which fail, with the distances known from the drawing. A missing, unreadable or empty input fails too. No layout of the build has a wide line yet, so only LU.b measures anything there. The worst LU.b distance in the build is 13.52 um, in `latch_test`, from the run on commit 9c80455 (8.79 um before its rows were swapped, on commit 4656c6d).
+
+### Pair symmetry
+
+A cell declares its differential pairs with `Cell.pair`, and the build description lists them on the top cell's ports with the net map under which the layout's reflection swaps the two halves and the supply nets. The pair symmetry check reads the netlist that signoff's pex check extracts for the cell (`build/signoff/comparator/netlists/CELL.spice`), so you run `make check-symmetry` after the sign-off. For each pair it compares three things:
+
+- The total capacitance on each net. The capacitor between the two nets and those to supplies count in it.
+- Each coupling of the first net to a third net, against the coupling of the second net to that net's image under the map. Couplings to supplies and to the substrate node of `Rsubstrate` count only in the totals.
+- The junction area (ad on the devices whose drain is on the net, plus as on those whose source is) and the junction perimeter (pd and ps likewise). Magic names drain and source of a symmetric device as it finds them, so area and perimeter are compared as sums, not ad against ad. They may differ by one unit of the last digit that the extraction prints, taken from the coarsest value in the two sums.
+
+| Kind | Pairs | Total | Each coupling term |
+|---|---|---|---|
+| latch_node | DIP and DIN, LP and LN of the latch | 0.05 fF | 0.01 fF |
+| latch_input | INP and INN of the latch, DP and DN of `cc_pair` | 0.1 fF | 0.01 fF |
+| gate | INP and INN of `cc_pair`, GP and GN of `tgate_test` | 0.5 fF | 0.25 fF |
+
+A difference exactly at a limit passes. The check prints one line per pair, named `CELL:FIRST/SECOND`, with both totals, the worst coupling term and the worst junction sum, and ends in one of these lines:
+
+| Last line | Exit code | Meaning |
+|---|---|---|
+| `pair symmetry check passed: N pairs` | 0 | every pair is within its limits and `signoff/pending` holds no row of this check |
+| `pair symmetry check open: K of N pairs fail, all listed in signoff/pending` | 0 | every failing pair is covered by a pending row, and every such row covers a failing pair |
+| `pair symmetry check failed: ...` | 1 | a failing pair is not covered, a pending row covers nothing that fails, or the check cannot run |
+
+A pending row of this check is `pawtile:pair-symmetry`, `pawtile:pair-symmetry:CELL` or `pawtile:pair-symmetry:CELL:FIRST/SECOND`, followed by its reason in three words or more, and `*` matches any text in the cell and in the pair. A row under which nothing fails must be removed. The check also fails on a missing netlist or netlist folder, a netlist line that it does not read, a pair or map entry that names no port of the cell, a pair net that the netlist lacks, an unknown kind, and a build in which no description declares a pair. Its tests in `tests/test_symmetry.py` hold each limit exactly and fail 0.001 fF or one last digit past it, and compare the check's figures on a small extracted netlist with sums worked out by hand.
