@@ -292,7 +292,7 @@ def draw_cover(cell, side, net, y, whole, spans, middle):
         start = (middle - -(-rules.value("Mn.d") // TRACK)) // 2 // rules.GRID * rules.GRID
         cover = (start, middle - start)
         vias = (middle // 2 // rules.GRID * rules.GRID,)
-    if not spans[side, net, y][0] <= cover[0] and cover[1] <= spans[side, net, y][1]:
+    if not (spans[side, net, y][0] <= cover[0] and cover[1] <= spans[side, net, y][1]):
         raise LayoutError(f"{cell.name}: the shield line of {net} at y = {y} is shorter than the crossover cover that it carries")
     cell.wires.append(Wire("Metal3", net, (cover[0], y - TRACK // 2, cover[1], y + TRACK // 2)))
     cell.wires += [Wire("Via2", net, (x - size // 2, y - size // 2, x + size // 2, y + size // 2)) for x in vias]

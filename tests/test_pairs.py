@@ -130,6 +130,19 @@ def test_crossover_without_room_is_refused():
         compiler.crossover(cell, "diffusion", "DA", "DB", 0, -600, xs, spans, 0, "DB", [], {})
 
 
+@pytest.mark.parametrize("span", [(-500, 3000), (-3000, 500)])
+def test_cover_longer_than_its_shield_line_is_refused(span):
+    cell = Cell("short_shield")
+    with pytest.raises(LayoutError, match="short_shield: the shield line of VSS at y = 600 is shorter than the crossover cover"):
+        compiler.draw_cover(cell, "diffusion", "VSS", 600, [(-1000, 1000)], {("diffusion", "VSS", 600): span}, 0)
+
+
+def test_cover_within_its_shield_line_is_drawn():
+    cell = Cell("long_shield")
+    compiler.draw_cover(cell, "diffusion", "VSS", 600, [(-1000, 1000)], {("diffusion", "VSS", 600): (-1000, 1000)}, 0)
+    assert [wire.layer for wire in cell.wires] == ["Metal3", "Via2", "Via2"]
+
+
 # Mirror each net onto its partner
 
 def mirrored_difference(cell, images, axis2, window):
