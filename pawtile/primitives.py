@@ -72,7 +72,8 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=8, dummies=1, patt
 
     # Shield the gate and drain tracks on both sides. A swapped row crosses each pair's lines at the axis, and
     # only then are the pairs declared, because ABBA maps each device onto itself.
-    if patterns.swaps(sequence):
+    swapped = patterns.swaps(sequence)
+    if swapped:
         row = Row(fingers_of, gate_tracks=["VDD", ("INP", "INN"), "VDD"], diffusion_tracks=["TAIL", "VDD", ("DP", "DN"), "VDD"])
         cell.pair("DP", "DN", "latch_input")
         cell.pair("INP", "INN", "gate")
@@ -83,11 +84,16 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=8, dummies=1, patt
     cell.rows.append(row)
     cell.matched.append(["MA", "MB"])
     compile_cell(cell)
-    if patterns.swaps(sequence):
-        left, _, right, _ = row.plan.activ_box
-        Router(cell).join_mirrored("VDD", "VDD", axis=(left + right) / 2, beyond=left - sizes.TRACK_PITCH)
+    if swapped:
+        join_shield(cell, row, "VDD")
     label_tracks(cell, ["INP", "INN", "VDD", "TAIL", "DP", "DN"])
     return cell
+
+
+def join_shield(cell, row, net):
+    """Join the lines of a shield net in row with a vertical just outside each end of the row, at mirrored places."""
+    left, _, right, _ = row.plan.activ_box
+    return Router(cell).join_mirrored(net, net, axis=(left + right) / 2, beyond=left - sizes.TRACK_PITCH)
 
 
 def ring(name, kind, net, hole, width=sizes.TAP_WIDTH):
@@ -201,16 +207,15 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     gain. The tail shares the input pair's row and fingers, half of it at each end.
     LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports of their own (VPB, VNB).
     """
-    if tail_fingers < 2 or tail_fingers % 2:
-        raise LayoutError(f"{name}: the tail needs an even number of fingers, half at each end of the input row, got {tail_fingers}")
+    if tail_fingers < 4 or tail_fingers % 4:
+        raise LayoutError(f"{name}: {tail_fingers} tail fingers cannot be drawn. Half of the tail ends each side of the input "
+                          "row, and each half must end on LT beside the input pair's dummy, so the count is a multiple of 4")
     cell = Cell(name)
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
 
     # Split the tail between the row's ends, sharing LT with the dummies
     cell.add_device(Device("MT", nmos, *input_size, d="LT", g="CK", s="VSS", b="VNB"))
     tail = [Finger("MT", "CK", *(("LT", "VSS") if index % 2 == 0 else ("VSS", "LT"))) for index in range(tail_fingers // 2)]
-    if len(tail) % 2:
-        raise LayoutError(f"{name}: {tail_fingers} tail fingers leave VSS beside the input pair's dummy; use a multiple of 4")
 
     # Order the reset switches DIP, LP, LN, DIN about the middle, sharing VDD between them
     for device, drain in (("MR1", "LP"), ("MR2", "LN"), ("MR3", "DIP"), ("MR4", "DIN")):

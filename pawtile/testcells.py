@@ -3,8 +3,8 @@
 from . import patterns, rules, sizes
 from .cell import Cell, Device, Port, Row, Wire, bounds, enlarged, ring_outer
 from .compiler import compile_cell, polarity_extent
-from .primitives import (cc_pair, extent, inv, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row, place,
-                         placed_extent, relabel, ring, snap, starved, taps, tgate)
+from .primitives import (cc_pair, extent, inv, join_shield, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row,
+                         place, placed_extent, relabel, ring, snap, starved, taps, tgate)
 from .router import Router, pin
 
 
@@ -156,8 +156,7 @@ def crossover_test():
                    body="BULK", diffusion_tracks=["S", "VSS", ("DA", "DB"), "VSS"])
     cell.rows.append(row)
     compile_cell(cell)
-    left, _, right, _ = row.plan.activ_box
-    Router(cell).join_mirrored("VSS", "VSS", axis=(left + right) / 2, beyond=left - sizes.TRACK_PITCH)
+    join_shield(cell, row, "VSS")
     for first, second in (("GA", "GB"), ("DA", "DB")):
         cell.pair(first, second, "latch_node")
     cell.supplies.append("VSS")
