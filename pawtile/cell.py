@@ -46,6 +46,10 @@ class Row:
     diffusion_tracks: list = field(default_factory=list)
     # groups of nets whose tracks span the same length, such as the two gates of a pair
     balanced: list = field(default_factory=list)
+    # nets that this row shares with the row above on its gate side, and with the row below on its diffusion
+    # side, each from the row outward, as stacking chose them
+    shared_above: list = field(default_factory=list)
+    shared_below: list = field(default_factory=list)
     plan: object = None
 
 
@@ -384,7 +388,8 @@ def snapshot(cell):
     """What the row plans depend on: every device with its finger count, and every row."""
     devices = tuple(astuple(device) for device in cell.devices.values())
     rows = tuple((row.x, row.y, tuple(astuple(finger) for finger in row.fingers), tuple(row.gate_tracks),
-                  tuple(row.diffusion_tracks), tuple(tuple(group) for group in row.balanced)) for row in cell.rows)
+                  tuple(row.diffusion_tracks), tuple(tuple(group) for group in row.balanced), tuple(row.shared_above),
+                  tuple(row.shared_below)) for row in cell.rows)
     return devices, rows
 
 

@@ -71,10 +71,13 @@ def cc_pair(name="cc_pair", width=28000, length=1000, fingers=8, dummies=1, patt
     fingers_of, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy)
 
     # Shield the gate and drain tracks on both sides. A swapped row crosses each pair's lines at the axis, and
-    # only then are the pairs declared, because ABBA maps each device onto itself.
+    # only then are the pairs declared, because ABBA maps each device onto itself. The drains cross twice, each
+    # climbing once, because the TAIL strap at the axis runs under their crossovers, and a single one left DP
+    # 0.014 fF more to TAIL than DN.
     swapped = patterns.swaps(sequence)
     if swapped:
-        row = Row(fingers_of, gate_tracks=["VDD", ("INP", "INN"), "VDD"], diffusion_tracks=["TAIL", "VDD", ("DP", "DN"), "VDD"])
+        row = Row(fingers_of, gate_tracks=["VDD", ("INP", "INN"), "VDD"],
+                  diffusion_tracks=["TAIL", "VDD", ("DP", "DN"), "VDD", ("DN", "DP"), "VDD"])
         cell.pair("DP", "DN", "latch_input")
         cell.pair("INP", "INN", "gate")
         cell.supplies.append("VDD")
@@ -226,12 +229,15 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
 
     # Stack rows whose reflection swaps every pair, with a shield line on each side of every crossover and
     # two supply lines between a crossover and any other signal. The second net of a pair climbs over the
-    # first, and in each row the latch nodes take turns, so that their crossovers add up alike.
+    # first, and in each row the latch nodes take turns, so that their crossovers add up alike. DIP and DIN
+    # cross twice under the cross-coupled NMOS row, each climbing once, because LP and LN straps run past
+    # that crossover, and a single one left DIP 0.014 fF more to LP than DIN to LN.
     rows = [
         pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), 4, "VSS", "LT",
                  gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS", "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
         pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), 4, "VSS", "VSS",
-                 gate_tracks=["VSS", ("LP", "LN"), "VSS"], diffusion_tracks=["VSS", ("DIN", "DIP"), "VSS", "VSS", ("LN", "LP"), "VSS"]),
+                 gate_tracks=["VSS", ("LP", "LN"), "VSS"],
+                 diffusion_tracks=["VSS", "VSS", ("DIN", "DIP"), "VSS", ("DIP", "DIN"), "VSS", "VSS", ("LN", "LP"), "VSS"]),
         reset_row,
         pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), 4, "VDD", "VDD", body="VPB",
                  gate_tracks=["VDD", ("LN", "LP"), "VDD"], diffusion_tracks=["VDD", ("LP", "LN"), "VDD"]),

@@ -2,10 +2,10 @@
 
 from . import rules
 from .cell import LayoutError, Wire
-from .sizes import TRACK, TRACK_END, TRACK_PITCH
+from .sizes import TRACK, TRACK_END, TRACK_PITCH, VIA_SPACE
 
 SPACE = {"Metal1": rules.value("M1.b"), "Metal2": rules.value("Mn.b"), "Metal3": rules.value("Mn.b"),
-         "Via1": rules.value("V1.b"), "Via2": rules.value("Vn.b")}
+         "Via1": VIA_SPACE, "Via2": VIA_SPACE}
 
 
 def square(layer, net, x, y, size):
@@ -81,7 +81,11 @@ class Router:
 
     def vertical_wires(self, net, x, bottom, top):
         via = rules.value("Vn.a")
-        wires = [Wire("Metal3", net, (x - TRACK // 2, bottom - TRACK_END, x + TRACK // 2, top + TRACK_END))]
+        low, high = bottom - TRACK_END, top + TRACK_END
+        shortest = -(-rules.value("Mn.d") // TRACK) // (2 * rules.GRID) * 2 * rules.GRID + 2 * rules.GRID
+        if high - low < shortest:
+            low, high = low - (shortest - high + low) // 2, low - (shortest - high + low) // 2 + shortest
+        wires = [Wire("Metal3", net, (x - TRACK // 2, low, x + TRACK // 2, high))]
         wires += [square("Via2", net, x, y, via) for y in (bottom, top)]
         return wires
 

@@ -66,6 +66,7 @@ _COMMON = [
     ("M1.a", 0.16, "Min. Metal1 width"),
     ("M1.b", 0.18, "Min. Metal1 space or notch"),
     ("M1.c1", 0.05, "Min. Metal1 endcap enclosure of Cont"),
+    ("M1.d", 0.09, "Min. Metal1 area (um2)"),
     ("M1.e", 0.22, "Min. space of Metal1 lines wider than 0.3 um over a parallel run above 1 um"),
     ("M1.f", 0.60, "Min. space of Metal1 lines wider than 10 um over a parallel run above 10 um"),
     ("Mn.a", 0.20, "Min. Metal(n) width"),

@@ -147,7 +147,7 @@ def straight_distance(path):
     return (nplus.top - tie.top) * layout.dbu * 1000
 
 
-@pytest.mark.parametrize("finger_width", [20000, 18305])
+@pytest.mark.parametrize("finger_width", [20000, 19525])
 def test_wide_nmos_fingers_with_one_tap_row_fail(tmp_path, finger_width):
     path = wide_nmos_taps(finger_width, tmp_path)
     finding = own_rules.check_file(path, print)
@@ -159,7 +159,7 @@ def test_wide_nmos_fingers_with_one_tap_row_fail(tmp_path, finger_width):
 
 
 def test_wide_nmos_fingers_at_the_limit_pass(tmp_path):
-    path = wide_nmos_taps(18300, tmp_path)
+    path = wide_nmos_taps(19520, tmp_path)
     finding = own_rules.check_file(path, print)
     assert straight_distance(path) == LIMIT
     assert finding.passed

@@ -84,7 +84,8 @@ def test_shield_without_straps_spans_the_row():
     cell = cases.swapped_row("gate_shield", diffusion_tracks=["S", "VSS", ("DA", "DB"), "VSS"])
     plan = cell.rows[0].plan
     straps = [x for x, _ in plan.straps]
-    shields = [wire.box for wire in cell.wires if wire.net == "VSS" and wire.layer == "Metal2" and wire.box[3] < plan.y]
+    lines = {y for y, *_ in plan.lines["diffusion"]}
+    shields = [wire.box for wire in cell.wires if wire.net == "VSS" and wire.layer == "Metal2" and wire.box[1] + TRACK // 2 in lines]
     print(f"straps from {min(straps)} to {max(straps)}, diffusion shields {shields}")
     assert len(shields) == 2
     assert all((box[0], box[2]) == (min(straps) - TRACK_END, max(straps) + TRACK_END) for box in shields)
@@ -166,7 +167,8 @@ def test_reflection_maps_each_net_onto_its_partner_outside_the_crossovers(make):
     cell = make()
     axis2 = compiler.axis2(cell.rows[0].plan)
     assert {compiler.axis2(row.plan) for row in cell.rows} == {axis2}
-    window = 2 * (TRACK_PITCH + 2 * TRACK)
+    # Reach past the far end of a crossover's landing Metal3, which lies 4 endcaps and 1.5 spaces from the axis
+    window = 2 * (4 * TRACK_END + 3 * rules.value("Mn.b") // 2) + 2 * rules.GRID
     found = mirrored_difference(cell, cell.images, axis2, window)
     print(f"{cell.name}: outside {window / 2} nm of the axis, unmatched {found}")
     assert not found
@@ -231,12 +233,12 @@ def test_outermost_pieces_of_a_pair():
     pair = primitives.cc_pair()
     router = Router(pair)
     plan = pair.rows[0].plan
-    near, far = (line[0] for line in plan.lines["diffusion"][2:4])
-    print(f"DP lines {sorted(router.tracks('DP'))}, near {near}, far {far}")
-    assert sorted(router.tracks("DP")) == sorted([near, far])
-    assert list(router.outermost("DP", router.tracks("DP"), left=True)) == [near]
-    assert list(router.outermost("DN", router.tracks("DN"), left=False)) == [near]
-    assert list(router.outermost("DN", router.tracks("DN"), left=True)) == [far]
+    pairs = [(y, left) for y, left, right, _ in plan.lines["diffusion"] if {left, right} == {"DP", "DN"}]
+    print(f"DP lines {sorted(router.tracks('DP'))}, pair lines {pairs}")
+    assert sorted(router.tracks("DP")) == sorted(y for y, _ in pairs)
+    assert sorted(router.outermost("DP", router.tracks("DP"), left=True)) == sorted(y for y, left in pairs if left == "DP")
+    assert sorted(router.outermost("DN", router.tracks("DN"), left=False)) == sorted(y for y, left in pairs if left == "DP")
+    assert sorted(router.outermost("DN", router.tracks("DN"), left=True)) == sorted(y for y, left in pairs if left == "DN")
 
 
 @pytest.mark.parametrize("tail_fingers", [2, 3, 6])

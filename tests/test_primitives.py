@@ -224,6 +224,7 @@ def test_pmos_rows_share_one_well(tmp_path, maker):
 
 
 def test_two_pmos_rows_without_joined_wells_draw_two(tmp_path, monkeypatch):
-    """The test above can see two wells: the starved stage with the join replaced by nothing, for this test only."""
+    """The test above can see two wells: the latch, whose PMOS rows lie more than NW.b apart, with the join
+    replaced by nothing, for this test only."""
     monkeypatch.setattr(primitives, "join_wells", lambda cell: [])
-    assert own_wells(primitives.starved(), tmp_path) == 2
+    assert own_wells(primitives.latch(), tmp_path) == 2

@@ -233,7 +233,12 @@ def test_join_mirrored_needs_two_tracks_each():
 
 def test_latch_pairs_are_joined_at_mirrored_places():
     cell = primitives.latch()
+
+    # Leave out the crossovers' climbs, which span one pitch
+    def joins(net):
+        return [box for box in verticals(cell, net) if box[3] - box[1] > TRACK_PITCH + 2 * TRACK_END]
+
     for first, second in (("DIP", "DIN"), ("LP", "LN"), ("CK", "CK"), ("VSS", "VSS")):
-        left = sorted((box[0] + box[2]) // 2 for box in verticals(cell, first))
-        right = sorted((box[0] + box[2]) // 2 for box in verticals(cell, second))
+        left = sorted((box[0] + box[2]) // 2 for box in joins(first))
+        right = sorted((box[0] + box[2]) // 2 for box in joins(second))
         assert sorted(-x for x in left if x < 0) == [x for x in right if x > 0], (first, second)

@@ -84,7 +84,7 @@ def latchup_case(distance, rotation=0, name="case"):
 def wide_nmos_taps(finger_width, folder, name="wide_taps"):
     """A taps cell of the build's kind, with its one tap row below an NMOS of two fingers of finger_width.
 
-    Past 18.3 um of finger the top of the N+ area lies more than 20 um from the row, which the
+    Past 19.52 um of finger the top of the N+ area lies more than 20 um from the row, which the
     kit's deck passes. Written as <name>.gds into folder, whose path it returns.
     """
     model = "sg13_hv_nmos"
