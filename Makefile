@@ -6,7 +6,7 @@ BUILD ?= build
 NETLIST ?= $(BUILD)/signoff/comparator/netlists/latch_test.spice
 SCHEMATIC ?= netlist/latch_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules own-checks signoff area-crosscheck check-symmetry latch-bench check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks signoff area-crosscheck check-symmetry latch-bench check clean
 
 all: layouts
 
@@ -34,7 +34,11 @@ check-rings: layouts
 check-own-rules: layouts
 	$(PYTHON) -m pawtile.checks.own_rules $(BUILD)/gds
 
-own-checks: check-centroid check-rings check-own-rules
+# Run the kit's LVS deck on the cells whose sign-off LVS is pending for a reason of the tool
+check-kit-lvs: layouts
+	$(PYTHON) -m pawtile.checks.kit_lvs $(BUILD)/gds $(BUILD)/netlist dense_space_test
+
+own-checks: check-centroid check-rings check-own-rules check-kit-lvs
 
 signoff: layouts
 	signoff run signoff/comparator.toml

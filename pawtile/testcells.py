@@ -1,8 +1,8 @@
 # Test cells of the primitives
 
 from . import patterns, rules, sizes
-from .cell import Cell, Device, Port, Row, Wire, bounds, enlarged, ring_outer
-from .compiler import compile_cell, polarity_extent
+from .cell import Cell, Device, Finger, Port, Row, Wire, bounds, enlarged, ring_outer
+from .compiler import compile_cell, polarity_extent, stack
 from .primitives import (cc_pair, extent, inv, join_shield, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row,
                          place, placed_extent, relabel, ring, snap, starved, taps, tgate)
 from .router import Router, pin
@@ -87,14 +87,17 @@ def taps_test():
     return compile_cell(cell)
 
 
-def tapped(name, child, sides=("below", "above"), nets=None):
-    """An NMOS cell with a substrate tap row on VSS along each of sides, one ThickGateOx over all."""
+def tapped(name, child, sides=("below", "above"), nets=None, placed=()):
+    """An NMOS cell with a substrate tap row on VSS along each of sides, one ThickGateOx over all.
+
+    placed lists more cells to place beside child, each as (cell, x, y)."""
     cell = Cell(name)
-    inner = place(cell, child, nets=nets, name="X1")
-    box = placed_extent(inner)
+    inner = [place(cell, child, nets=nets, name="X1")]
+    inner += [place(cell, other, x, y, nets=nets, name=f"X{index + 2}") for index, (other, x, y) in enumerate(placed)]
+    box = bounds(placed_extent(instance) for instance in inner)
     width = sizes.TAP_WIDTH
     rows = {"below": box[1] - sizes.RING_MARGIN - width, "above": box[3] + sizes.RING_MARGIN}
-    instances = [inner]
+    instances = list(inner)
     for side in sides:
         instances.append(place(cell, taps(f"{name}_{side}", "p", "VSS", box[0], rows[side], box[2] - box[0], width)))
     activ = bounds(placed_extent(instance, ("Activ",)) for instance in instances)
@@ -232,6 +235,86 @@ def tgate_test():
     return compile_cell(cell)
 
 
+# Dense rows
+
+def nmos_row(name, devices, fingers, width, length, tracks=None):
+    """A cell of one NMOS row: devices as (name, drain, gate, source), fingers as (device, gate, left, right)."""
+    cell = Cell(name)
+    for device, drain, gate, source in devices:
+        cell.add_device(Device(device, "sg13_hv_nmos", width, length, d=drain, g=gate, s=source, b="VSS"))
+    cell.rows.append(Row([Finger(*finger) for finger in fingers], diffusion_tracks=tracks or []))
+    compile_cell(cell)
+    label_tracks(cell, sorted({net for _, *nets in devices for net in nets}))
+    return cell
+
+
+def interleaved(drains, units):
+    """Fingers of one device per drain, in units of two around the drain, the drains taking turns, on source S."""
+    fingers = []
+    for index in range(units):
+        device, drain = drains[index % len(drains)]
+        fingers += [(device, "G", "S", drain), (device, "G", drain, "S")]
+    return fingers
+
+
+def dense_fit_test():
+    """Three diffusion nets over 2 um fingers, every one of them on a line over the row's own Activ."""
+    drains = [("MA", "DA"), ("MB", "DB")]
+    row = nmos_row("dense_fit_test_row", [(device, drain, "G", "S") for device, drain in drains], interleaved(drains, 4), 2000, 450)
+    return tapped("dense_fit_test", row)
+
+
+def dense_channel_test():
+    """Five diffusion nets over 1 um fingers: two lines fit over the row and the rest go to the channel below it."""
+    drains = [("MA", "DA"), ("MB", "DB"), ("MC", "DC"), ("MD", "DD")]
+    row = nmos_row("dense_channel_test_row", [(device, drain, "G", "S") for device, drain in drains], interleaved(drains, 8),
+                   1000, 450)
+    return tapped("dense_channel_test", row)
+
+
+def dense_narrow_test():
+    """The narrowest finger (Cnt.a inside Cnt.c, 0.3 um), with three diffusion nets."""
+    drains = [("MA", "DA"), ("MB", "DB")]
+    width = rules.min_finger_width("sg13_hv_nmos")
+    row = nmos_row("dense_narrow_test_row", [(device, drain, "G", "S") for device, drain in drains], interleaved(drains, 4),
+                   width, 450)
+    return tapped("dense_narrow_test", row)
+
+
+def dense_shared_test():
+    """Two stacked NMOS rows that share three nets: the gates A, B and C of the lower row are the diffusions of
+    the narrower upper row, each column right above its gate, so the three lines between the rows serve both."""
+    cell = Cell("dense_shared_test_rows")
+    for device, drain, gate, source, width in (("MA", "X", "A", "S", 1000), ("MB", "X", "B", "S", 1000), ("MC", "X", "C", "S", 1000),
+                                               ("MD", "B", "EN", "A", 500), ("ME", "C", "EN", "B", 500)):
+        cell.add_device(Device(device, "sg13_hv_nmos", width, 450, d=drain, g=gate, s=source, b="BULK"))
+    lower = Row([Finger("MA", "A", "S", "X"), Finger("MB", "B", "X", "S"), Finger("MC", "C", "S", "X")])
+    upper = Row([Finger("MD", "EN", "A", "B"), Finger("ME", "EN", "B", "C")])
+    stack(cell, [lower, upper])
+    compile_cell(cell)
+    label_tracks(cell, ["A", "B", "C", "X", "EN", "S"])
+    return tapped("dense_shared_test", cell, nets={"BULK": "VSS"})
+
+
+def dense_space_test():
+    """A gate track of one row and a diffusion track of the row above, on neighbouring lines at exactly Mn.b, with
+    their Via1 cuts in one column at exactly V1.b. The library keeps VIA_SPACE between cuts instead, so this cell
+    places two compiled rows by hand."""
+    lower = nmos_row("dense_space_test_lower", [("MA", "D", "G1", "S"), ("MB", "D", "G2", "S")],
+                     [("MA", "G1", "S", "D"), ("MB", "G2", "D", "S")], 1000, 450)
+    upper = nmos_row("dense_space_test_upper", [("MC", "E", "H", "T")], [("MC", "H", "T", "E"), ("MC", "H", "E", "T")], 500, 450,
+                     tracks=["T", "E"])
+
+    # Line the top gate strap of the lower row up under the lowest diffusion strap of the upper one
+    low_plan, high_plan = lower.rows[0].plan, upper.rows[0].plan
+    gate_y, gate_net, *_ = max(low_plan.lines["gate"])
+    diffusion_y, diffusion_net, *_ = min(high_plan.lines["diffusion"])
+    gate_x = next(low_plan.gate_centre(at) for at, finger in zip(low_plan.gates, lower.rows[0].fingers) if finger.gate == gate_net)
+    column = next(x for x, net in high_plan.straps if net == diffusion_net)
+    shift = (gate_x - column, gate_y + rules.value("Mn.b") + sizes.TRACK - diffusion_y)
+    return tapped("dense_space_test", lower, placed=[(upper, *shift)])
+
+
 # Edge sizes
 
 def least(model):
@@ -295,4 +378,6 @@ def edge_cells():
 TEST_CELLS = {"cc_pair_test": cc_pair_test, "crossover_test": crossover_test, "ring_test": ring_test, "taps_test": taps_test,
               "mirror_p_test": mirror_p_test, "mirror_n_test": mirror_n_test, "latch_test": latch_test,
               "tgate_test": tgate_test, "inv_test": inv_test, "nand2_test": nand2_test, "nor2_test": nor2_test,
-              "starved_test": starved_test} | edge_cells()
+              "starved_test": starved_test, "dense_fit_test": dense_fit_test, "dense_channel_test": dense_channel_test,
+              "dense_narrow_test": dense_narrow_test, "dense_shared_test": dense_shared_test,
+              "dense_space_test": dense_space_test} | edge_cells()
