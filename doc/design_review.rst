@@ -131,7 +131,7 @@ One reviewer read the plan after findings 9 to 13 were folded in and worked the 
 Review of the dense and symmetric layout
 ----------------------------------------
 
-Measurements on the landed primitives changed the floorplan, the routing and the symmetry rules of the plan, and one reviewer then read the changed plan with the kit's rule values and extraction deck. Findings 18 to 20 are the measurements that started the change. The figures in the last column come from the run of ``.ci/run`` on a clean clone of commit 9c80455.
+Measurements on the landed primitives changed the floorplan, the routing and the symmetry rules of the plan, and one reviewer then read the changed plan with the kit's rule values and extraction deck. Findings 18 to 20 are the measurements that started the change. The figures in the last column come from the run of ``.ci/run`` on a clean clone of commit cc7b60f, which has the dense rows. Those of the swapped rows alone came from commit 9c80455.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The primitives' bounding boxes add up to about 1970 um2, and stacked in the floorplan with their rings they come to about 5200 um2 against 3000 um2. Metal2 bands at a 600 nm pitch beside every row set the area, not the devices.
      - high
      - Dense rows, a two-row tail mirror, a three-row latch and a short delay, with each primitive's area against the kit's PCells.
-     - not built yet (the dense-rows and compact-primitives issues). The swapped rows made latch_test larger, 907 um2 against 675 um2.
+     - The dense rows are built: tracks at the Mn.a width and a 415 nm pitch, diffusion lines over the row's own Activ, left-edge sharing, and rows stacked as close as their shapes allow, sharing lines where they can. Every primitive that holds devices is 27% to 48% smaller, the latch 42% (660 to 386 um2) and latch_test 907 to 572 um2, and ``tests/test_dense.py`` checks the five cases of the dense rows. The two-row mirror, the three-row latch, the short delay and the comparison with the kit's PCells are not built yet (the compact-primitives issue).
    * - 19
      - The extracted latch_test of the first layout has a trip point of +10.45 mV at a 1.5 V common mode, because its ABBA cross-coupled row puts DIP's units beside the VSS dummies (DIP 0.49 fF above DIN).
      - high
@@ -161,7 +161,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - A horizontal track that crosses the axis reflects onto itself, so the two nets of a pair run on different lines with different neighbours.
      - high
      - The pair's lines swap at the axis in a short crossover with shields on both sides. One net jogs on Metal2 and the other climbs over it on Metal3.
-     - ``tests/test_pairs.py`` checks that each net of the latch, cc_pair and the crossover row reflects onto its partner everywhere outside 1.2 um of the axis. ``crossover_test`` is in the sign-off run, and its pairs differ by 0.013 and 0.015 fF in total.
+     - ``tests/test_pairs.py`` checks that each net of the latch, cc_pair and the crossover row reflects onto its partner everywhere outside 0.9 um of the axis. ``crossover_test`` is in the sign-off run, and its pairs differ by 0.049 fF in total at the dense pitch (0.013 and 0.015 fF at 600 nm). A crossover couples the climbing and the jogging net unequally to a third net's strap that runs past it, so cc_pair and the latch cross DP/DN and DIP/DIN twice, each net climbing once.
    * - 22
      - Comparing only totals passes a pair whose nodes couple to the clock on one side and to VSS on the other. In the first latch INP and INN matched within 0.008 fF in total but coupled 0.045 and 0.106 fF to CK.
      - high
@@ -176,7 +176,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The first area budget had no line for dead space, and the rings, wells and channels take about 15 um of the block's height.
      - high
      - The block's width is set by its widest group, and the budget carries rings, channels and dead space.
-     - not built yet (the comparator's floorplan estimate)
+     - not built yet (the comparator's floorplan estimate). The dense rows shrink the channels inside each primitive, and ``compiler.stack`` shares the lines of neighbouring rows, but the rings, wells and tap rows between groups keep their sizes.
    * - 25
      - The symmetry limits were not derived from their sensitivities.
      - low

@@ -23,13 +23,13 @@ The first `make` makes a virtual environment in `.venv` and installs into it wha
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification rows, the committed views and the planted faults |
 | KLayout, Magic, netgen and ngspice on PATH, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | what `signoff` runs |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints. The kit's KLayout LVS deck is not run by the project, because signoff's LVS uses Magic and netgen. You can run it by hand on the CDL views (see Netlists).
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints. Signoff's LVS uses Magic and netgen. The project runs the kit's KLayout LVS deck only on the one cell that signoff cannot judge (`make check-kit-lvs`, see Dense rows), and you can run it by hand on the CDL views of the others (see Netlists).
 
 ## Describing a primitive
 
-A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate tracks above the row and the diffusion tracks below it. Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length. A net that you name twice in a row's track order gets a track at both places, which is how a pair's tracks are shielded on both sides.
+A `Cell` holds devices (model, finger width, length and nets), rows of fingers, wires and ports. A row is a sequence of fingers, each with its gate net and its two diffusion nets. The compiler shares the diffusion of two neighbouring fingers whose facing nets agree and breaks it where they differ. It then draws a Metal1 strap from every terminal to a Metal2 track of its net, with the gate lines from the gate contacts upward and the diffusion lines from the top of the row's own Activ downward (see Dense rows). Tracks that you name as balanced (the two gates of a pair, say) are drawn to the same length. A net that you name twice in a row's track order gets a track at both places, which is how a pair's tracks are shielded on both sides.
 
-A row whose reflection about its middle swaps the two nets of a pair (ABBABAAB, say) names the pair in its track order as a tuple, `("DP", "DN")`. The compiler refuses the tuple unless reflecting the row maps every strap of one net onto a strap of the other. Where both nets have straps on both sides of the axis they take two lines, and the lines swap at the axis, so that the reflection maps one net's route onto the other's. A horizontal track cannot do that on one line, because it reflects onto itself. The swap is a short crossover at the axis. The net whose strap lies nearest the axis on the left takes the line nearer the row there, and jogs to the far line on Metal2 at the axis. The second net of the tuple climbs over it on Metal3. The lines beside the pair should be supply shields, and the compiler covers the crossover with Metal3 on them: over the whole crossover on the near side, and with the least Metal3 that Mn.d allows on the far side, which brings the two nets' capacitance together (see Pair symmetry). A pair whose nets lie on one side of the axis each shares one line. A shield net that has no strap on that side of the row (VDD below `cc_pair`, say) is drawn across the row, and the primitive joins it.
+A row whose reflection about its middle swaps the two nets of a pair (ABBABAAB, say) names the pair in its track order as a tuple, `("DP", "DN")`. The compiler refuses the tuple unless reflecting the row maps every strap of one net onto a strap of the other. Where both nets have straps on both sides of the axis they take two lines, and the lines swap at the axis, so that the reflection maps one net's route onto the other's. A horizontal track cannot do that on one line, because it reflects onto itself. The swap is a short crossover at the axis. The net whose strap lies nearest the axis on the left takes the line nearer the row there, and jogs to the far line on Metal2 at the axis. The second net of the tuple climbs over it on Metal3. The lines beside the pair should be supply shields, and the compiler covers the crossover with Metal3 on them: over the whole crossover on the near side, and with the least Metal3 that Mn.d allows on the far side, which brings the two nets' capacitance together (see Pair symmetry). A crossover is not a mirror image of itself, so a third net whose strap runs past it couples to the climbing net and the jogging net unequally. Where that matters, name the pair twice in the track order with its nets in both orders (`("DP", "DN"), "VDD", ("DN", "DP")`), so that each net climbs once and the two crossovers cancel. A pair whose nets lie on one side of the axis each shares one line. A shield net that has no strap on that side of the row (VDD below `cc_pair`, say) is drawn across the row, and the primitive joins it.
 
 A cell declares its pairs for the pair symmetry check with `Cell.pair(first, second, kind)`, which also maps each net onto the other, and `Cell.swap` maps two nets that are not compared. `Cell.supplies` names the supply nets.
 
@@ -67,6 +67,30 @@ Every length on the 5 nm grid is drawn. Where the length is an odd multiple of 5
 
 The routing sizes (strap and track widths, track pitch, ring margin and well spacing) are in `pawtile/sizes.py`. Each is derived from its rules or is a choice checked against the least value that its rules allow.
 
+### Dense rows
+
+Tracks are 200 nm wide (Mn.a) at a pitch of 415 nm. The pitch is set by the space between two Via1 cuts of different nets in one column, 225 nm, which is 5 nm above V1.b, because signoff's Magic extraction merges cuts at exactly V1.b into one and shorts their nets (see below). Between two tracks that leaves 215 nm, against the 210 nm of Mn.b.
+
+A row's diffusion straps are Metal1 columns and its gate contacts sit in one band, so the Metal2 tracks can run over the row. The first gate line runs over the middle of the gate contacts, with its Via1 cut on top of the contact, and the further gate lines follow one pitch apart upward. The first diffusion line lies one pitch below the first gate line, 190 nm under the top of the Activ, and the further diffusion lines follow downward, over the row's own Activ as long as it lasts and then in the channel below it. A track crosses the straps of other nets and drops a cut only on its own. A strap that ends on a cut beyond its contacts widens to a pad of 290 nm (V1.a with V1.c1 on both sides) and stops 10 nm past the cut, so that two rows can end straps on neighbouring lines of a channel. A strap shorter than M1.d allows is lengthened away from the row.
+
+The nets that a track order leaves out follow the listed ones, and nets whose tracks do not overlap, with Mn.b between them, share one line (left-edge assignment). The NMOS row of `nand2`, for instance, carries VSS and Y on one line and X on another.
+
+`compiler.stack` places rows from the bottom up, each as low as its shapes allow next to the shapes of the rows below. It routes a copy of each row and works out, for every pair of shapes on Metal1, Metal2, Metal3, Via1, Via2, GatPoly, Activ and Cont, the shifts that would bring them within their space, and it also keeps gate poly and gate contacts clear of the other row's Activ. Straps of one net may merge, and tracks and cuts of one net only where they coincide. A net that two neighbouring rows both leave out of their track orders goes outermost on each, and the rows share those lines, one track for both rows, where the shapes allow it. Shield lines in which both orders end alike are shared the same way. Where a PMOS row meets an NMOS row, the stack leaves room for the n ring as before.
+
+These test cells hold the cases of the dense rows. Each is an NMOS cell between two substrate tap rows, in the whole sign-off run, and `tests/test_dense.py` with `tests/cases/dense_cases.py` checks what each draws:
+
+| Test cell | Case | Drawn |
+|---|---|---|
+| `dense_fit_test` | every net fits over the row | three diffusion lines, all over 2 um fingers |
+| `dense_channel_test` | more nets than fit | five diffusion lines over 1 um fingers, two over the Activ, one across its edge and two in the channel |
+| `dense_narrow_test` | the narrowest finger (0.3 um) | three diffusion lines, the first still over the Activ and two in the channel |
+| `dense_shared_test` | two stacked rows that share three nets | the gates A, B and C of the lower row are the diffusions of the upper row, and the three lines between the rows serve both |
+| `dense_space_test` | a track next to a strap of another net at exactly the Via1 and Metal2 spaces | a gate track and a diffusion track of two rows placed by hand, their cuts in one column 220 nm apart and their tracks 210 nm apart |
+
+`dense_narrow_test` does not draw what its case expected, that no track fits over a 0.3 um finger. Because the first gate line runs over the gate contacts, the first diffusion line falls 190 nm under the top of any Activ, so one track always lies over the row.
+
+`dense_space_test` passes the kit's DRC deck and the kit's KLayout LVS deck in deep mode, but signoff's LVS finds G2 and E shorted. Magic's GDS input grows each Via1 cut by half of V1.b and shrinks it back to merge via arrays, so two cuts at exactly V1.b become one. Its lvs and pex rows stay in `signoff/pending` with a reason that starts with `tool:`, and `make check-kit-lvs` runs the kit's deck on it in `make check` in their place. Every other cell keeps 225 nm between cuts of different nets, which `tests/test_dense.py` checks on each test cell.
+
 ## Netlists
 
 The netlister writes one subcircuit for each cell that holds devices, and repeats an instance rather than using m=. Two views are written from the same description:
@@ -89,7 +113,7 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=
 grep "Netlists match" build/klayout_lvs/cc_pair_test/cc_pair_test.log
 ```
 
-Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on every test cell of a clean clone of commit 4656c6d, all eleven matched in deep mode. On the sources of commit 9c80455, the six cells that the swapped rows changed (`cc_pair_test`, `latch_test`, `crossover_test` and the three edge pairs of 8 fingers) matched in deep mode too, and flat mode was not run on them. In flat mode on commit 4656c6d, seven matched and four did not:
+Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on all 41 test cells of a clean clone of commit cc7b60f, every one matched in deep mode, `dense_space_test` included, and each built CDL equalled the committed one. Flat mode was not run on that commit. In flat mode on commit 4656c6d, seven of its eleven test cells matched and four did not:
 
 | Test cell | Flat mode |
 |---|---|
@@ -153,7 +177,7 @@ The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) b
 
 ### Routing between rows and primitives
 
-Inside a primitive, the compiler draws each row's Metal2 tracks. `pawtile/router.py` joins the tracks of one net across rows with a Metal3 vertical and a Via2 on each track, stretching a track that does not reach the vertical. It refuses any wire that would come closer than the rule's space to a wire of another net (M1.b, Mn.b, V1.b or Vn.b). Between primitives, it draws a Metal2 channel track at a given height and a Metal3 vertical from each port's track down or up to it.
+Inside a primitive, the compiler draws each row's Metal2 tracks. `pawtile/router.py` joins the tracks of one net across rows with a Metal3 vertical and a Via2 on each track, stretching a track that does not reach the vertical. It refuses any wire that would come closer than the rule's space to a wire of another net (M1.b or Mn.b, and 225 nm between cuts, see Dense rows). Between primitives, it draws a Metal2 channel track at a given height and a Metal3 vertical from each port's track down or up to it.
 
 In `cc_pair`, the gate lines and the drain lines of the pair swap at the axis, so each net sees the mirror image of what its partner sees, except inside the two crossovers. The two-row form of the pair, mirrored in y for a centroid common in both directions, is not built yet.
 
@@ -164,87 +188,75 @@ Two routes join nets that must match:
 | `Router.join_mirrored(first, second)` | the verticals of a pair of nets at mirrored places about an axis, optionally outside the rows so that each sees the mirror image of what its partner sees |
 | `Router.route_mirrored((first, second), pins, axis, y, shield=...)` | the second net as the mirror image of the first, with equal straps, verticals and channel, and a shield track on each side of the channel |
 
-`route_mirrored` refuses a pin whose image lies on no track of the second net, a route that comes within half a Metal2 space of the axis, and a shield that is not symmetric about the axis. `tgate_test` uses it for GP and GN. In the extracted netlist of `tgate_test`, the capacitors that touch GP add up to 3.519 fF and those that touch GN to 3.519 fF, as do INP and INN at 2.694 fF each.
+`route_mirrored` refuses a pin whose image lies on no track of the second net, a route that comes within half a Metal2 space of the axis, and a shield that is not symmetric about the axis. `tgate_test` uses it for GP and GN, whose extracted capacitances are in the table below.
 
-In the latch, every row that carries both nets of a pair is swapped by its reflection, and each pair's lines cross at the axis. Two supply lines lie between a crossover and any other signal, and in each row the latch nodes take turns at climbing over, so that their crossovers add up alike. The pairs are joined by mirrored verticals outside the rows, and so is CK. The supplies are joined at mirrored places at least 2.4 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
+In the latch, every row that carries both nets of a pair is swapped by its reflection, and each pair's lines cross at the axis. Two supply lines lie between a crossover and any other signal, and in each row the latch nodes take turns at climbing over, so that their crossovers add up alike. Under the cross-coupled NMOS row, DIP and DIN cross twice, each climbing once, because the straps of LP and LN run past that crossover. With a single crossover there, DIP coupled 0.014 fF more to LP than DIN to LN. `cc_pair` crosses DP and DN twice for the same reason, since its TAIL strap at the axis runs under their crossover over the row's Activ. The pairs are joined by mirrored verticals outside the rows, and so is CK. The supplies are joined at mirrored places at least 1.66 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
 
-The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit 9c80455. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
+The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit cc7b60f. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
 
 | Cell | Pair | Kind | First (fF) | Second (fF) | Total apart (fF) | Worst term apart (fF) |
 |---|---|---|---|---|---|---|
-| `latch_test` | DIP, DIN | latch_node | 19.086 | 19.094 | 0.009 | 0.008 (LP against LN) |
-| `latch_test` | LP, LN | latch_node | 35.973 | 35.944 | 0.030 | 0.008 (DIP against DIN) |
-| `latch_test` | INP, INN | latch_input | 7.144 | 7.168 | 0.024 | 0.007 (LN against LP) |
-| `cc_pair_test` | DP, DN | latch_input | 8.037 | 8.048 | 0.011 | 0.000 |
-| `cc_pair_test` | INP, INN | gate | 12.857 | 12.867 | 0.010 | 0.000 |
-| `crossover_test` | GA, GB | latch_node | 6.573 | 6.587 | 0.013 | 0.000 |
-| `crossover_test` | DA, DB | latch_node | 5.271 | 5.286 | 0.015 | 0.000 |
-| `tgate_test` | GP, GN | gate | 3.519 | 3.519 | 0.000 | 0.000 |
+| `latch_test` | DIP, DIN | latch_node | 28.995 | 28.977 | 0.019 | 0.008 (LN against LP) |
+| `latch_test` | LP, LN | latch_node | 41.246 | 41.221 | 0.025 | 0.008 (DIN against DIP) |
+| `latch_test` | INP, INN | latch_input | 7.958 | 8.027 | 0.069 | 0.006 (DIP against DIN) |
+| `cc_pair_test` | DP, DN | latch_input | 16.904 | 16.927 | 0.023 | 0.000 |
+| `cc_pair_test` | INP, INN | gate | 15.121 | 15.173 | 0.051 | 0.000 |
+| `crossover_test` | GA, GB | latch_node | 7.616 | 7.665 | 0.049 | 0.000 |
+| `crossover_test` | DA, DB | latch_node | 5.728 | 5.777 | 0.049 | 0.001 (S) |
+| `tgate_test` | GP, GN | gate | 3.278 | 3.278 | 0.000 | 0.000 |
 
-The junction area and perimeter of every pair agree to the last printed digit. The edge pairs of 8 fingers a device are drawn swapped too, and their pairs pass within the same limits. The first layout's latch_test had DIP and DIN 0.490 fF apart and LP and LN 0.123 fF, and its INP and INN coupled 0.045 and 0.106 fF to CK. The short covers on the far side were chosen from signoff's extraction of crossover_test in three trial builds made before commit a9fb7e1 and not kept. With no cover, the jogging gate net carried 0.092 fF more than the climbing one. With the near cover alone it carried 0.038 fF more, and with whole covers on both sides 0.100 fF less. The short far cover leaves it 0.013 fF less.
+The junction area and perimeter of every pair agree to the last printed digit. The edge pairs of 8 fingers a device are drawn swapped too, and their pairs pass within the same limits. The first layout's latch_test had DIP and DIN 0.490 fF apart and LP and LN 0.123 fF, and its INP and INN coupled 0.045 and 0.106 fF to CK. The short covers on the far side were chosen from signoff's extraction of crossover_test in three trial builds made before commit a9fb7e1 and not kept. With no cover, the jogging gate net carried 0.092 fF more than the climbing one. With the near cover alone it carried 0.038 fF more, and with whole covers on both sides 0.100 fF less. The short far cover left it 0.013 fF less at the 600 nm pitch of those builds. At the dense pitch the two nets of `crossover_test` are 0.049 fF apart, 98% of their limit. Trial builds of the dense rows, not kept, gave 0.093 fF with a far cover of 1.2 um, 0.041 fF with a far cover of only 10 nm, and 0.026 fF with the least cover on the near side too, which left a coupling term at 0.0099 fF, so the covers stay as they were.
 
 ### Latch trip point
 
 The latch bench (`make latch-bench`, which `make check` runs after the sign-off) finds the trip point of latch_test, the input difference at which LP starts to fall first, by a binary search of 15 decisions over plus and minus 60 mV. It runs the extracted netlist and the schematic at three input common modes, and the schematic again with 0.5 fF from DIP, DIN, LP or LN to VSS, which gives each node's sensitivity. `doc/latch_bench.rst` describes its testbench (CK rises in 350 ps, tt models at 27 C) and how to run one search by hand.
 
-| Common mode | Extracted, first layout | Extracted, swapped rows | Schematic | DIP and DIN | LP and LN |
-|---|---|---|---|---|---|
-| 1.0 V | +5.53 mV | -0.05 mV | +0.002 mV | +12.75 and -12.76 mV/fF | +7.32 and -7.33 mV/fF |
-| 1.5 V | +10.50 mV | -0.08 mV | +0.002 mV | +21.83 and -21.83 mV/fF | +13.33 and -13.34 mV/fF |
-| 2.0 V | +14.32 mV | -0.11 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
+| Common mode | Extracted, first layout | Extracted, swapped rows | Extracted, dense rows | Schematic | DIP and DIN | LP and LN |
+|---|---|---|---|---|---|---|
+| 1.0 V | +5.53 mV | -0.05 mV | +0.10 mV | +0.002 mV | +12.75 and -12.76 mV/fF | +7.32 and -7.33 mV/fF |
+| 1.5 V | +10.50 mV | -0.08 mV | +0.22 mV | +0.002 mV | +21.83 and -21.83 mV/fF | +13.33 and -13.34 mV/fF |
+| 2.0 V | +14.32 mV | -0.11 mV | +0.35 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
 
-The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The other columns are from the run on commit 9c80455. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the swapped latch adds about 0.02 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
+The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The swapped rows are from the run on commit 9c80455, and the dense rows and the schematic from the run of `.ci/run` on a clean clone of commit cc7b60f. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the dense latch adds at most about 0.09 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
 
 ### Areas
 
-The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The figures below are the rows of the primitives and their test cells in `build/area.csv` from the run of `.ci/run` on a clean clone of commit 9c80455. The edge cells follow in the next section.
+The area of every cell that `make` writes (bounding box) is in `build/area.csv`. A ring or tap row drawn for a test cell is a cell of its own and has a row of its own. The table below compares each primitive that holds devices before and after the dense rows. The figures before are from `make` on a clean clone of commit 9f9ff04, and those after from the run of `.ci/run` on a clean clone of commit cc7b60f.
 
-| Cell | Kind | Width (um) | Height (um) | Area (um2) |
-|---|---|---|---|---|
-| cc_pair | primitive | 26.64 | 9.3 | 247.752 |
-| cc_pair_test | test cell | 29.08 | 11.74 | 341.399 |
-| cc_pair_test_ring | primitive | 29.08 | 11.74 | 341.399 |
-| crossover_test | test cell | 20.4 | 8.54 | 174.216 |
-| crossover_test_ring | primitive | 20.4 | 8.54 | 174.216 |
-| crossover_test_row | primitive | 18.66 | 6.8 | 126.888 |
-| inv | primitive | 2.32 | 8.44 | 19.581 |
-| inv_test | test cell | 6.42 | 12.2 | 78.324 |
-| inv_test_nring | primitive | 3.88 | 6.64 | 25.763 |
-| inv_test_pring | primitive | 6.42 | 12.2 | 78.324 |
-| latch | primitive | 23.41 | 28.18 | 659.694 |
-| latch_test | test cell | 28.39 | 31.94 | 906.777 |
-| latch_test_nring | primitive | 25.85 | 13.44 | 347.424 |
-| latch_test_pring | primitive | 28.39 | 31.94 | 906.777 |
-| mirror_n | primitive | 24.78 | 5.4 | 133.812 |
-| mirror_n_test | test cell | 25.84 | 7.14 | 184.498 |
-| mirror_n_test_ring | primitive | 25.84 | 7.14 | 184.498 |
-| mirror_p | primitive | 49.14 | 5.4 | 265.356 |
-| mirror_p_test | test cell | 50.7 | 7.84 | 397.488 |
-| mirror_p_test_ring | primitive | 50.7 | 7.84 | 397.488 |
-| nand2 | primitive | 3.1 | 9.98 | 30.938 |
-| nand2_test | test cell | 7.2 | 13.74 | 98.928 |
-| nand2_test_nring | primitive | 4.66 | 7.24 | 33.738 |
-| nand2_test_pring | primitive | 7.2 | 13.74 | 98.928 |
-| nor2 | primitive | 3.1 | 9.98 | 30.938 |
-| nor2_test | test cell | 7.2 | 13.74 | 98.928 |
-| nor2_test_nring | primitive | 4.66 | 7.84 | 36.534 |
-| nor2_test_pring | primitive | 7.2 | 13.74 | 98.928 |
-| ring_test | test cell | 12.16 | 8.18 | 99.469 |
-| ring_test_n | primitive | 3.74 | 3.2 | 11.968 |
-| ring_test_nring | primitive | 5.86 | 5.64 | 33.05 |
-| ring_test_p | primitive | 4.3 | 3.2 | 13.76 |
-| ring_test_pring | primitive | 12.16 | 8.18 | 99.469 |
-| starved | primitive | 3.92 | 15.44 | 60.525 |
-| starved_test | test cell | 8.02 | 19.2 | 153.984 |
-| starved_test_nring | primitive | 5.48 | 10.14 | 55.567 |
-| starved_test_pring | primitive | 8.02 | 19.2 | 153.984 |
-| taps_test | test cell | 6.5 | 3.64 | 23.66 |
-| taps_test_n | primitive | 6.5 | 2.7 | 17.55 |
-| taps_test_row | primitive | 6.36 | 0.84 | 5.342 |
-| tgate | primitive | 3.3 | 8.44 | 27.852 |
-| tgate_test | test cell | 11.91 | 15.35 | 182.819 |
-| tgate_test_nring | primitive | 9.37 | 6.64 | 62.217 |
-| tgate_test_pring | primitive | 11.91 | 15.35 | 182.819 |
+| Primitive | Before (um) | Before (um2) | After (um) | After (um2) | Change |
+|---|---|---|---|---|---|
+| cc_pair | 26.64 x 9.3 | 247.8 | 26.38 x 5.73 | 151.2 | -39% |
+| mirror_p | 49.14 x 5.4 | 265.4 | 49.14 x 3.4 | 167.1 | -37% |
+| mirror_n | 24.78 x 5.4 | 133.8 | 24.78 x 3.12 | 77.3 | -42% |
+| latch | 23.41 x 28.18 | 659.7 | 22.63 x 17.045 | 385.7 | -42% |
+| tgate | 3.3 x 8.44 | 27.9 | 3.3 x 6.2 | 20.5 | -27% |
+| inv | 2.32 x 8.44 | 19.6 | 2.32 x 6.2 | 14.4 | -27% |
+| nand2 | 3.1 x 9.98 | 30.9 | 3.1 x 6.36 | 19.7 | -36% |
+| nor2 | 3.1 x 9.98 | 30.9 | 3.1 x 6.36 | 19.7 | -36% |
+| starved | 3.92 x 15.44 | 60.5 | 3.92 x 9.66 | 37.9 | -37% |
+| crossover_test_row | 18.66 x 6.8 | 126.9 | 18.28 x 3.61 | 66.0 | -48% |
+
+The latch is 42% smaller, and it is still drawn in four rows. The widths barely change, because the rows are as long as before, and the heights fall by 27% to 47%. The test cells shrink less, because their rings, wells and tap rows keep their sizes:
+
+| Test cell | Before (um2) | After (um2) |
+|---|---|---|
+| cc_pair_test | 341.399 | 227.017 |
+| crossover_test | 174.216 | 105.505 |
+| dense_channel_test | (new) | 61.960 |
+| dense_fit_test | (new) | 34.785 |
+| dense_narrow_test | (new) | 26.784 |
+| dense_shared_test | (new) | 16.691 |
+| dense_space_test | (new) | 15.947 |
+| inv_test | 78.324 | 62.856 |
+| latch_test | 906.777 | 572.217 |
+| mirror_n_test | 184.498 | 120.414 |
+| mirror_p_test | 397.488 | 282.906 |
+| nand2_test | 98.928 | 71.424 |
+| nor2_test | 98.928 | 72.118 |
+| ring_test | 99.469 | 83.722 |
+| starved_test | 153.984 | 106.343 |
+| taps_test | 23.660 | 14.040 |
+| tgate_test | 182.819 | 136.864 |
 
 Each test cell's area is also signoff's `CELL.area_um2` from that run, which `make area-crosscheck` compares with `build/area.csv`.
 
@@ -254,34 +266,34 @@ A set of edge cells is built and checked with the test cells, so that a change t
 
 | Cell | Model | W/L (um) | Fingers | Finger (um) | Size (um) | Area (um2) |
 |---|---|---|---|---|---|---|
-| `edge_pair_narrow_f4_test` | sg13_hv_pmos | 1.2/0.4 | 4 | 0.3 | 10.9 x 7.94 | 86.546 |
-| `edge_pair_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 18.28 x 8.54 | 156.111 |
-| `edge_p_narrow_f2_test` | sg13_hv_pmos | 0.6/0.4 | 2 | 0.3 | 4.66 x 4.94 | 23.02 |
-| `edge_p_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 9.34 x 4.94 | 46.14 |
-| `edge_n_narrow_f2_test` | sg13_hv_nmos | 0.6/0.45 | 2 | 0.3 | 2.64 x 4.38 | 11.563 |
-| `edge_n_narrow_f8_test` | sg13_hv_nmos | 2.4/0.45 | 8 | 0.3 | 7.62 x 4.38 | 33.376 |
-| `edge_pair_w40l4_f4_test` | sg13_hv_pmos | 40/4 | 4 | 10 | 46.9 x 17.64 | 827.316 |
-| `edge_pair_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 83.08 x 13.24 | 1099.979 |
-| `edge_p_w40l4_f2_test` | sg13_hv_pmos | 40/4 | 2 | 20 | 11.86 x 24.64 | 292.23 |
-| `edge_p_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 38.14 x 9.64 | 367.67 |
-| `edge_n_w40l4_f2_test` | sg13_hv_nmos | 40/4 | 2 | 20 | 9.74 x 24.08 | 234.539 |
-| `edge_n_w40l4_f8_test` | sg13_hv_nmos | 40/4 | 8 | 5 | 36.02 x 9.08 | 327.062 |
-| `edge_pair_w40lmin_f4_test` | sg13_hv_pmos | 40/0.4 | 4 | 10 | 10.9 x 17.64 | 192.276 |
-| `edge_pair_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 18.28 x 13.24 | 242.027 |
-| `edge_p_w40lmin_f2_test` | sg13_hv_pmos | 40/0.4 | 2 | 20 | 4.66 x 24.64 | 114.822 |
-| `edge_p_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 9.34 x 9.64 | 90.038 |
-| `edge_n_w40lmin_f2_test` | sg13_hv_nmos | 40/0.45 | 2 | 20 | 2.64 x 24.08 | 63.571 |
-| `edge_n_w40lmin_f8_test` | sg13_hv_nmos | 40/0.45 | 8 | 5 | 7.62 x 9.08 | 69.19 |
-| `edge_pair_w2l1005_f4_test` | sg13_hv_pmos | 2/1.005 | 4 | 0.5 | 16.95 x 8.14 | 137.973 |
-| `edge_p_w2l1005_f2_test` | sg13_hv_pmos | 2/1.005 | 2 | 1 | 5.87 x 5.64 | 33.107 |
-| `edge_n_w2l1005_f2_test` | sg13_hv_nmos | 2/1.005 | 2 | 1 | 3.75 x 5.08 | 19.05 |
-| `edge_pair_w2lmin5_f4_test` | sg13_hv_pmos | 2/0.405 | 4 | 0.5 | 10.95 x 8.14 | 89.133 |
-| `edge_p_w2lmin5_f2_test` | sg13_hv_pmos | 2/0.405 | 2 | 1 | 4.67 x 5.64 | 26.339 |
-| `edge_n_w2lmin5_f2_test` | sg13_hv_nmos | 2/0.455 | 2 | 1 | 2.65 x 5.08 | 13.462 |
+| `edge_pair_narrow_f4_test` | sg13_hv_pmos | 1.2/0.4 | 4 | 0.3 | 10.9 x 5.555 | 60.55 |
+| `edge_pair_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 17.9 x 7.21 | 129.059 |
+| `edge_p_narrow_f2_test` | sg13_hv_pmos | 0.6/0.4 | 2 | 0.3 | 4.66 x 3.66 | 17.056 |
+| `edge_p_narrow_f8_test` | sg13_hv_pmos | 2.4/0.4 | 8 | 0.3 | 9.34 x 3.66 | 34.184 |
+| `edge_n_narrow_f2_test` | sg13_hv_nmos | 0.6/0.45 | 2 | 0.3 | 2.64 x 3.1 | 8.184 |
+| `edge_n_narrow_f8_test` | sg13_hv_nmos | 2.4/0.45 | 8 | 0.3 | 7.62 x 3.1 | 23.622 |
+| `edge_pair_w40l4_f4_test` | sg13_hv_pmos | 40/4 | 4 | 10 | 46.9 x 14.41 | 675.829 |
+| `edge_pair_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 82.7 x 9.41 | 778.207 |
+| `edge_p_w40l4_f2_test` | sg13_hv_pmos | 40/4 | 2 | 20 | 11.86 x 23.345 | 276.872 |
+| `edge_p_w40l4_f8_test` | sg13_hv_pmos | 40/4 | 8 | 5 | 38.14 x 8.345 | 318.278 |
+| `edge_n_w40l4_f2_test` | sg13_hv_nmos | 40/4 | 2 | 20 | 9.74 x 22.565 | 219.783 |
+| `edge_n_w40l4_f8_test` | sg13_hv_nmos | 40/4 | 8 | 5 | 36.02 x 7.565 | 272.491 |
+| `edge_pair_w40lmin_f4_test` | sg13_hv_pmos | 40/0.4 | 4 | 10 | 10.9 x 14.41 | 157.069 |
+| `edge_pair_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 17.9 x 9.41 | 168.439 |
+| `edge_p_w40lmin_f2_test` | sg13_hv_pmos | 40/0.4 | 2 | 20 | 4.66 x 23.345 | 108.788 |
+| `edge_p_w40lmin_f8_test` | sg13_hv_pmos | 40/0.4 | 8 | 5 | 9.34 x 8.345 | 77.942 |
+| `edge_n_w40lmin_f2_test` | sg13_hv_nmos | 40/0.45 | 2 | 20 | 2.64 x 22.565 | 59.572 |
+| `edge_n_w40lmin_f8_test` | sg13_hv_nmos | 40/0.45 | 8 | 5 | 7.62 x 7.565 | 57.645 |
+| `edge_pair_w2l1005_f4_test` | sg13_hv_pmos | 2/1.005 | 4 | 0.5 | 16.95 x 5.555 | 94.157 |
+| `edge_p_w2l1005_f2_test` | sg13_hv_pmos | 2/1.005 | 2 | 1 | 5.87 x 4.345 | 25.505 |
+| `edge_n_w2l1005_f2_test` | sg13_hv_nmos | 2/1.005 | 2 | 1 | 3.75 x 3.565 | 13.369 |
+| `edge_pair_w2lmin5_f4_test` | sg13_hv_pmos | 2/0.405 | 4 | 0.5 | 10.95 x 5.555 | 60.827 |
+| `edge_p_w2lmin5_f2_test` | sg13_hv_pmos | 2/0.405 | 2 | 1 | 4.67 x 4.345 | 20.291 |
+| `edge_n_w2lmin5_f2_test` | sg13_hv_nmos | 2/0.455 | 2 | 1 | 2.65 x 3.565 | 9.447 |
 
-The areas are from the same run on commit 9c80455, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode, matched all 24 edge cells built from the sources of commit 30ec3de, and the three pairs of 8 fingers again on commit 9c80455.
+The areas are from the run of `.ci/run` on a clean clone of commit cc7b60f, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode, matched all 24 edge cells built from the sources of commit cc7b60f.
 
-A single tap row beside an NMOS keeps LU.b only while the fingers are short enough. With the row below the device, the far edge of the N+ area lies the finger width plus 1.7 um from it, so at most 18.3 um of finger passes (21.7 um at 20 um fingers), and the kit's deck does not flag it. The edge NMOS cells therefore have a tap row on each side, which puts every N+ point within 11.4 um of a tie at 20 um fingers. The one-sided form stays in the own rules tests, where it passes at 18.3 um and fails at 18.305 um and 20 um.
+A single tap row beside an NMOS keeps LU.b only while the fingers are short enough. With the row below the device, the far edge of the N+ area lies the finger width plus 0.48 um from it, so at most 19.52 um of finger passes (20.48 um at 20 um fingers), and the kit's deck does not flag it. Before the dense rows the tracks below the row added 1.7 um, and 18.3 um passed. The edge NMOS cells therefore have a tap row on each side, which puts every N+ point within 10.64 um of a tie at 20 um fingers. The one-sided form stays in the own rules tests, where it passes at 19.52 um and fails at 19.525 um and 20 um.
 
 ## Own checks
 
@@ -291,6 +303,7 @@ A single tap row beside an NMOS keeps LU.b only while the fingers are short enou
 | ring | `make check-rings` | a ring's Activ or Metal1 is not one polygon with exactly one hole, or a guarded gate is not inside the hole clear of its edge |
 | own rules | `make check-own-rules` | a layout breaks LU.b (N+ Activ outside NWell more than 20 um from a substrate tie) or one of the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, or cannot be read |
 | area | `make area-crosscheck` | `build/area.csv` and signoff's `CELL.area_um2` differ for a cell, a cell is listed by only one of them, or a row of `build/area.csv` does not parse |
+| kit LVS | `make check-kit-lvs` | the kit's KLayout LVS deck, in deep mode, does not print its match line for `dense_space_test`, or cannot run |
 | pair symmetry | `make check-symmetry` | the extracted capacitances or junction sums of the two nets of a declared pair differ by more than the limits below, and no row of `signoff/pending` covers the pair |
 
 Both layout checks read the build description that `make` writes beside each GDS (`build/gds/CELL.json`, from `pawtile/description.py`). They fail when a GDS in the folder has no description, so no layout goes unchecked. The centroid check finds the devices of a group by their gate and drain nets together, through klayout.db's netlist extraction of the built GDS. It takes Activ outside pSD and NWell for an NMOS, so that poly across an n+ well tie is no transistor. Four planted faults, each a patch in `tests/faults/` that signoff's faults check applies to a copy, show that the checks catch what they guard: `aabb_pattern` turns the first ABBA of every input pair into AABB, `abab_mirror` draws the NMOS mirror of `mirror_n_test` as ABAB, `open_ring` leaves a gap in the ring, and `far_taps` moves the tap row of `taps_test` 20 um away from its NMOS, which the own rules check must fail as LU.b.
@@ -305,7 +318,7 @@ The own rules check measures two of the kit's rules that the project holds itsel
 | Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
 | TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
 
-The check leaves out notches within one polygon, corner-to-corner spaces, which have no run, and non-Manhattan metal, which fails the layout instead. Its tests in `tests/test_own_rules.py` draw small layouts (`tests/cases/own_rules_cases.py`) exactly at each limit, which pass, and one 5 nm grid step past it, which fail, with the distances known from the drawing. A missing, unreadable or empty input fails too. No layout of the build has a wide line yet, so only LU.b measures anything there. The worst LU.b distance in the build is 13.52 um, in `latch_test`, from the run on commit 9c80455 (8.79 um before its rows were swapped, on commit 4656c6d).
+The check leaves out notches within one polygon, corner-to-corner spaces, which have no run, and non-Manhattan metal, which fails the layout instead. Its tests in `tests/test_own_rules.py` draw small layouts (`tests/cases/own_rules_cases.py`) exactly at each limit, which pass, and one 5 nm grid step past it, which fail, with the distances known from the drawing. A missing, unreadable or empty input fails too. No layout of the build has a wide line yet, so only LU.b measures anything there. The worst LU.b distance in the build is 10.64 um, in `edge_n_w40l4_f2_test` and `edge_n_w40lmin_f2_test`, from the run on commit cc7b60f (13.52 um in `latch_test` on commit 9c80455, before the dense rows).
 
 ### Pair symmetry
 
