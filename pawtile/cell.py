@@ -347,9 +347,9 @@ def validate(cell):
             if finger.gate != device.g or sorted((finger.left, finger.right)) != sorted((device.d, device.s)):
                 raise LayoutError(f"{cell.name}/{device.name}: finger nets {finger.left} {finger.gate} {finger.right} "
                                   f"differ from the device's d={device.d} g={device.g} s={device.s}")
-            models.add((device.model, device.w, device.l))
+            models.add((device.model, device.w))
         if len(models) > 1:
-            raise LayoutError(f"{cell.name}: one row holds fingers of different model, width or length: {sorted(models)}")
+            raise LayoutError(f"{cell.name}: one row holds fingers of different model or width: {sorted(models)}")
     for name, count in finger_counts(cell).items():
         if count == 0:
             raise LayoutError(f"{cell.name}/{name}: the device has no finger in any row")

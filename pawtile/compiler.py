@@ -16,6 +16,7 @@ class RowPlan:
     x: int
     y: int
     gates: list = field(default_factory=list)  # left edges of the gate poly
+    lengths: dict = field(default_factory=dict)  # gate length at each left edge, where it is not l
     segments: list = field(default_factory=list)  # Activ pieces (left, right)
     straps: list = field(default_factory=list)  # (centre x, net) of each contact column
     contact_rows: list = field(default_factory=list)  # bottom y of each contact in a column
@@ -29,8 +30,11 @@ class RowPlan:
     def value(self, name):
         return rules.value(name, self.device_class)
 
+    def length(self, gate):
+        return self.lengths.get(gate, self.l)
+
     def poly_box(self, gate):
-        return (gate, self.y - self.value("Gat.c"), gate + self.l, self.y + self.w + self.poly_head)
+        return (gate, self.y - self.value("Gat.c"), gate + self.length(gate), self.y + self.w + self.poly_head)
 
     @property
     def poly_head(self):
@@ -43,8 +47,9 @@ class RowPlan:
         contact and strap then sit 2.5 nm left of centre in the left half of the row and 2.5 nm right of it
         in the right half, well inside Cnt.d on either side, so that a row stays its own mirror image.
         """
-        centre = gate + self.l // 2 // rules.GRID * rules.GRID
-        if self.l % (2 * rules.GRID) and 2 * gate + self.l > self.segments[0][0] + self.segments[-1][1]:
+        length = self.length(gate)
+        centre = gate + length // 2 // rules.GRID * rules.GRID
+        if length % (2 * rules.GRID) and 2 * gate + length > self.segments[0][0] + self.segments[-1][1]:
             centre += rules.GRID
         return centre
 
@@ -70,7 +75,10 @@ def plan_row(cell, row):
     x = start + end
     for index, finger in enumerate(row.fingers):
         plan.gates.append(x)
-        x += plan.l
+        length = cell.devices[finger.device].l
+        if length != plan.l:
+            plan.lengths[x] = length
+        x += length
         following = row.fingers[index + 1] if index + 1 < len(row.fingers) else None
         if following is not None and following.left == finger.right:
             plan.straps.append((x + inner // 2, finger.right))
@@ -475,8 +483,9 @@ def shared_lines(lower, upper):
     return count
 
 
-def stack(cell, rows, ring_room=True):
+def stack(cell, rows, ring_room=True, aligned=False):
     """Place rows from the bottom up, centred on x = 0, each as close to the row below as their shapes allow.
+    aligned starts every row at the widest row's left edge instead, as a logic cell lines up its stages.
 
     A net that two neighbouring rows both leave out of their track orders goes outermost on each, and those
     outer lines, with any shield lines in which the two orders end alike, are shared, one track for both rows.
@@ -487,7 +496,9 @@ def stack(cell, rows, ring_room=True):
     for row in rows:
         if not row.fingers or any(finger.device not in cell.devices for finger in row.fingers):
             raise LayoutError(f"{cell.name}: a stacked row is empty or names a device that the cell lacks")
-        row.x = -(row_width(cell, row) // 2 // rules.GRID * rules.GRID)
+    widest = max(row_width(cell, row) for row in rows)
+    for row in rows:
+        row.x = -((widest if aligned else row_width(cell, row)) // 2 // rules.GRID * rules.GRID)
         row.y = fit(cell, placed, row, ring_room) if placed else 0
         placed.append(row)
         cell.rows.append(row)

@@ -265,15 +265,18 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     return cell
 
 
-def two_rows(name, devices, rows, joined, labels):
+def two_rows(name, devices, rows, joined, labels, aligned=False, orders=None):
     """A cell of stacked rows from the bottom up, with nets joined across rows and tracks labelled.
 
-    devices are Device records; rows are lists of (device, gate, left, right) fingers.
+    devices are Device records; rows are lists of (device, gate, left, right) fingers. aligned starts
+    every row at one left edge, and orders gives each row its (gate, diffusion) track orders.
     """
     cell = Cell(name)
     for device in devices:
         cell.add_device(device)
-    stack(cell, [Row([Finger(*finger) for finger in row]) for row in rows])
+    orders = orders or [([], [])] * len(rows)
+    stack(cell, [Row([Finger(*finger) for finger in row], gate_tracks=list(gate), diffusion_tracks=list(diffusion))
+                 for row, (gate, diffusion) in zip(rows, orders)], aligned=aligned)
     compile_cell(cell)
     join_wells(cell)
     join_all(cell, joined)
@@ -325,17 +328,57 @@ def nor2(name="nor2", n_size=LOGIC_N, p_size=LOGIC_P):
     return two_rows(name, devices, rows, ["A", "B", "Y"], ["A", "B", "Y", "VDD", "VSS"])
 
 
-def starved(name="starved", n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 2000), p_bias=(1000, 2000)):
-    """A current-starved inverter: A to Y, with its pull-down current set by VBN and its pull-up by VBP.
+def starved(name="starved", n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 2000), p_bias=(2000, 2000)):
+    """A current-starved inverter from A to Y, in one NMOS and one PMOS row like the logic gates.
 
-    The bias devices take their gates from mirrors of the bias current, so the delay tracks it.
+    MNS on VBN sets the pull-down current and MPS on VBP the pull-up. Each shares its row with the switch
+    beside it, so its finger width must be the switch's, and the PMOS bias device is 2/2 um, the size of the
+    PMOS diode that sets VBP.
     """
     devices = [Device("MNS", "sg13_hv_nmos", *n_bias, d="XN", g="VBN", s="VSS", b="VNB"),
                Device("MN", "sg13_hv_nmos", *n_size, d="Y", g="A", s="XN", b="VNB"),
                Device("MP", "sg13_hv_pmos", *p_size, d="Y", g="A", s="XP", b="VPB"),
                Device("MPS", "sg13_hv_pmos", *p_bias, d="XP", g="VBP", s="VDD", b="VPB")]
-    rows = [[("MNS", "VBN", "VSS", "XN")], [("MN", "A", "XN", "Y")], [("MP", "A", "XP", "Y")], [("MPS", "VBP", "VDD", "XP")]]
-    return two_rows(name, devices, rows, ["XN", "XP", "A", "Y"], ["A", "Y", "VBN", "VBP", "VDD", "VSS"])
+    rows = [[("MNS", "VBN", "VSS", "XN"), ("MN", "A", "XN", "Y")], [("MPS", "VBP", "VDD", "XP"), ("MP", "A", "XP", "Y")]]
+    return two_rows(name, devices, rows, ["A", "Y"], ["A", "Y", "VBN", "VBP", "VDD", "VSS"])
+
+
+def delay(name="delay", stages=3, n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 2000), p_bias=(2000, 2000)):
+    """A chain of current-starved inverters from IN to OUT with its bias, in one NMOS and one PMOS row.
+
+    The current into IBIAS sets every stage's. MB1 is the NMOS diode on IBIAS, MB2 copies its current out of
+    the PMOS diode MB3 on VBP, and every stage's MNS and MPS copy IBIAS and VBP. Stages pair up around a
+    shared supply diffusion, and the bias devices share the last stage's.
+    """
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    devices = [Device("MB1", nmos, *n_bias, d="IBIAS", g="IBIAS", s="VSS", b="VNB"),
+               Device("MB2", nmos, *n_bias, d="VBP", g="IBIAS", s="VSS", b="VNB"),
+               Device("MB3", pmos, *p_bias, d="VBP", g="VBP", s="VDD", b="VPB")]
+    nets = ["IN"] + [f"Y{index}" for index in range(1, stages)] + ["OUT"]
+    n_row, p_row = [], []
+    for index in range(stages):
+        stage, a, y = index + 1, nets[index], nets[index + 1]
+        devices += [Device(f"MNS{stage}", nmos, *n_bias, d=f"XN{stage}", g="IBIAS", s="VSS", b="VNB"),
+                    Device(f"MN{stage}", nmos, *n_size, d=y, g=a, s=f"XN{stage}", b="VNB"),
+                    Device(f"MP{stage}", pmos, *p_size, d=y, g=a, s=f"XP{stage}", b="VPB"),
+                    Device(f"MPS{stage}", pmos, *p_bias, d=f"XP{stage}", g="VBP", s="VDD", b="VPB")]
+        n_stage = [(f"MN{stage}", a, y, f"XN{stage}"), (f"MNS{stage}", "IBIAS", f"XN{stage}", "VSS")]
+        p_stage = [(f"MP{stage}", a, y, f"XP{stage}"), (f"MPS{stage}", "VBP", f"XP{stage}", "VDD")]
+
+        # Turn every second stage round, so that it shares the supply diffusion with the one before
+        if index % 2:
+            n_stage = [(device, gate, right, left) for device, gate, left, right in reversed(n_stage)]
+            p_stage = [(device, gate, right, left) for device, gate, left, right in reversed(p_stage)]
+        n_row += n_stage
+        p_row += p_stage
+
+    # End on the bias devices, MB1 sharing the supply where an odd chain ends on it
+    n_row += [("MB1", "IBIAS", "VSS", "IBIAS"), ("MB2", "IBIAS", "VSS", "VBP")]
+    p_row += [("MB3", "VBP", "VDD", "VBP")]
+
+    # Give each supply a line of its own, which a ring strap can run along
+    return two_rows(name, devices, [n_row, p_row], ["IBIAS", "VBP"] + nets, ["IN", "OUT", "IBIAS", "VDD", "VSS"], aligned=True,
+                    orders=[([], ["VSS"]), ([], ["VDD"])])
 
 
 def mirrored_pair(cell, child, gap, left_nets, right_nets, names=("XL", "XR")):

@@ -1,28 +1,49 @@
 # Test cells of the primitives
 
 from . import patterns, rules, sizes
-from .cell import Cell, Device, Finger, Port, Row, Wire, bounds, enlarged, ring_outer
+from .cell import Cell, Device, Finger, LayoutError, Port, Row, Wire, bounds, enlarged, ring_outer
 from .compiler import compile_cell, polarity_extent, stack
 from .primitives import (cc_pair, extent, inv, join_shield, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row,
-                         place, placed_extent, relabel, ring, snap, starved, taps, tgate)
+                         place, placed_extent, relabel, ring, snap, starved, taps, tgate, delay)
 from .router import Router, pin
 
 
 def strap_to_ring(cell, instance, port, ring_instance, both=False):
-    """Run the Metal2 track of a placed cell's port sideways onto the left side of a placed ring, with a Via1 there,
-    and onto the right side too where both is set, so that a symmetric cell stays symmetric."""
+    """Run a Metal2 track of a placed cell's port sideways onto the left side of a placed ring, with a Via1 there,
+    and onto the right side too where both is set, so that a symmetric cell stays symmetric.
+
+    The widest track goes first. A run that would cross another net's Metal2 on its line takes the right side,
+    or else the next track of the port, and a cell where no track has a free run fails.
+    """
     net = instance.nets[port]
-    track = instance.cell.wire_of(port, "Metal2").box
-    track = instance.box(track)
     guard = ring_instance.cell.rings[0]
     outer = ring_outer(guard)
-    y = (track[1] + track[3]) // 2
+    ends = (outer[0] + guard.width // 2 + ring_instance.x, outer[2] - guard.width // 2 + ring_instance.x)
     via = rules.value("V1.a")
-    sides = [(outer[0] + guard.width // 2 + ring_instance.x, track[0])]
-    if both:
-        sides.append((outer[2] - guard.width // 2 + ring_instance.x, track[2]))
-    for x, end in sides:
-        cell.wires.append(Wire("Metal2", net, (min(x - sizes.TRACK_END, end), track[1], max(x + sizes.TRACK_END, end), track[3])))
+    space = rules.value("Mn.b")
+    metal = [wire for wire in instance.cell.wires if wire.layer == "Metal2"]
+    others = [instance.box(wire.box) for wire in metal if wire.net != port]
+    tracks = sorted((instance.box(wire.box) for wire in metal if wire.net == port), key=lambda box: box[0] - box[2])
+
+    def run(track, x):
+        end = track[0] if x == ends[0] else track[2]
+        return (min(x - sizes.TRACK_END, end), track[1], max(x + sizes.TRACK_END, end), track[3])
+
+    def clear(box):
+        box = enlarged(box, space)
+        return not any(box[0] < other[2] and other[0] < box[2] and box[1] < other[3] and other[1] < box[3] for other in others)
+
+    # Take the first track with free runs
+    for track in tracks:
+        choices = [list(ends)] if both else [[ends[0]], [ends[1]]]
+        sides = next((xs for xs in choices if all(clear(run(track, x)) for x in xs)), None)
+        if sides:
+            break
+    else:
+        raise LayoutError(f"{cell.name}: no {port} track of {instance.name} reaches the ring without crossing another net's Metal2")
+    y = (track[1] + track[3]) // 2
+    for x in sides:
+        cell.wires.append(Wire("Metal2", net, run(track, x)))
         cell.wires.append(Wire("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
 
 
@@ -185,6 +206,11 @@ def nor2_test():
 
 def starved_test():
     return guarded("starved_test", starved())
+
+
+def delay_test():
+    """The comparator's t_p delay: three starved stages with their bias mirrors, in one row pair."""
+    return guarded("delay_test", delay())
 
 
 def tgate_test():
@@ -378,6 +404,6 @@ def edge_cells():
 TEST_CELLS = {"cc_pair_test": cc_pair_test, "crossover_test": crossover_test, "ring_test": ring_test, "taps_test": taps_test,
               "mirror_p_test": mirror_p_test, "mirror_n_test": mirror_n_test, "latch_test": latch_test,
               "tgate_test": tgate_test, "inv_test": inv_test, "nand2_test": nand2_test, "nor2_test": nor2_test,
-              "starved_test": starved_test, "dense_fit_test": dense_fit_test, "dense_channel_test": dense_channel_test,
+              "starved_test": starved_test, "delay_test": delay_test, "dense_fit_test": dense_fit_test, "dense_channel_test": dense_channel_test,
               "dense_narrow_test": dense_narrow_test, "dense_shared_test": dense_shared_test,
               "dense_space_test": dense_space_test} | edge_cells()

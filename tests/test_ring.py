@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Every ring of the build: one around each one-polarity test cell, two around the others
 RING_CELLS = {"cc_pair_test_ring", "crossover_test_ring", "ring_test_nring", "ring_test_pring", "mirror_p_test_ring", "mirror_n_test_ring"}
-RING_CELLS |= {f"{name}_test_{kind}ring" for name in ("latch", "tgate", "inv", "nand2", "nor2", "starved") for kind in "np"}
+RING_CELLS |= {f"{name}_test_{kind}ring" for name in ("latch", "tgate", "inv", "nand2", "nor2", "starved", "delay") for kind in "np"}
 RING_CELLS |= {f"{name}_ring" for name in testcells.TEST_CELLS if name.startswith(("edge_pair_", "edge_p_"))}
 
 
