@@ -6,7 +6,7 @@ BUILD ?= build
 NETLIST ?= $(BUILD)/signoff/comparator/netlists/latch_test.spice
 SCHEMATIC ?= netlist/latch_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks signoff area-crosscheck check-symmetry latch-bench check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks signoff area-crosscheck floorplan check-symmetry latch-bench check clean
 
 all: layouts
 
@@ -45,6 +45,10 @@ signoff: layouts
 
 area-crosscheck: $(VENV)/installed
 	$(PYTHON) -m pawtile.area $(BUILD)/area.csv $(BUILD)/signoff/comparator/report.json
+
+# Estimate the comparator's area from the primitives' drawn sizes
+floorplan: layouts
+	$(PYTHON) -m pawtile.floorplan $(BUILD)/area.csv --output $(BUILD)/floorplan/floorplan.md
 
 # Compare the extracted capacitances and junctions of every declared pair, after the sign-off has extracted them
 check-symmetry: $(VENV)/installed

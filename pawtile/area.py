@@ -3,7 +3,9 @@
 import argparse
 import csv
 import json
+import math
 import sys
+from typing import NamedTuple
 
 # signoff prints five significant digits, so a test cell of 100 to 1000 um2 can differ by 0.005 um2
 TOLERANCE = 1e-4
@@ -16,8 +18,15 @@ class AreaError(ValueError):
     pass
 
 
-def read_areas(path):
-    """{cell: (kind, area_um2)} from build/area.csv. Any row that does not parse fails the whole file."""
+class Size(NamedTuple):
+    kind: str
+    width: float
+    height: float
+    area: float
+
+
+def read_sizes(path):
+    """{cell: Size} from build/area.csv. Any row that does not parse fails the whole file."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
@@ -25,18 +34,24 @@ def read_areas(path):
         raise AreaError(f"cannot read {path}: {error}") from None
     if not lines or lines[0] != COLUMNS:
         raise AreaError(f"{path}: the header is not {','.join(COLUMNS)}")
-    areas = {}
+    sizes = {}
     for number, row in enumerate(lines[1:], 2):
         try:
-            cell, kind, *sizes = row
-            width, height, area = (float(size) for size in sizes)
+            cell, kind, *numbers = row
+            width, height, area = (float(value) for value in numbers)
         except ValueError:
             raise AreaError(f"{path}, line {number}: cannot read {row} as {len(COLUMNS)} comma-separated columns") from None
-        if not cell or kind not in KINDS or min(width, height, area) <= 0:
+        if not cell or kind not in KINDS or not all(math.isfinite(value) and value > 0 for value in (width, height, area)):
             raise AreaError(f"{path}, line {number}: {row} needs a cell, a kind of {' or '.join(KINDS)} and positive sizes")
-        if cell in areas:
+        if cell in sizes:
             raise AreaError(f"{path}, line {number}: {cell} is listed twice")
-        areas[cell] = (kind, area)
+        sizes[cell] = Size(kind, width, height, area)
+    return sizes
+
+
+def read_areas(path):
+    """{cell: (kind, area_um2)} from build/area.csv, which must list a test cell."""
+    areas = {cell: (size.kind, size.area) for cell, size in read_sizes(path).items()}
     if not any(kind == "test cell" for kind, _ in areas.values()):
         raise AreaError(f"{path} lists no test cell")
     return areas
