@@ -260,6 +260,36 @@ The latch is 42% smaller, and it is still drawn in four rows. The widths barely 
 
 Each test cell's area is also signoff's `CELL.area_um2` from that run, which `make area-crosscheck` compares with `build/area.csv`.
 
+### Floorplan estimate
+
+The comparator is not drawn yet, so `make floorplan` estimates its area from the primitives' bounding boxes in `build/area.csv`. It prints a table and writes it to `build/floorplan/floorplan.md`. The groups and their budgets are those of the architecture plan, section Floorplan, and the table `GROUPS` in `pawtile/floorplan.py` lists the primitives that each group holds. Where a group's devices are not drawn yet, a drawn primitive stands in for them and the group is marked as estimated:
+
+| Group | Drawn primitives | Stand-ins |
+|---|---|---|
+| input pair | one `cc_pair` | |
+| tail mirror | one `mirror_p` | |
+| loads | | two 2:2 `mirror_n`, one for the NMOS diodes and one for the cross-coupled pair |
+| latch | one `latch` | |
+| switches | four `tgate` (the series switches and the VCM ties) | a `tgate` for each single PMOS VDD tie |
+| logic | three `starved`, the gates of DONEb, GATE_CTRL and RDY, the latch's two output inverters, and an inverter that restores COMP_CLK's polarity after the three stages | a 2:2 `mirror_n` for the delay's bias mirror, and 16 gates for the interlock and the switch requests, counted from their equations |
+
+The block is as wide as its widest primitive. Each group is packed into shelves of that width, tallest instances first and left to right, with a new shelf wherever the next instance does not fit. A group's height is the sum of its shelves' heights, and its dead space is the block's width times that height less the area of its instances. Instances abut, with no space between them. The rings, wells, tap rows and channels are added as a band 15 um high across the block. The total is compared with the plan's budget of about 2400 um2 and the specification's limit of 3000 um2, and an estimate over the limit still exits 0, because it is a figure and not a check. `make floorplan` fails when `build/area.csv` is missing or has a row that does not parse, when a primitive of the table has no row in it, and when a row's area is not its width times its height. `make check` does not run it.
+
+From `make floorplan` on commit 378c1a9:
+
+| Group | Drawn (um2) | Fitted height (um) | Fitted (um2) | Dead space (um2) | Budget (um2) |
+|---|---|---|---|---|---|
+| input pair | 151.2 | 5.730 | 281.6 | 130.4 | 150 |
+| tail mirror | 167.1 | 3.400 | 167.1 | 0.0 | 210 |
+| loads, estimated | 154.6 | 6.240 | 306.6 | 152.0 | 150 |
+| latch | 385.7 | 17.045 | 837.6 | 451.9 | 200 |
+| switches, estimated | 122.8 | 6.200 | 304.7 | 181.9 | 120 |
+| logic, estimated | 576.7 | 16.020 | 787.2 | 210.5 | 350 |
+| rings, taps, wells and channels | | 15.000 | 737.1 | | 800 |
+| total | 1558.0 | 69.635 | 3421.9 | 1126.7 | 2380 |
+
+The block comes to 49.14 x 69.635 um, 3422 um2, which is 422 um2 over the limit. The tail mirror is still drawn in one row, so it sets the width, and every other group is fitted to its 49.14 um. The latch alone leaves 452 um2 of dead space at that width. The logic's 577 um2 of drawn area is above its budget of 350 um2 before any fitting.
+
 ### Edge sizes
 
 A set of edge cells is built and checked with the test cells, so that a change to the compiler cannot break the extreme sizes unseen. Each is drawn as the pair inside its n+ ring on VDD (`edge_pair_*`), as a single PMOS row in its n+ ring on VDD (`edge_p_*`), or as a single NMOS row with a substrate tap row on VSS above and below it (`edge_n_*`). The sizes are the narrowest finger (0.3 um) at the least length, 40/4 um, and 40 um at the least length, each with 2 and 8 fingers (4 and 8 for the pair), and two lengths that are odd multiples of 5 nm (1.005 um, and the least length plus 5 nm) with 2 fingers (4 for the pair). W is the total width of one device.
