@@ -140,26 +140,59 @@ def dummy_maker(cell, model, w, length, gate, diffusion, body, prefix="MD"):
     return make
 
 
-def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(1, 8), dummies=1, pattern=patterns.centred):
+def mirror(name="mirror", model="sg13_hv_pmos", width=4000, length=2000, ratio=(1, 8), dummies=1, pattern=patterns.centred,
+           rows=1):
     """A current mirror: the diode MA (IN on gate and drain) and MB (OUT) at ratio, in units of two fingers
-    of width each around a shared drain, so that every unit ends on the common source S.
+    of width each, every unit ending on the common source S.
 
-    The sequence is centred (BBBBABBBB for 1:8, ABBA for 2:2) with one dummy finger per end by default,
-    its gate on S, which turns it off. The body is a port of its own, BULK.
+    In one row each unit's fingers sit around a shared drain, in a centred sequence (BBBBABBBB for 1:8, ABBA
+    for 2:2). In two rows each unit puts one finger in each row, the lower row holds the centred sequence of
+    single fingers and the upper row its reflection, so the devices share a centroid in x and in y at a little
+    over half the length. There the diffusion breaks after the diode's finger, because its drain meets the
+    next output finger. Each row ends in dummies, their gates on S, which turns them off. The body is a port
+    of its own, BULK.
     """
+    if rows not in (1, 2):
+        raise LayoutError(f"{name}: a mirror is drawn in one or two rows, not {rows}")
     cell = Cell(name)
     a = cell.add_device(Device("MA", model, width, length, d="IN", g="IN", s="S", b="BULK"))
     b = cell.add_device(Device("MB", model, width, length, d="OUT", g="IN", s="S", b="BULK"))
+    maker = dummy_maker(cell, model, width, length, "S", "S", "BULK")
     sequence = patterns.with_dummies(pattern(*ratio), dummies)
-    fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, dummy_maker(cell, model, width, length, "S", "S", "BULK"))
-    cell.rows.append(Row(fingers, gate_tracks=["IN"], diffusion_tracks=["S", "IN", "OUT"]))
-    cell.matched.append(["MA", "MB"])
-    compile_cell(cell)
+    if rows == 1:
+        fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, maker)
+        cell.rows.append(Row(fingers, gate_tracks=["IN"], diffusion_tracks=["S", "IN", "OUT"]))
+        cell.matched.append(["MA", "MB"])
+        compile_cell(cell)
+    else:
+        lower = single_fingers(sequence, {"A": a, "B": b}, maker)
+        upper = [Finger(finger.device, finger.gate, finger.right, finger.left) for finger in reversed(lower)]
+        cell.matched.append(["MA", "MB"])
+        stack(cell, [Row(lower), Row(upper)])
+        compile_cell(cell)
+        join_wells(cell)
 
     # Join the diode's gate to its drain, and the dummy gates to the source
-    join_all(cell, ["IN", "S"])
+    join_all(cell, ["IN", "S", "OUT"] if rows == 2 else ["IN", "S"])
     label_tracks(cell, ["IN", "OUT", "S"])
     return cell
+
+
+def single_fingers(sequence, devices, maker):
+    """Fingers for a sequence of one finger per label, alternating about S. Where one device's drain meets
+    the next finger of another device, the row breaks its diffusion and starts again on S."""
+    fingers, right, ends = [], "S", 0
+    for label in sequence:
+        if label == patterns.DUMMY:
+            device = maker(ends)
+            ends += 1
+            fingers.append(Finger(device.name, device.g, device.s, device.d))
+            continue
+        device = devices[label]
+        left = right if right in ("S", device.d) else "S"
+        right = device.d if left == "S" else "S"
+        fingers.append(Finger(device.name, device.g, left, right))
+    return fingers
 
 
 def pair_row(cell, names, model, width, length, nets, units=4, dummy_gate=None, dummy_diffusion=None, body="VNB",

@@ -164,8 +164,9 @@ def in_ring(name, child, kind, net, source="S", both=False):
 
 
 def mirror_p_test():
-    """The comparator's 1:8 tail mirror, BBBBABBBB in sg13_hv_pmos, in its n ring on VDD."""
-    return in_ring("mirror_p_test", mirror("mirror_p", "sg13_hv_pmos", 2000, 2000, (1, 8)), "n", "VDD")
+    """The comparator's 1:8 tail mirror in sg13_hv_pmos, in two rows whose reflections share a centroid, in its
+    n ring on VDD."""
+    return in_ring("mirror_p_test", mirror("mirror_p", "sg13_hv_pmos", 2000, 2000, (1, 8), rows=2), "n", "VDD")
 
 
 def mirror_n_test():

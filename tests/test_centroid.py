@@ -334,7 +334,8 @@ def test_cli_passes_on_build(built):
     assert check.stdout.splitlines()[-1] == f"centroid check passed: {7 + pairs} groups"
 
 
-@pytest.mark.parametrize("fault, cell, first", [("aabb_pattern", "cc_pair_test", "XPAIR/MA"), ("abab_mirror", "mirror_n_test", "X1/MA")])
+@pytest.mark.parametrize("fault, cell, first", [("aabb_pattern", "cc_pair_test", "XPAIR/MA"), ("abab_mirror", "mirror_n_test", "X1/MA"),
+                                                ("unreflected_mirror", "mirror_p_test", "X1/MA")])
 def test_fault_is_caught(tmp_path, fault, cell, first):
     copy = planted.patched_copy(fault, tmp_path / "repo")
     check = run_centroid(copy, planted.build(copy, copy / "build"))

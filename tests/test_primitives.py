@@ -74,6 +74,33 @@ def test_mirror_one_to_eight(model):
     assert sorted(cell.labelled()) == ["IN", "OUT", "S"]
 
 
+def test_mirror_in_two_rows_reflects_the_lower_row():
+    cell = primitives.mirror("m", "sg13_hv_pmos", 2000, 2000, (1, 8), rows=2)
+
+    # One finger of each unit in each row, a break after the diode, and the upper row reflected
+    assert [sequence_of(cell, row) for row in (0, 1)] == ["DBBBBABBBBD", "DBBBBABBBBD"]
+    assert [len(row.plan.segments) for row in cell.rows] == [2, 2]
+    lower, upper = (row.fingers for row in cell.rows)
+    assert [(finger.device, finger.right, finger.left) for finger in reversed(lower)] == [(finger.device, finger.left, finger.right) for finger in upper]
+    devices = cell.devices
+    assert devices["MA"].fingers == 2 and devices["MB"].fingers == 16
+    assert len([device for device in devices.values() if device.dummy]) == 2
+    assert sorted(cell.labelled()) == ["IN", "OUT", "S"]
+
+
+@pytest.mark.parametrize("rows", [0, 3])
+def test_mirror_in_other_row_counts_is_refused(rows):
+    with pytest.raises(LayoutError, match="one or two rows"):
+        primitives.mirror("m", "sg13_hv_pmos", 2000, 2000, (1, 8), rows=rows)
+
+
+def test_mirror_in_two_rows_is_half_as_long():
+    one, two = (primitives.extent(primitives.mirror("m", "sg13_hv_pmos", 2000, 2000, (1, 8), rows=rows)) for rows in (1, 2))
+    ratio = (two[2] - two[0]) / (one[2] - one[0])
+    print(f"two rows are {ratio:.3f} of one row's length")
+    assert ratio < 0.6
+
+
 def test_mirror_two_to_two_is_abba():
     cell = primitives.mirror("m", "sg13_hv_nmos", 2000, 2000, (2, 2))
     assert sequence_of(cell) == "DAABBBBAAD"
