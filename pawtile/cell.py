@@ -1,6 +1,7 @@
 # Cell description
 
 from dataclasses import astuple, dataclass, field
+from typing import NamedTuple
 
 from . import rules, sizes
 
@@ -35,6 +36,14 @@ class Finger:
     gate: str
     left: str
     right: str
+
+
+class Apart(NamedTuple):
+    """A pair in a track order whose lines do not cross in this row. Each net keeps the line on its own side of
+    the axis, so the row's reflection maps one net's half-tracks onto the other's, and the level above joins
+    the halves beside the row and crosses them where another row does."""
+    first: str
+    second: str
 
 
 @dataclass

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import rules
-from .cell import Cell, LayoutError, Row, Wire, bounds, enlarged, finger_counts, snapshot, validate
+from .cell import Apart, Cell, LayoutError, Row, Wire, bounds, enlarged, finger_counts, snapshot, validate
 from .sizes import GATE_LINE, PAD_END, RING_MARGIN, STRAP, TAP_WIDTH, TRACK, TRACK_END, TRACK_PITCH, VIA_PAD, VIA_SPACE
 
 
@@ -164,7 +164,7 @@ def plan_lines(cell, plan, row, side):
             listed.add(entry)
             continue
         first, second = entry
-        if missing := [net for net in entry if net not in found]:
+        if missing := [net for net in (first, second) if net not in found]:
             raise LayoutError(f"{cell.name}: the pair {first}, {second} has no {side} terminal of {', '.join(missing)} in the row")
 
         # Refuse a row whose reflection does not swap the pair
@@ -178,6 +178,8 @@ def plan_lines(cell, plan, row, side):
             lines.append([(first, second, None)])
         elif sides[first] == {True}:
             lines.append([(second, first, None)])
+        elif isinstance(entry, Apart):
+            lines += [[(first, second, None)], [(second, first, None)]]
         else:
             nearest = max((x, net) for x, net in held if 2 * x < middle)[1]
             lines += [[(nearest, image[nearest], second)], [(image[nearest], nearest, None)]]

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import patterns, rules, sizes
-from .cell import Cell, Device, Finger, Instance, LayoutError, Port, Ring, Row, TapRow, ring_outer
+from .cell import Apart, Cell, Device, Finger, Instance, LayoutError, Port, Ring, Row, TapRow, ring_outer
 from .compiler import compile_cell, join_wells, stack
 from .router import Router
 from .tiler import layout_of
@@ -196,20 +196,24 @@ def single_fingers(sequence, devices, maker):
 
 
 def pair_row(cell, names, model, width, length, nets, units=4, dummy_gate=None, dummy_diffusion=None, body="VNB",
-             gate_tracks=None, diffusion_tracks=None, ends=()):
+             gate_tracks=None, diffusion_tracks=None, ends=(), image=None, dummies=1):
     """A row of two devices, swapped by its reflection (ABBABAAB and repeats), with nets (drain, gate, source)
-    for A and B, in units of two fingers around the drain, with a dummy finger at each end.
+    for A and B, in units of two fingers around the drain, with dummies fingers at each end.
 
-    ends are fingers placed outside the dummies on the left, and drawn in mirror image on the right. The track
-    orders run from the row outward and name the pairs as (first, second), whose lines cross at the axis.
+    ends are fingers placed outside the dummies on the left, and drawn in mirror image on the right, where
+    image renames their devices and nets (for example a switch on one node of a pair to its twin on the other).
+    The track orders run from the row outward and name the pairs as (first, second), whose lines cross at the axis.
     """
     (drain_a, gate_a, source_a), (drain_b, gate_b, source_b) = nets
     a = cell.add_device(Device(names[0], model, width, length, d=drain_a, g=gate_a, s=source_a, b=body))
     b = cell.add_device(Device(names[1], model, width, length, d=drain_b, g=gate_b, s=source_b, b=body))
-    sequence = patterns.with_dummies(patterns.swapped(units, units), 1)
+    sequence = patterns.with_dummies(patterns.swapped(units, units), dummies)
     maker = dummy_maker(cell, model, width, length, dummy_gate, dummy_diffusion, body, prefix=f"{names[0]}D")
     fingers, _ = patterns.unit_fingers(sequence, {"A": a, "B": b}, 2, maker)
-    fingers = list(ends) + fingers + [Finger(finger.device, finger.gate, finger.right, finger.left) for finger in reversed(ends)]
+    image = image or {}
+    mirrored = [Finger(*(image.get(name, name) for name in (finger.device, finger.gate, finger.right, finger.left)))
+                for finger in reversed(ends)]
+    fingers = list(ends) + fingers + mirrored
     cell.matched.append(list(names))
     return Row(fingers, gate_tracks=gate_tracks or [dummy_gate, (gate_a, gate_b), dummy_gate], diffusion_tracks=diffusion_tracks or [])
 
@@ -241,11 +245,18 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     near the least that the kit allows (Gat.a3, 0.45 um for an NMOS; Gat.a4, 0.4 um for a PMOS), with 50 nm
     more on the pairs, because the latch must regenerate fast and its offset is divided by the preamplifier's
     gain. The tail shares the input pair's row and fingers, half of it at each end.
-    LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports of their own (VPB, VNB).
+
+    The latch is three rows: the input pair, the cross-coupled NMOS pair, and the cross-coupled PMOS pair with
+    the reset switches at its ends. The switches take that row's finger width, so each is drawn in as many
+    fingers of it as its own size needs (2 fingers of 1 um become 4 of 0.5 um), and they stand in for the
+    pair's dummies. LP and LN are high in reset, and LP falls first when INP is above INN. Bodies are ports
+    of their own (VPB, VNB).
     """
     if tail_fingers < 4 or tail_fingers % 4:
         raise LayoutError(f"{name}: {tail_fingers} tail fingers cannot be drawn. Half of the tail ends each side of the input "
                           "row, and each half must end on LT beside the input pair's dummy, so the count is a multiple of 4")
+    if reset[0] % cross_p[0]:
+        raise LayoutError(f"{name}: a reset switch of {reset[0]} nm fingers cannot be drawn in fingers of {cross_p[0]} nm")
     cell = Cell(name)
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -253,27 +264,29 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     cell.add_device(Device("MT", nmos, *input_size, d="LT", g="CK", s="VSS", b="VNB"))
     tail = [Finger("MT", "CK", *(("LT", "VSS") if index % 2 == 0 else ("VSS", "LT"))) for index in range(tail_fingers // 2)]
 
-    # Order the reset switches DIP, LP, LN, DIN about the middle, sharing VDD between them
+    # Draw the reset switches in the PMOS pair's fingers, DIP's and LP's at the left end and their twins at the right
+    scale = reset[0] // cross_p[0]
     for device, drain in (("MR1", "LP"), ("MR2", "LN"), ("MR3", "DIP"), ("MR4", "DIN")):
-        cell.add_device(Device(device, pmos, *reset, d=drain, g="CK", s="VDD", b="VPB"))
-    reset_row = Row([Finger("MR3", "CK", "DIP", "VDD"), Finger("MR1", "CK", "VDD", "LP"), Finger("MR1", "CK", "LP", "VDD"),
-                     Finger("MR2", "CK", "VDD", "LN"), Finger("MR2", "CK", "LN", "VDD"), Finger("MR4", "CK", "VDD", "DIN")],
-                    gate_tracks=["CK", "VDD"], diffusion_tracks=["VDD", ("LP", "LN"), ("DIP", "DIN"), "VDD"])
+        cell.add_device(Device(device, pmos, cross_p[0], reset[1], d=drain, g="CK", s="VDD", b="VPB"))
+    switches = []
+    for device, drain, count in (("MR3", "DIP", scale), ("MR1", "LP", 2 * scale)):
+        switches += [Finger(device, "CK", *(("VDD", drain) if index % 2 == 0 else (drain, "VDD"))) for index in range(count)]
+    if len(switches) % 2:
+        raise LayoutError(f"{name}: the reset switches must end on VDD beside the PMOS pair")
+    twins = {"MR1": "MR2", "MR3": "MR4", "LP": "LN", "DIP": "DIN"}
 
-    # Stack rows whose reflection swaps every pair, with a shield line on each side of every crossover and
-    # two supply lines between a crossover and any other signal. The second net of a pair climbs over the
-    # first, and in each row the latch nodes take turns, so that their crossovers add up alike. DIP and DIN
-    # cross twice under the cross-coupled NMOS row, each climbing once, because LP and LN straps run past
-    # that crossover, and a single one left DIP 0.014 fF more to LP than DIN to LN.
+    # Stack rows whose reflection swaps every pair. Each pair crosses in one row only, between shield lines:
+    # DIP and DIN under the input pair, INP and INN above it, and LP and LN above the PMOS row. Elsewhere a
+    # pair keeps its halves apart, each net on its own side of the axis, so that no third net sees a
+    # crossover, and verticals beside the rows join each net's halves to the row where it crosses.
     rows = [
         pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), 4, "VSS", "LT",
                  gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS", "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
         pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), 4, "VSS", "VSS",
-                 gate_tracks=["VSS", ("LP", "LN"), "VSS"],
-                 diffusion_tracks=["VSS", "VSS", ("DIN", "DIP"), "VSS", ("DIP", "DIN"), "VSS", "VSS", ("LN", "LP"), "VSS"]),
-        reset_row,
+                 gate_tracks=["VSS", ("LP", "LN"), "VSS"], diffusion_tracks=[Apart("LN", "LP"), "VSS", ("DIN", "DIP"), "VSS"]),
         pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), 4, "VDD", "VDD", body="VPB",
-                 gate_tracks=["VDD", ("LN", "LP"), "VDD"], diffusion_tracks=["VDD", ("LP", "LN"), "VDD"]),
+                 gate_tracks=["CK", "VDD", ("LN", "LP"), "VDD"], diffusion_tracks=[Apart("LP", "LN"), ("DIP", "DIN"), "VDD"],
+                 ends=switches, image=twins, dummies=0),
     ]
     stack(cell, rows)
     compile_cell(cell)
@@ -284,9 +297,10 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     for net in ("VSS", "VDD"):
         router.join_mirrored(net, net, clear=4 * sizes.TRACK_PITCH)
 
-    # Run the pairs' and the clock's verticals outside the rows, where each side sees the mirror image of the other
-    edge = min(row.plan.activ_box[0] for row in cell.rows) - sizes.TRACK_PITCH
-    for first, second in (("DIP", "DIN"), ("LP", "LN"), ("CK", "CK")):
+    # Join each half of the pairs, and the clock, with verticals beside the NMOS rows, each side the mirror image of
+    # the other. They may run over the ends of the wider PMOS row, where only the switches' own nets need vias.
+    edge = min(row.plan.activ_box[0] for row in cell.rows[:2]) - sizes.TRACK_PITCH
+    for first, second in (("DIP", "DIN"), ("DIN", "DIP"), ("LP", "LN"), ("LN", "LP"), ("CK", "CK")):
         router.join_mirrored(first, second, beyond=edge)
 
     for first, second, kind in (("DIP", "DIN", "latch_node"), ("LP", "LN", "latch_node"), ("INP", "INN", "latch_input")):

@@ -3,7 +3,7 @@
 import pytest
 
 from pawtile import primitives, sizes, testcells
-from pawtile.cell import Cell, Device, Finger, LayoutError, Port, Row, Wire
+from pawtile.cell import Apart, Cell, Device, Finger, LayoutError, Port, Row, Wire
 from pawtile.compiler import compile_cell, stack
 from pawtile.primitives import extent, place, ring
 from tests.test_primitives import levels
@@ -129,3 +129,42 @@ def test_ring_strap_goes_right_past_a_net_on_the_left():
 def test_ring_strap_with_both_sides_taken_fails():
     with pytest.raises(LayoutError, match="reaches the ring"):
         strapped(["left", "right"])
+
+
+# Pairs kept apart
+
+def apart_row(order):
+    cell = Cell("apart")
+    row = primitives.pair_row(cell, ("MA", "MB"), "sg13_hv_nmos", 1000, 500, (("DA", "GA", "S"), ("DB", "GB", "S")), 4, "VSS", "VSS",
+                              body="BULK", diffusion_tracks=order)
+    cell.rows.append(row)
+    return compile_cell(cell), row
+
+
+def test_apart_pair_keeps_each_net_on_its_side():
+    cell, row = apart_row(["S", Apart("DA", "DB")])
+    lines = sorted({(y, left, right, over) for y, left, right, over in row.plan.lines["diffusion"] if "DA" in (left, right)})
+    print(f"lines of the pair: {lines}")
+    assert [(left, right, over) for _, left, right, over in lines] in ([("DB", "DA", None), ("DA", "DB", None)],
+                                                                      [("DA", "DB", None), ("DB", "DA", None)])
+    middle = (row.plan.activ_box[0] + row.plan.activ_box[2]) / 2
+    for wire in cell.wires:
+        if wire.layer == "Metal2" and wire.net in ("DA", "DB"):
+            assert wire.box[2] < middle or wire.box[0] > middle, wire
+    assert not [wire for wire in cell.wires if wire.layer in ("Metal3", "Via2") and wire.net in ("DA", "DB")]
+
+
+def test_crossing_pair_climbs_at_the_axis():
+    cell, row = apart_row(["S", "VSS", ("DA", "DB"), "VSS"])
+    assert [wire for wire in cell.wires if wire.layer == "Metal3" and wire.net in ("DA", "DB")]
+
+
+def test_apart_pair_that_the_reflection_does_not_swap_is_refused():
+    cell = Cell("unswapped")
+    cell.add_device(Device("MA", "sg13_hv_nmos", 1000, 500, d="DA", g="G", s="S", b="VSS"))
+    cell.add_device(Device("MB", "sg13_hv_nmos", 1000, 500, d="DB", g="G", s="S", b="VSS"))
+    fingers = [Finger("MA", "G", "S", "DA"), Finger("MA", "G", "DA", "S"), Finger("MB", "G", "S", "DB"), Finger("MB", "G", "DB", "S"),
+               Finger("MA", "G", "S", "DA"), Finger("MA", "G", "DA", "S")]
+    cell.rows.append(Row(fingers, diffusion_tracks=[Apart("DA", "DB")]))
+    with pytest.raises(LayoutError, match="does not swap"):
+        compile_cell(cell)

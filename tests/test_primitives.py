@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from pawtile import patterns, primitives, rules
-from pawtile.cell import Cell, Device, LayoutError
+from pawtile.cell import Cell, Device, Finger, LayoutError, Row
+from pawtile.compiler import compile_cell, stack
 from pawtile.tiler import write_gds
 
 
@@ -132,13 +133,34 @@ def test_latch_devices():
     for name, device in cell.devices.items():
         assert device.b == ("VPB" if rules.MODELS[device.model][1] == "p" else "VNB"), name
 
-    # Three matched pairs, each swapped by its row's reflection, with a dummy at each end; the tail's fingers
-    # end the input row, and the reset row is single
+    # Three rows and three matched pairs, each swapped by its row's reflection. The NMOS pairs have a dummy at
+    # each end, and the tail's fingers end the input row. The PMOS pair's row ends in the reset switches,
+    # MR3 and MR1 on the left and their twins MR4 and MR2 on the right, at the pair's finger width.
+    assert len(cell.rows) == 3
     assert sorted(map(tuple, cell.matched)) == [("MIA", "MIB"), ("MNA", "MNB"), ("MPA", "MPB")]
-    for row, ends in ((0, "TT"), (1, ""), (3, "")):
+    for row, ends in ((0, "TT"), (1, "")):
         letters = "".join("D" if cell.devices[finger.device].dummy else finger.device[-1] for finger in cell.rows[row].fingers)
         print(f"row {row}: {letters}")
         assert letters == ends + "DAABBBBAABBAAAABBD" + ends
+    names = [finger.device for finger in cell.rows[2].fingers]
+    print(f"row 2: {' '.join(names)}")
+    assert names == ["MR3"] * 2 + ["MR1"] * 4 + [f"MP{letter}" for letter in "AABBBBAABBAAAABB"] + ["MR2"] * 4 + ["MR4"] * 2
+    for index in (1, 2, 3, 4):
+        device = cell.devices[f"MR{index}"]
+        assert (device.w, device.l) == (500, 400)
+    assert cell.devices["MR1"].fingers == 4 and cell.devices["MR3"].fingers == 2
+
+
+def test_latch_switches_keep_their_size():
+    """A reset switch of 2 fingers of 1 um is drawn as 4 of 0.5 um, so its width in the netlist stays 2 um."""
+    cell = primitives.latch()
+    widths = {name: cell.devices[name].w * cell.devices[name].fingers for name in ("MR1", "MR2", "MR3", "MR4")}
+    assert widths == {"MR1": 2000, "MR2": 2000, "MR3": 1000, "MR4": 1000}
+
+
+def test_latch_switch_width_must_divide():
+    with pytest.raises(LayoutError, match="cannot be drawn in fingers of"):
+        primitives.latch(reset=(750, 400))
 
 
 def test_latch_dummies_are_off():
@@ -244,14 +266,31 @@ def own_wells(cell, tmp_path):
     return db.Region(top.shapes(layout.layer(*rules.LAYERS["NWell"]))).merged().count()
 
 
+def mirror_in_two_rows():
+    return primitives.mirror("m", "sg13_hv_pmos", 2000, 2000, (1, 8), rows=2)
+
+
 @pytest.mark.parametrize("maker", [primitives.latch, primitives.starved, primitives.inv, primitives.nand2,
-                                   primitives.nor2, primitives.tgate])
+                                   primitives.nor2, primitives.tgate, primitives.delay, mirror_in_two_rows])
 def test_pmos_rows_share_one_well(tmp_path, maker):
     assert own_wells(maker(), tmp_path) == 1
 
 
 def test_two_pmos_rows_without_joined_wells_draw_two(tmp_path, monkeypatch):
-    """The test above can see two wells: the latch, whose PMOS rows lie more than NW.b apart, with the join
-    replaced by nothing, for this test only."""
+    """The test above can see two wells: two PMOS rows held more than NW.b apart by shield lines, with the join
+    replaced by nothing for this test only, and with it."""
+    def apart(join):
+        cell = Cell("apart")
+        for name in ("MA", "MB"):
+            cell.add_device(Device(name, "sg13_hv_pmos", 1000, 450, d=f"D{name[-1]}", g="G", s="VDD", b="VPB"))
+        shields = ["G"] + ["VDD"] * 6
+        rows = [Row([Finger("MA", "G", "VDD", "DA")], gate_tracks=shields), Row([Finger("MB", "G", "VDD", "DB")], diffusion_tracks=["VDD"] * 6)]
+        stack(cell, rows)
+        compile_cell(cell)
+        if join:
+            primitives.join_wells(cell)
+        return cell
+
+    assert own_wells(apart(True), tmp_path) == 1
     monkeypatch.setattr(primitives, "join_wells", lambda cell: [])
-    assert own_wells(primitives.latch(), tmp_path) == 2
+    assert own_wells(apart(False), tmp_path) == 2
