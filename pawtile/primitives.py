@@ -275,10 +275,11 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
         raise LayoutError(f"{name}: the reset switches must end on VDD beside the PMOS pair")
     twins = {"MR1": "MR2", "MR3": "MR4", "LP": "LN", "DIP": "DIN"}
 
-    # Stack rows whose reflection swaps every pair. Each pair crosses in one row only, between shield lines:
-    # DIP and DIN under the input pair, INP and INN above it, and LP and LN above the PMOS row. Elsewhere a
-    # pair keeps its halves apart, each net on its own side of the axis, so that no third net sees a
-    # crossover, and verticals beside the rows join each net's halves to the row where it crosses.
+    # Stack rows whose reflection swaps every pair. A crossover gives the net that climbs about 0.05 fF more,
+    # so DIP and DIN cross twice, under each NMOS row, and LP and LN twice, above the NMOS pair and the PMOS
+    # pair, each net climbing once. INP and INN cross once, within their looser limit. Shield lines flank
+    # every crossover. Elsewhere a pair keeps its halves apart, each net on its own side of the axis, and
+    # verticals beside the rows join each net's halves.
     rows = [
         pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), 4, "VSS", "LT",
                  gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS", "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
