@@ -6,7 +6,7 @@ BUILD ?= build
 NETLIST ?= $(BUILD)/signoff/comparator/netlists/latch_test.spice
 SCHEMATIC ?= netlist/latch_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks signoff area-crosscheck floorplan check-symmetry latch-bench check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench check clean
 
 all: layouts
 
@@ -40,6 +40,10 @@ check-kit-lvs: layouts
 
 own-checks: check-centroid check-rings check-own-rules check-kit-lvs
 
+# Place the kit's PCells for the devices of every primitive, check them with the kit's DRC deck and compare the areas
+baseline: layouts
+	$(PYTHON) -m pawtile.baseline $(BUILD)
+
 signoff: layouts
 	signoff run signoff/comparator.toml
 
@@ -58,7 +62,7 @@ check-symmetry: $(VENV)/installed
 latch-bench: $(VENV)/installed
 	$(PYTHON) benches/latch_bench.py sweep --netlist $(NETLIST) --schematic $(SCHEMATIC) --build $(BUILD)/latch_bench
 
-check: layouts test own-checks signoff area-crosscheck check-symmetry latch-bench
+check: layouts test own-checks baseline signoff area-crosscheck check-symmetry latch-bench
 
 clean:
 	rm -rf $(BUILD)

@@ -53,6 +53,7 @@ _COMMON = [
     ("Gat.c", 0.18, "Min. GatPoly extension over Activ (end cap)"),
     ("Gat.d", 0.07, "Min. GatPoly space to Activ"),
     ("pSD.a", 0.31, "Min. pSD width"),
+    ("pSD.b", 0.31, "Min. pSD space or notch"),
     ("pSD.c", 0.18, "Min. pSD enclosure of P+Activ in NWell"),
     ("pSD.c1", 0.03, "Min. pSD enclosure of P+Activ in PWell"),
     ("pSD.d", 0.18, "Min. pSD space to unrelated N+Activ in PWell"),
@@ -104,6 +105,7 @@ _HV = [
     ("pSD.j1", 0.40, "Min. pSD space to NFET gate inside ThickGateOx"),
     ("TGO.a", 0.27, "Min. ThickGateOx extension over Activ"),
     ("TGO.c", 0.34, "Min. ThickGateOx extension over GatPoly over Activ"),
+    ("TGO.e", 0.86, "Min. ThickGateOx space (merge if less than this value)"),
     ("TGO.f", 0.86, "Min. ThickGateOx width"),
 ]
 
