@@ -2,7 +2,7 @@
 
 pawtile is a Python library on klayout.db that draws matched analog layout for IHP SG13G2 in its 3.3 V devices (sg13_hv_nmos and sg13_hv_pmos). You describe a primitive once, as a placement of unit fingers and the nets between them. The tiler writes GDS from that description and the netlister writes SPICE and CDL from it, so the layout and the netlists that it is checked against come from the same source.
 
-The unit finger is drawn by pawtile itself from the rule values in `pawtile/rules.py`, each of which carries its rule name from "SG13G2 Layout Rules". No PCell of the kit is placed or copied.
+The unit finger is drawn by pawtile itself from the rule values in `pawtile/rules.py`, each of which carries its rule name from "SG13G2 Layout Rules". No PCell of the kit is placed in a primitive or copied. The kit's PCells are placed only by `make baseline`, as a yardstick for the areas, in `build/baseline` (see PCell baseline).
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
-| `make check` | runs the tests, the centroid, ring and own rules checks, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists and the latch bench |
+| `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists and the latch bench |
 
 The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
@@ -289,6 +289,57 @@ From `make floorplan` on commit 378c1a9:
 | total | 1558.0 | 69.635 | 3421.9 | 1126.7 | 2380 |
 
 The block comes to 49.14 x 69.635 um, 3422 um2, which is 422 um2 over the limit. The tail mirror is still drawn in one row, so it sets the width, and every other group is fitted to its 49.14 um. The latch alone leaves 452 um2 of dead space at that width. The logic's 577 um2 of drawn area is above its budget of 350 um2 before any fitting.
+### PCell baseline
+
+`make baseline` compares each primitive that holds devices with the kit's own PCells for the same devices. It places one nmosHV or pmosHV from the kit's PCell library (SG13_dev) for every device in every row of the primitive, leaves them unrouted, checks them with the kit's DRC deck and compares the two bounding boxes. It depends on `make layouts`, and `make check` runs it after the own checks. On this machine it takes 24 s, of which the deck takes about 19 s.
+
+The script reads the primitives as the test cells build them, so their sizes are those of `build/area.csv`, and it reads their rows at run time, so a primitive that is redrawn needs no change here. The primitives are listed in `PRIMITIVES` in `pawtile/baseline.py`, and a listed primitive that no test cell places fails the run, as does a row of `build/area.csv` that differs from the primitive as built now. Each PCell gets the device's finger count in that row as ng, the finger width times that count as w, and the device's length as l. A device whose fingers lie in two rows gets a PCell in each. A dummy finger is a device of its own, so it gets a one-finger PCell of its own, and the output counts these. The PCells of a row are placed left to right in the order of each device's first finger there, and the rows from the bottom up in the primitive's order, with their bounding boxes aligned on the left. The script refuses a PCell that is empty, which is what the kit returns when its code fails on a parameter, and one whose gates differ in count, length or width from the device.
+
+Every gap is measured between the facing Activ edges and is the least that the deck accepts:
+
+| Gap | Value | Rule |
+|---|---|---|
+| two PCells in a row, NMOS or PMOS | 0.21 um | Act.b |
+| two NMOS rows, or two PMOS rows | 0.54 um | Gat.b, between the gate end caps (Gat.c) of the two rows |
+| an NMOS row and a PMOS row, either way up | 2.00 um | TGO.e, between the two rows' ThickGateOx |
+
+The script works each gap out from how far the PCells' shapes reach beyond their Activ and from Act.b, Gat.b, Gat.d, M1.b, NW.d1, pSD.d and pSD.j1. Where that leaves two ThickGateOx, NWell or pSD shapes closer than TGO.e, NW.b or pSD.b, it moves them to exactly that space. Between an NMOS and a PMOS row, NW.d1 alone allows 1.24 um, but the oxide of the NMOS (0.52 um beyond its Activ) and that of the PMOS (0.62 um, with its NWell) would then lie 0.10 um apart, which the deck flags as TGO.e. The row gaps assume that gates of the two rows can line up, which they do in every primitive today.
+
+pmosHV draws its own NWell at NW.c1 around its Activ, so none is added. The script would add one to a PMOS PCell without it. The kit's PCells draw each source and drain strap 0.16 um wide and as long as the finger, which is below M1.d at the 0.5 um fingers of the latch's cross-coupled pairs and their dummies. The script lengthens each such strap to 0.565 um, the least on the grid, because the deck's maximal rule set flags M1.d and has no switch for it alone. Both additions count in the area and are listed in the output.
+
+Both areas are the bounding box of every shape on every layer, which is how `pawtile/build.py` measures a cell for `build/area.csv`. For a primitive that takes in Activ, GatPoly, Cont, Metal1 to Metal3, Via1, Via2, pSD, NWell, ThickGateOx and the port labels. In most primitives NWell or ThickGateOx sets the sides and the bottom of the box and Metal3 the top, and the latch's box is set by its Metal2 tracks at the sides and its Metal3 verticals at the bottom and top. For the baseline it takes in what the PCells draw (Activ, GatPoly, Cont, Metal1, pSD, NWell and ThickGateOx, with the kit's pin, text, HeatTrans and Substrate layers inside them) and the added Metal1, and its box is set by NWell and ThickGateOx. The CSV names the layers at each side of both boxes.
+
+The script writes every placement into `build/baseline/baseline.gds`, 20 um apart, and runs the deck once on it. `run_drc.py` runs the main deck's tables in two groups, because it names each report after its tables and a single name would be too long for the file system. The maximal rule set (`sg13g2_maximal.drc`) runs in `klayout -b` with the switches that it reads set as `run_drc.py` sets them, because `run_drc.py` runs it only together with every table. A marker fails the run, and so do a missing or unreadable report, a deck or `klayout` that cannot be found, a run of over 600 s, and a rule that sets a gap but appears in none of the reports. Two groups of rules are left out with the deck's own switches, and the run prints why:
+
+| Rules left out | Switch | Reason |
+|---|---|---|
+| latch-up (LU.a, LU.b and the rest of section 7.2.2) | `--table` for every table but latchup, and `latchUpRules=false` for the maximal rule set | neither the kit's MOS PCells nor a primitive draws a well or substrate tie, so every device would break LU.a and LU.b. The ties belong to the level above |
+| global densities (AFil.g, GFil.g, M1.j and the like) | `--no_density` | they apply to a whole chip, which no primitive can meet alone |
+
+| Output | Contents |
+|---|---|
+| `build/baseline/baseline.csv` | one row per primitive: its rows and their polarities, the PCells and how many are dummies, the NWell and Metal1 shapes added, the drawn and baseline width, height and area, the ratio drawn/baseline, each kind of gap with its value and rule, and the layers at each side of both boxes |
+| `build/baseline/table.md` | the table below, with a first line that names `make baseline` and the commit |
+| `build/baseline/baseline.gds` | the placements, which no block places and which are not committed |
+| `build/baseline/drc/` | the deck's reports and logs |
+
+These are the figures from `make baseline` on commit 93a1ce7:
+
+| Primitive | Rows | Kit PCells (dummies) | Drawn (um) | Drawn (um2) | Baseline (um) | Baseline (um2) | Drawn/baseline |
+|---|---|---|---|---|---|---|---|
+| cc_pair | 1 (p) | 4 (2) | 26.38 x 5.73 | 151.157 | 27.91 x 4.74 | 132.293 | 1.143 |
+| mirror_p | 1 (p) | 4 (2) | 49.14 x 3.4 | 167.076 | 50.67 x 3.24 | 164.171 | 1.018 |
+| mirror_n | 1 (n) | 4 (2) | 24.78 x 3.12 | 77.314 | 26.17 x 3.04 | 79.557 | 0.972 |
+| latch | 4 (n/n/p/p) | 17 (6) | 22.63 x 17.045 | 385.728 | 22.24 x 7.22 | 160.573 | 2.402 |
+| tgate | 2 (n/p) | 2 (0) | 3.3 x 6.2 | 20.46 | 3.3 x 6.14 | 20.262 | 1.010 |
+| inv | 2 (n/p) | 2 (0) | 2.32 x 6.2 | 14.384 | 2.32 x 6.14 | 14.245 | 1.010 |
+| nand2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 6.14 | 22.165 | 0.890 |
+| nor2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 6.14 | 22.165 | 0.890 |
+| starved | 4 (n/n/p/p) | 4 (0) | 3.92 x 9.66 | 37.867 | 3.92 x 9.22 | 36.142 | 1.048 |
+
+The project aims at a ratio of at most 1.3 for each primitive with its routing. Eight primitives are within it, and the latch, at 2.40, is not. Its rows carry the Metal2 tracks and shield lines of its swapped pairs, which the unrouted baseline lacks, and the drawn latch is 2.36 times as tall as the baseline. Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n`, `nand2` and `nor2` come out below 1.
+
+`tests/test_baseline.py` checks the sizes of the inv's devices against the rules by hand (1.67 x 2.04 um for the NMOS, 2.32 x 3.24 um for the PMOS and 2.32 x 6.14 um for the whole inv), and the gaps of a test cell of every kind (`tests/cases/baseline_cases.py`). It runs the deck on each gap closed by one 5 nm grid step, and on the Metal1 of M1.d one step short, and expects the deck to flag Act.b (section 5.5 of "SG13G2 Layout Rules"), Gat.b (5.8), TGO.e (5.7) and M1.d (5.16), and to flag nothing on the same cells as placed. It also fails the script on a missing kit, library, PCell, deck or `klayout`, an empty or wrong PCell, a missing or garbled `build/area.csv` or report, a time-out and a missing primitive, and runs the whole script on the inv.
 
 ### Edge sizes
 
