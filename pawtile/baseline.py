@@ -22,7 +22,7 @@ from .cell import LayoutError, all_cells, snapshot
 from .checks.kit_lvs import python
 from .tiler import layout_of
 
-PRIMITIVES = ("cc_pair", "mirror_p", "mirror_n", "latch", "tgate", "inv", "nand2", "nor2", "starved")
+PRIMITIVES = ("cc_pair", "mirror_p", "mirror_n", "latch", "tgate", "inv", "nand2", "nor2", "starved", "delay")
 
 KIT = "ihp-sg13g2"
 KIT_PYTHON = ("libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python")
