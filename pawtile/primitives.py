@@ -282,7 +282,7 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     # verticals beside the rows join each net's halves.
     rows = [
         pair_row(cell, ("MIA", "MIB"), nmos, *input_size, (("DIP", "INP", "LT"), ("DIN", "INN", "LT")), 4, "VSS", "LT",
-                 gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS", "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
+                 gate_tracks=["CK", "VSS", ("INP", "INN"), "VSS"], diffusion_tracks=["LT", "VSS", ("DIP", "DIN"), "VSS"], ends=tail),
         pair_row(cell, ("MNA", "MNB"), nmos, *cross_n, (("LP", "LN", "DIP"), ("LN", "LP", "DIN")), 4, "VSS", "VSS",
                  gate_tracks=["VSS", ("LP", "LN"), "VSS"], diffusion_tracks=[Apart("LN", "LP"), "VSS", ("DIN", "DIP"), "VSS"]),
         pair_row(cell, ("MPA", "MPB"), pmos, *cross_p, (("LP", "LN", "VDD"), ("LN", "LP", "VDD")), 4, "VDD", "VDD", body="VPB",
