@@ -5,8 +5,10 @@ PYTHON := $(VENV)/bin/python
 BUILD ?= build
 NETLIST ?= $(BUILD)/signoff/comparator/netlists/latch_test.spice
 SCHEMATIC ?= netlist/latch_test.spice
+DELAY_NETLIST ?= $(BUILD)/signoff/comparator/netlists/delay_test.spice
+DELAY_SCHEMATIC ?= $(BUILD)/netlist/delay_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench check clean
 
 all: layouts
 
@@ -62,7 +64,11 @@ check-symmetry: $(VENV)/installed
 latch-bench: $(VENV)/installed
 	$(PYTHON) benches/latch_bench.py sweep --netlist $(NETLIST) --schematic $(SCHEMATIC) --build $(BUILD)/latch_bench
 
-check: layouts test own-checks baseline signoff area-crosscheck check-symmetry latch-bench
+# Measure the delay of delay_test on DELAY_NETLIST and DELAY_SCHEMATIC at each corner, next to the hand estimate
+delay-bench: $(VENV)/installed
+	$(PYTHON) benches/delay_bench.py sweep --netlist $(DELAY_NETLIST) --schematic $(DELAY_SCHEMATIC) --build $(BUILD)/delay_bench
+
+check: layouts test own-checks baseline signoff area-crosscheck check-symmetry latch-bench delay-bench
 
 clean:
 	rm -rf $(BUILD)
