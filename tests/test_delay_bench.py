@@ -214,6 +214,32 @@ def test_trace_refuses(old, new, reason):
         delay_estimate.stages(delay_estimate.circuit(text.replace(old, new))[0])
 
 
+@pytest.mark.parametrize("width, fits", [("2u", True), ("2000n", True), ("2e-6", True), ("2.001u", False), ("1.999u", False)])
+def test_sizes_must_be_equal(width, fits):
+    text = FLAT.read_text().replace("XMP2 Y2 Y1 XP2 VDD sg13_hv_pmos w=2u", f"XMP2 Y2 Y1 XP2 VDD sg13_hv_pmos w={width}")
+    devices = delay_estimate.circuit(text)[0]
+    if fits:
+        assert delay_estimate.stages(devices)[-1] == "OUT"
+    else:
+        with pytest.raises(BenchError, match="the MP of stage 2"):
+            delay_estimate.stages(devices)
+
+
+@pytest.mark.parametrize("depth, fits", [(10, True), (11, False)])
+def test_nesting_depth(depth, fits):
+    """Subcircuits L1 to L<depth> below delay_test, each placing the next, with one device in the last."""
+    lines = [".subckt delay_test IN OUT IBIAS VDD VSS", "X1 IN OUT VSS L1", ".ends delay_test"]
+    for level in range(1, depth + 1):
+        inner = f"X1 A B C L{level + 1}" if level < depth else "XM B A C C sg13_hv_nmos w=1u l=0.45u"
+        lines += [f".subckt L{level} A B C", inner, f".ends L{level}"]
+    if fits:
+        devices, _ = delay_estimate.circuit("\n".join(lines))
+        assert [(device.drain, device.gate, device.source) for device in devices] == [("OUT", "IN", "VSS")]
+    else:
+        with pytest.raises(BenchError, match="nest more than 10 deep"):
+            delay_estimate.circuit("\n".join(lines))
+
+
 def test_trace_refuses_a_chain_that_ends_elsewhere():
     text = HIERARCHICAL.read_text().replace("X3 Y2 OUT IBIAS", "X3 Y2 Y3 IBIAS")
     text = text.replace(".ends delay_test", "X4 Y3 OUT IBIAS VBP VDD VSS VSS VDD starved\n.ends delay_test")
@@ -232,6 +258,30 @@ def test_estimate_agrees_with_simulation(simulator, tmp_path, path, extracted):
         ratio = estimated[f"estimate_per_stage_{edge}_ns"] / simulated[f"per_stage_{edge}_ns"]
         print(f"{path.name} {edge}: estimate / simulation = {ratio:.3f}")
         assert low <= ratio <= high
+
+
+def canned_log(low, high):
+    return (f"current_p = 2.6e-06\ncurrent_n = 2.5e-06\nthreshold_up = 2.5\nthreshold_down = 0.75\n"
+            f"y = {low}\ngate_next = 3e-15\ngate_load = 5e-15\ndrain = 1e-15\n"
+            f"y = {high}\ngate_next = 3e-15\ngate_load = 5e-15\ndrain = 1e-15\n")
+
+
+@pytest.mark.parametrize("low, high, inverts", [(0.329, 2.971, True), (0.331, 2.971, False), (0.329, 2.969, False)])
+def test_estimate_stage_must_invert(monkeypatch, tmp_path, low, high, inverts):
+    monkeypatch.setattr(delay_estimate, "run_deck", lambda *arguments: canned_log(low, high))
+    if inverts:
+        values = delay_estimate.operating_points("tt", 1, tmp_path, {})
+        assert values["y"] == [low, high] and values["drain"] == [1e-15, 1e-15]
+    else:
+        with pytest.raises(BenchError, match="the estimate's stage does not invert"):
+            delay_estimate.operating_points("tt", 1, tmp_path, {})
+
+
+def test_estimate_needs_both_operating_points(monkeypatch, tmp_path):
+    log = canned_log(0.0, 3.3)
+    monkeypatch.setattr(delay_estimate, "run_deck", lambda *arguments: log[:log.rindex("y = ")])
+    with pytest.raises(BenchError, match="printed 1 y lines instead of two"):
+        delay_estimate.operating_points("tt", 1, tmp_path, {})
 
 
 @pytest.mark.parametrize("ratio, agrees", [(0.799, False), (0.8, True), (1.0, True), (1.25, True), (1.251, False)])
