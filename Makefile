@@ -68,7 +68,7 @@ latch-bench: $(VENV)/installed
 delay-bench: $(VENV)/installed
 	$(PYTHON) benches/delay_bench.py sweep --netlist $(DELAY_NETLIST) --schematic $(DELAY_SCHEMATIC) --build $(BUILD)/delay_bench
 
-check: layouts test own-checks baseline signoff area-crosscheck check-symmetry latch-bench delay-bench
+check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench
 
 clean:
 	rm -rf $(BUILD)
