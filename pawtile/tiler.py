@@ -103,6 +103,12 @@ def draw_cell(layout, cell, made, device_class="hv"):
     rule = lambda name: rules.value(name, device_class)  # noqa: E731
     for row in cell.rows:
         draw_row(drawing, row)
+
+    # Cover all rows with one oxide, because two rows may lie closer than TGO.e, which a gap in it would break
+    if len(cell.rows) > 1:
+        oxide = [enlarged(row.plan.activ_box, rule("TGO.c")) for row in cell.rows]
+        drawing.box("ThickGateOx", (min(box[0] for box in oxide), min(box[1] for box in oxide),
+                                    max(box[2] for box in oxide), max(box[3] for box in oxide)))
     for ring in cell.rings:
         draw_ring(drawing, ring, rule)
     for tap in cell.taps:

@@ -294,3 +294,23 @@ def test_two_pmos_rows_without_joined_wells_draw_two(tmp_path, monkeypatch):
     assert own_wells(apart(True), tmp_path) == 1
     monkeypatch.setattr(primitives, "join_wells", lambda cell: [])
     assert own_wells(apart(False), tmp_path) == 2
+
+
+# Oxide: two rows may lie closer than TGO.e, so a primitive of several rows draws one ThickGateOx over all
+
+def own_oxides(cell, tmp_path):
+    path = tmp_path / f"{cell.name}.gds"
+    write_gds(cell, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell.name)
+    return db.Region(top.shapes(layout.layer(*rules.LAYERS["ThickGateOx"]))).merged()
+
+
+@pytest.mark.parametrize("maker", [primitives.latch, primitives.starved, primitives.inv, primitives.nand2, primitives.nor2,
+                                   primitives.tgate, primitives.delay, mirror_in_two_rows])
+def test_rows_share_one_oxide(tmp_path, maker):
+    oxide = own_oxides(maker(), tmp_path)
+    print(f"{maker.__name__}: {oxide.count()} ThickGateOx polygon(s)")
+    assert oxide.count() == 1
+    assert oxide.space_check(rules.value("TGO.e")).is_empty()
