@@ -31,6 +31,8 @@ A `Cell` holds devices (model, finger width, length and nets), rows of fingers, 
 
 A row whose reflection about its middle swaps the two nets of a pair (ABBABAAB, say) names the pair in its track order as a tuple, `("DP", "DN")`. The compiler refuses the tuple unless reflecting the row maps every strap of one net onto a strap of the other. Where both nets have straps on both sides of the axis they take two lines, and the lines swap at the axis, so that the reflection maps one net's route onto the other's. A horizontal track cannot do that on one line, because it reflects onto itself. The swap is a short crossover at the axis. The net whose strap lies nearest the axis on the left takes the line nearer the row there, and jogs to the far line on Metal2 at the axis. The second net of the tuple climbs over it on Metal3. The lines beside the pair should be supply shields, and the compiler covers the crossover with Metal3 on them: over the whole crossover on the near side, and with the least Metal3 that Mn.d allows on the far side, which brings the two nets' capacitance together (see Pair symmetry). A crossover is not a mirror image of itself, so a third net whose strap runs past it couples to the climbing net and the jogging net unequally. Where that matters, name the pair twice in the track order with its nets in both orders (`("DP", "DN"), "VDD", ("DN", "DP")`), so that each net climbs once and the two crossovers cancel. A pair whose nets lie on one side of the axis each shares one line. A shield net that has no strap on that side of the row (VDD below `cc_pair`, say) is drawn across the row, and the primitive joins it.
 
+A crossover gives the net that climbs about 0.05 fF more than its partner, so a pair that crosses once in a cell sits at the 0.05 fF limit of the latch's nodes. A row can instead keep a pair's halves apart: name it as `Apart("DP", "DN")` in the track order, and the two nets take two lines that do not cross. The first line carries DP left of the axis and DN right of it, the second DN left and DP right, so the reflection still maps one net onto the other and a third net sees no crossover. The cell then joins each net's halves with verticals beside the rows (`Router.join_mirrored` once in each order) and crosses the pair in another row. The latch crosses each of its node pairs in two rows, with the nets climbing in turn, and keeps them apart elsewhere (see Routing between rows and primitives).
+
 A cell declares its pairs for the pair symmetry check with `Cell.pair(first, second, kind)`, which also maps each net onto the other, and `Cell.swap` maps two nets that are not compared. `Cell.supplies` names the supply nets.
 
 `compiler.compile_cell` plans and routes the rows once and sets each device's finger count. Every primitive compiles the cell that it returns. A cell that places others is compiled after its last device, row or instance is added. Both writers refuse a cell that is not compiled, or whose devices or rows were changed after compiling, because its row plans would no longer match its netlist.
@@ -64,6 +66,8 @@ Patterns return sequences of unit labels:
 `unit_fingers` turns a sequence into fingers in units of two, with the drain between the fingers of a unit and the source shared with the next unit. The compiler refuses an ABBA pattern with unequal units, an ABBABAAB pattern with a unit count that is not a multiple of 4, an odd finger count where units of two are needed, a width or length off the 5 nm grid or below the rule minimum, and a net that no port or device names. It also refuses a ring or tap row that holds no contact or is of a kind other than p or n, a ring whose hole is inverted or narrower than Act.b, a port on a layer without a text layer, and a matched group that names a device that the cell lacks. Nothing is written in that case.
 
 Every length on the 5 nm grid is drawn. Where the length is an odd multiple of 5 nm (405 nm or 1005 nm, say), the gate contact and its Metal1 strap cannot sit exactly in the middle of the gate, so they are drawn 2.5 nm left of it in the left half of the row and 2.5 nm right of it in the right half, with at least Cnt.d of poly on either side. The row thus stays its own mirror image.
+
+The fingers of a row share one model and one width, and their lengths may differ, as in `starved`, whose switch and current source of 0.45 um and 2 um share a diffusion. `compiler.stack` centres each row on the cell's axis, and `stack(..., aligned=True)` starts every row at the widest row's left edge, so that the stages of a chain line up as in `delay`.
 
 The routing sizes (strap and track widths, track pitch, ring margin and well spacing) are in `pawtile/sizes.py`. Each is derived from its rules or is a choice checked against the least value that its rules allow.
 
@@ -127,11 +131,12 @@ Neither is a wrong connection, and deep mode, which compares each primitive with
 | Primitive | Cell | Drawn as | Test cell |
 |---|---|---|---|
 | common-centroid input pair with dummies | `cc_pair` | two sg13_hv_pmos of W/L = 28/1 um, eight fingers each, DABBABAABD, whose reflection swaps DP and DN. ABBA (`pattern=patterns.abba`) draws 4, 8, 12 and so on, and declares no pair | `cc_pair_test`, inside an n+ ring on VDD |
-| current mirror | `mirror` | a diode MA and an output MB at a ratio, in a centred sequence with a dummy finger at each end (BBBBABBBB for 1:8, ABBA for 2:2) | `mirror_p_test`, the 1:8 tail in sg13_hv_pmos of 2/2 um a finger in an n+ ring on VDD, and `mirror_n_test`, a 2:2 sg13_hv_nmos mirror in a p+ ring on VSS |
-| cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in four rows. Each pair's row is swapped by its reflection, and the tail's fingers end the input pair's row | `latch_test`, with an n+ ring on VDD around its PMOS rows and a p+ ring on VSS around all |
+| current mirror | `mirror` | a diode MA and an output MB at a ratio, with a dummy finger at each end of each row. In one row, a centred sequence of units of two fingers (BBBBABBBB for 1:8, ABBA for 2:2). In two rows (`rows=2`), one finger of each unit in each row, the lower row centred and the upper row its reflection, so the centroid is common in x and in y | `mirror_p_test`, the 1:8 tail in two rows of sg13_hv_pmos of 2/2 um a finger in an n+ ring on VDD, and `mirror_n_test`, a 2:2 sg13_hv_nmos mirror in one row in a p+ ring on VSS |
+| cross-coupled latch | `latch` | a StrongARM latch: a clocked NMOS tail, an NMOS input pair, cross-coupled NMOS and PMOS pairs and four PMOS reset switches, in three rows. Each pair's row is swapped by its reflection, the tail's fingers end the input pair's row, and the reset switches end the PMOS pair's row | `latch_test`, with an n+ ring on VDD around its PMOS row and a p+ ring on VSS around all |
 | transmission-gate switch | `tgate` | an NMOS on EN below a PMOS on ENB, each with an even finger count | `tgate_test`, the comparator's series switches from INP to GP and from INN to GN, drawn as mirror images |
 | logic gates | `inv`, `nand2`, `nor2` | an NMOS row below a PMOS row, in thick-oxide devices | `inv_test`, `nand2_test` and `nor2_test`, each in two rings like `latch_test` |
-| current-starved delay stage | `starved` | an inverter between an NMOS source on VBN and a PMOS source on VBP | `starved_test`, in two rings |
+| current-starved delay stage | `starved` | an inverter between an NMOS source on VBN and a PMOS source on VBP, in one NMOS and one PMOS row as tall as the logic gates | `starved_test`, in two rings |
+| t_p delay | `delay` | three starved stages in a chain with their bias: an NMOS diode on IBIAS, an NMOS copy that draws the current out of a PMOS diode on VBP, and every stage's sources on IBIAS and VBP, in one NMOS and one PMOS row | `delay_test`, in two rings |
 | closed guard ring | `ring` | p+ on the substrate, or n+ in an NWell that the ring fills | `ring_test`, a PMOS in its n+ ring and an NMOS, both in a p+ ring on VSS |
 | tap row | `taps` | substrate or well contacts at the least pitch | `taps_test`, an NMOS with a substrate tap row |
 | pair crossover | (the compiler) | a pair of lines that swap at a row's axis | `crossover_test`, an NMOS pair of 1/0.5 um fingers in DABBABAABD, whose gate and drain lines cross, in a p+ ring on VSS |
@@ -159,8 +164,11 @@ The primitives are in `pawtile/primitives.py` and the test cells in `pawtile/tes
 | `inv`, `nand2`, `nor2` | A, B, Y | inputs and output |
 | `starved` | A, Y | input and output |
 | | VBN, VBP | the gates of the NMOS and PMOS current sources, from mirrors of the bias current |
+| `delay` | IN, OUT | input of the first stage, and output of the third, the inverse of IN |
+| | IBIAS | the NMOS diode's drain and gate, into which the bias current flows, and VBN of every stage |
+| | VDD, VSS | the supplies |
 
-A ring has one port, its net, and a tap row has one too. The pair and the mirror are each drawn in one row. The 1:8 mirror at 2 um fingers of L = 2 um is therefore about 49 um long.
+A ring has one port, its net, and a tap row has one too. The pair is drawn in one row. The 1:8 mirror at 2/2 um a finger is 49.14 um long in one row and 28.23 um in two, where each row holds nine device fingers and two dummies and breaks its diffusion after the diode's finger, whose drain meets the next output finger.
 
 ### Sizes
 
@@ -168,12 +176,12 @@ Sizes are arguments in nm, as (finger width, length). The defaults are the ones 
 
 | Primitive | Default sizes |
 |---|---|
-| `mirror` | 4/2 um a finger, units of two fingers, ratio 1:8 (the test cells use 2/2 um) |
-| `latch` | input pair 1/0.5 um, cross-coupled pairs 0.5/0.5 um, reset switches 1/0.4 um, eight fingers a device in units of two, and a tail of four fingers of the input pair's size |
+| `mirror` | 4/2 um a finger, units of two fingers, ratio 1:8, one row (the test cells use 2/2 um, and `mirror_p_test` two rows) |
+| `latch` | input pair 1/0.5 um, cross-coupled pairs 0.5/0.5 um, reset switches 1/0.4 um, eight fingers a device in units of two, and a tail of four fingers of the input pair's size. The reset switches are drawn in fingers of the PMOS pair's width, so MR1 and MR2 take four fingers of 0.5/0.4 um and MR3 and MR4 two |
 | `tgate` | NMOS 1/0.5 um and PMOS 2/0.5 um, two fingers each |
-| `inv`, `nand2`, `nor2`, `starved` | NMOS 1/0.45 um and PMOS 2/0.4 um, with the current sources of `starved` at 1/2 um |
+| `inv`, `nand2`, `nor2`, `starved`, `delay` | NMOS 1/0.45 um and PMOS 2/0.4 um, with the NMOS current sources and diodes of `starved` and `delay` at 1/2 um and the PMOS ones at 2/2 um |
 
-The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A. The pair is drawn in units of two fingers, and ABBA needs an even number of units of each device, so `cc_pair` refuses a finger count per device that is not a multiple of 4. ABBABAAB needs four units of each device, so it refuses any count but a multiple of 8. The latch keeps the total sizes of the first latch (input pair 8/0.5 um, cross-coupled pairs 4/0.5 um, tail 4/0.5 um), drawn in twice as many fingers of half the width.
+The latch's lengths sit near the least that the kit allows (Gat.a3 and Gat.a4) because the latch must regenerate fast, and its offset is divided by the preamplifier's gain. A tgate with an odd finger count is refused, because each device must start and end on A. The latch refuses reset switches whose finger width is no whole multiple of the PMOS pair's. The pair is drawn in units of two fingers, and ABBA needs an even number of units of each device, so `cc_pair` refuses a finger count per device that is not a multiple of 4. ABBABAAB needs four units of each device, so it refuses any count but a multiple of 8. The latch keeps the total sizes of the first latch (input pair 8/0.5 um, cross-coupled pairs 4/0.5 um, tail 4/0.5 um), drawn in twice as many fingers of half the width.
 
 ### Routing between rows and primitives
 
@@ -190,7 +198,7 @@ Two routes join nets that must match:
 
 `route_mirrored` refuses a pin whose image lies on no track of the second net, a route that comes within half a Metal2 space of the axis, and a shield that is not symmetric about the axis. `tgate_test` uses it for GP and GN, whose extracted capacitances are in the table below.
 
-In the latch, every row that carries both nets of a pair is swapped by its reflection, and each pair's lines cross at the axis. Two supply lines lie between a crossover and any other signal, and in each row the latch nodes take turns at climbing over, so that their crossovers add up alike. Under the cross-coupled NMOS row, DIP and DIN cross twice, each climbing once, because the straps of LP and LN run past that crossover. With a single crossover there, DIP coupled 0.014 fF more to LP than DIN to LN. `cc_pair` crosses DP and DN twice for the same reason, since its TAIL strap at the axis runs under their crossover over the row's Activ. The pairs are joined by mirrored verticals outside the rows, and so is CK. The supplies are joined at mirrored places at least 1.66 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
+In the latch, every row that carries both nets of a pair is swapped by its reflection. DIP and DIN cross under the input pair and under the cross-coupled NMOS pair, and LP and LN above the NMOS pair and above the PMOS pair, each net climbing once, so that the two crossovers of a pair add up alike. INP and INN cross once, above the input pair, within their looser limit. Supply lines flank every crossover. In the other rows a pair keeps its halves apart (`Apart`), and mirrored verticals beside the NMOS rows join each net's halves, two on each side for each pair, with CK's beside them. The verticals may run over the ends of the PMOS row, which is wider than the NMOS rows, because only the reset switches' own nets need cuts there. `cc_pair` crosses DP and DN twice, because its TAIL strap at the axis runs under their crossover over the row's Activ, and a single crossover there coupled the climbing net more to TAIL. The supplies are joined at mirrored places at least 1.66 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
 
 The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit cc7b60f. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
 
@@ -218,6 +226,21 @@ The latch bench (`make latch-bench`, which `make check` runs after the sign-off)
 | 2.0 V | +14.32 mV | -0.11 mV | +0.35 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
 
 The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The swapped rows are from the run on commit 9c80455, and the dense rows and the schematic from the run of `.ci/run` on a clean clone of commit cc7b60f. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the dense latch adds at most about 0.09 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
+
+### Delay
+
+The delay bench (`make delay-bench`, which `make check` runs after the sign-off) measures `delay_test`, the three starved stages of `delay` with their bias mirrors, with 2.5 uA from a testbench source into IBIAS. It gives the delay from IN to OUT for a rising and a falling input at tt, ss_hot and ff_cold, divided by three for one stage, on signoff's extracted netlist and on the schematic. Two more starved stages in the testbench load OUT as the next stage would. Beside each figure it sets a hand estimate, the load capacitance times the swing to the next stage's switching point over the starved current, and it fails when an estimate lies outside 0.8 to 1.25 times the simulation. `doc/delay_bench.rst` describes the testbench and the estimate. From `make delay-bench` on commit COMMIT, in ns a stage:
+
+| Netlist | Corner | Rising IN | Falling IN | Estimate, rising | Estimate, falling |
+|---|---|---|---|---|---|
+| extracted | tt | 8.915 | 8.762 | 8.749 | 8.735 |
+| extracted | ss_hot | 8.696 | 8.469 | 8.804 | 8.751 |
+| extracted | ff_cold | 9.264 | 9.165 | 8.855 | 8.857 |
+| schematic | tt | 7.233 | 7.172 | 6.592 | 6.620 |
+| schematic | ss_hot | 7.002 | 6.836 | 6.620 | 6.586 |
+| schematic | ff_cold | 7.627 | 7.632 | 6.714 | 6.775 |
+
+The schematic is within 5% of the 7.5, 7.2 and 8.0 ns that the plan gives for a stage. The extracted stage is 21% to 24% slower, mostly from the wiring of Y1, 5.9 fF, which runs from the first stage's drains at the left end of the cell past the two current sources of the first pair of stages to the second stage's gates. Three extracted stages take 27.8 ns at ff_cold, above the 22 to 24 ns of t_p that the plan's decision-time budget assumes, so the comparator's benches will have to trim the bias current or the stages.
 
 ### Areas
 
@@ -259,6 +282,26 @@ The latch is 42% smaller, and it is still drawn in four rows. The widths barely 
 | tgate_test | 182.819 | 136.864 |
 
 Each test cell's area is also signoff's `CELL.area_um2` from that run, which `make area-crosscheck` compares with `build/area.csv`.
+
+### Compact primitives
+
+Three primitives were then redrawn to fit the floorplan. The tail mirror is drawn in two rows, so that it no longer sets the width of the PMOS well, the latch in three rows, and the starved stage in two rows as tall as the logic gates, so that the delay and the decision logic can share one row. The figures before are from `make` on commit 387580d and those after from `make` on commit COMMIT.
+
+| Primitive | Before (um) | Before (um2) | After (um) | After (um2) | Change |
+|---|---|---|---|---|---|
+| mirror_p | 49.14 x 3.4 | 167.1 | 28.23 x 6.13 | 173.1 | +4% |
+| latch | 22.63 x 17.045 | 385.7 | 24.98 x 12.07 | 301.5 | -22% |
+| starved | 3.92 x 9.66 | 37.9 | 4.7 x 6.2 | 29.1 | -23% |
+| delay | (new) | | 16.67 x 6.36 | 106.0 | |
+
+| Test cell | Before (um2) | After (um2) |
+|---|---|---|
+| mirror_p_test | 282.906 | 247.555 |
+| latch_test | 572.217 | 457.865 |
+| starved_test | 106.343 | 85.906 |
+| delay_test | (new) | 197.408 |
+
+The mirror is 57% as long as before and almost twice as tall, so its area stays about the same. It does not reach half its length, because each row keeps a dummy at each end and breaks its diffusion once. The latch is 10% wider than before, because its PMOS row now holds the twelve fingers of the reset switches beside the pair's sixteen, and 29% less tall. The starved stage is 6.2 um tall, as tall as `inv` and 0.16 um less than `nand2` and `nor2`, and `delay` is 6.36 um tall.
 
 ### Floorplan estimate
 
