@@ -56,6 +56,9 @@ SPACES = [
 # Layers whose shapes on both sides must overlap, touch or keep the rule's space
 MERGED = [("TGO.e", "ThickGateOx"), ("NW.b", "NWell"), ("pSD.b", "pSD")]
 
+# Between rows the oxide is left out, because one ThickGateOx rectangle is drawn over the whole placement
+ROW_MERGED = [(rule, name) for rule, name in MERGED if name != "ThickGateOx"]
+
 SIDE_LAYERS = ("Activ", "GatPoly", "Metal1", "pSD", "NWell", "ThickGateOx")
 
 # Between the placements of two primitives in the checked layout, far beyond every space rule
@@ -67,9 +70,9 @@ THREADS = 2
 # The deck names each report after its tables, and the file system allows 255 bytes
 NAME_BUDGET = 180
 
-COLUMNS = ["primitive", "rows", "polarities", "pcells", "dummy_pcells", "added_wells", "added_metal1", "drawn_width_um",
-           "drawn_height_um", "drawn_area_um2", "baseline_width_um", "baseline_height_um", "baseline_area_um2",
-           "ratio", "gaps", "drawn_edges", "baseline_edges"]
+COLUMNS = ["primitive", "rows", "polarities", "pcells", "dummy_pcells", "added_wells", "added_metal1",
+           "added_thickgateox", "drawn_width_um", "drawn_height_um", "drawn_area_um2", "baseline_width_um",
+           "baseline_height_um", "baseline_area_um2", "ratio", "gaps", "drawn_edges", "baseline_edges"]
 
 
 class BaselineError(RuntimeError):
@@ -330,12 +333,12 @@ def facing(boxes, side):
     return {name: reach(box) for name, box in boxes.items()}
 
 
-def least_gap(first, second, polarities):
+def least_gap(first, second, polarities, merged=MERGED):
     """The least space between the facing Activ edges of two sides, given as facing() extents, and its rule.
 
-    The largest space that a rule asks for is taken first. Where it leaves two shapes of a MERGED layer apart
-    by less than their rule, they are moved apart to exactly that rule, because the deck accepts them only
-    overlapping, touching or that far apart.
+    The largest space that a rule asks for is taken first. Where it leaves two shapes of a layer in merged
+    apart by less than their rule, they are moved apart to exactly that rule, because the deck accepts them
+    only overlapping, touching or that far apart.
     """
     candidates = []
     for rule, first_layer, second_layer, only_mixed in SPACES:
@@ -353,7 +356,7 @@ def least_gap(first, second, polarities):
     moved = True
     while moved:
         moved = False
-        for rule, name in MERGED:
+        for rule, name in merged:
             if name in first and name in second:
                 space = gap - first[name] - second[name]
                 if 0 < space < rules.value(rule):
@@ -374,10 +377,26 @@ def united(many):
     return merged
 
 
+def shared_oxide(layout, cell):
+    """The bounding box of the ThickGateOx of every PCell placed in cell. A PCell without it fails, because
+    the box could then miss its gates."""
+    oxide = layer(layout, "ThickGateOx")
+    box = db.Box()
+    for instance in cell.each_inst():
+        own = instance.cell.bbox(oxide)
+        if own.empty():
+            raise BaselineError(f"{instance.cell.name} in {cell.name} draws no ThickGateOx, so one oxide over "
+                                f"the placement could miss its gates")
+        box += own.transformed(instance.trans)
+    if box.empty():
+        raise BaselineError(f"{cell.name} places no PCell, so it has no ThickGateOx to draw")
+    return box
+
+
 def place(layout, library, name, rows, shrink=None):
     """Place one PCell per part, left to right in each row, and the rows from the bottom up, each at the
-    least gap. shrink is the index of one gap, in the order that they are set, to close by one grid step, or
-    "M1.d" to draw the added Metal1 one grid step short."""
+    least gap, and draw one ThickGateOx over them all. shrink is the index of one gap, in the order that they
+    are set, to close by one grid step, or "M1.d" to draw the added Metal1 one grid step short."""
     cell = layout.create_cell(f"baseline_{name}")
     gaps, placed_rows = [], []
 
@@ -411,13 +430,13 @@ def place(layout, library, name, rows, shrink=None):
         placed_rows.append((polarity, items, united(reaches), extent))
 
     # Align the rows' bounding boxes on the left and stack them from the bottom up
-    below, counts = None, {"NWell": 0, "Metal1": 0}
+    below, counts = None, {"NWell": 0, "Metal1": 0, "ThickGateOx": 0}
     for polarity, items, boxes, extent in placed_rows:
         dx = -extent.left
         if below is None:
             dy = -boxes["Activ"].bottom
         else:
-            gap, rule = least_gap(facing(below[1], "top"), facing(boxes, "bottom"), (below[0], polarity))
+            gap, rule = least_gap(facing(below[1], "top"), facing(boxes, "bottom"), (below[0], polarity), ROW_MERGED)
             gap = close(gap)
             gaps.append(Gap(f"rows {below[0]}/{polarity}", rule, gap))
             dy = below[1]["Activ"].top + gap - boxes["Activ"].bottom
@@ -429,6 +448,10 @@ def place(layout, library, name, rows, shrink=None):
         below = (polarity, shifted(boxes, dx, dy))
     if isinstance(shrink, int) and shrink >= len(gaps):
         raise BaselineError(f"{name} has {len(gaps)} gaps, so gap {shrink} cannot be closed")
+
+    # Draw one oxide over every row
+    cell.shapes(layer(layout, "ThickGateOx")).insert(shared_oxide(layout, cell))
+    counts["ThickGateOx"] += 1
     return Placement(name, cell, rows, gaps, counts)
 
 
@@ -631,7 +654,8 @@ def write_outputs(folder, lines):
                      f"{line['baseline_width_um']:g} x {line['baseline_height_um']:g} | {line['baseline_area_um2']:g} | "
                      f"{line['ratio']:.3f} |")
     table += ["", "Each dummy finger is a device of its own and has a PCell of its own. Both areas are bounding boxes "
-              "over every drawn layer. The baseline is unrouted, and the kit's DRC deck passed on it without "
+              "over every drawn layer. The baseline is unrouted, with one ThickGateOx over each primitive's PCells, and "
+              "the kit's DRC deck passed on it without "
               f"{' and '.join(LEFT_OUT)} rules."]
     (folder / "table.md").write_text("\n".join(table) + "\n")
 
@@ -647,7 +671,7 @@ def measure(placement, cell, drawn):
         "primitive": placement.name, "rows": len(placement.rows),
         "polarities": "/".join(row[0].polarity for row in placement.rows),
         "pcells": placement.pcells, "dummy_pcells": placement.dummies, "added_wells": placement.added["NWell"],
-        "added_metal1": placement.added["Metal1"],
+        "added_metal1": placement.added["Metal1"], "added_thickgateox": placement.added["ThickGateOx"],
         "drawn_width_um": width, "drawn_height_um": height, "drawn_area_um2": drawn_area,
         "baseline_width_um": um(box.width()), "baseline_height_um": um(box.height()), "baseline_area_um2": baseline_area,
         "ratio": round(drawn_area / baseline_area, 3),
@@ -679,8 +703,9 @@ def baseline(build, names=PRIMITIVES):
                                 f"{drawn[cell.name][1]} um in {build / 'area.csv'}: run make layouts")
         placement = place(layout, library, cell.name, parts_of(cell))
         placements.append(placement)
+        gaps = dict.fromkeys(f"{gap.kind} {um(gap.value):g} um {gap.rule}" for gap in placement.gaps)
         print(f"baseline: placed {cell.name}: {len(placement.rows)} rows, {placement.pcells} kit PCells "
-              f"({placement.dummies} of them dummies)", flush=True)
+              f"({placement.dummies} of them dummies), gaps {'; '.join(gaps) or 'none'}", flush=True)
     top = arrange(layout, placements)
     gds = folder / "baseline.gds"
     layout.write(str(gds))

@@ -234,16 +234,62 @@ def test_oxide_apart_by_less_than_tgoe_is_moved_to_it():
         assert baseline.least_gap({"Activ": 0, "ThickGateOx": oxide, "NWell": 620}, edge, ("p", "n")) == expected
 
 
+def test_rows_leave_the_oxide_out_in_either_order():
+    """Between rows NW.d1 sets the NMOS/PMOS gap, and NWell and pSD still merge or keep their space."""
+    nmos = {"Activ": 0, "GatPoly": 180, "ThickGateOx": 520}
+    pmos = {"Activ": 0, "GatPoly": 180, "ThickGateOx": 620, "NWell": 620, "pSD": 400}
+    assert baseline.least_gap(nmos, pmos, ("n", "p"), baseline.ROW_MERGED) == (rule("NW.d1") + 620, "NW.d1")
+    assert baseline.least_gap(pmos, nmos, ("p", "n"), baseline.ROW_MERGED) == (1240, "NW.d1")
+
+    # Shapes 10 nm apart at Act.b: the oxide stays, and NWell moves to NW.b
+    near = {"Activ": 0, "ThickGateOx": 100}
+    assert baseline.least_gap(near, near, ("n", "n"), baseline.ROW_MERGED) == (rule("Act.b"), "Act.b")
+    assert baseline.least_gap(near, near, ("n", "n")) == (200 + rule("TGO.e"), "TGO.e")
+    wells = {"Activ": 0, "NWell": 100}
+    assert baseline.least_gap(wells, wells, ("p", "p"), baseline.ROW_MERGED) == (200 + rule("NW.b"), "NW.b")
+
+
 def test_inv_baseline_matches_the_hand_sizes(library, layout):
-    """NMOS row at the bottom, TGO.e between the oxides of the rows, PMOS row with its NWell on top."""
+    """NMOS row at the bottom with its oxide Gat.c plus TGO.c below the Activ, NW.d1 from its Activ to the
+    PMOS's NWell, which reaches NW.c1 beyond the PMOS's Activ, and one oxide over both rows."""
     placement = baseline.place(layout, library, "inv", [[INV_N], [INV_P]])
     box = placement.cell.bbox()
-    gap = rule("Gat.c") + rule("TGO.c") + rule("NW.c1") + rule("TGO.e")
+    gap = rule("NW.d1") + rule("NW.c1")
     height = rule("Gat.c") + rule("TGO.c") + INV_N.w + gap + INV_P.w + rule("NW.c1")
     width = 2 * (rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")) + INV_P.l + 2 * rule("NW.c1")
     print(f"inv baseline: {box.width()} x {box.height()} nm, by hand {width} x {height} nm")
-    assert [(one.kind, one.rule, one.value) for one in placement.gaps] == [("rows n/p", "TGO.e", gap)]
-    assert (box.width(), box.height()) == (width, height) == (2320, 6140)
+    assert [(one.kind, one.rule, one.value) for one in placement.gaps] == [("rows n/p", "NW.d1", gap)]
+    assert (box.width(), box.height()) == (width, height) == (2320, 5380)
+
+    # Check the one oxide rectangle, which covers the whole box here
+    oxide = list(placement.cell.shapes(layout.layer(*rules.LAYERS["ThickGateOx"])).each())
+    assert [shape.box for shape in oxide] == [box]
+    assert placement.added == {"NWell": 0, "Metal1": 0, "ThickGateOx": 1}
+
+
+def test_shared_oxide_covers_rows_of_unequal_width(library, layout):
+    """A narrow NMOS row above a wide PMOS row: the oxide spans the PMOS's width and both rows' height."""
+    placement = baseline.place(layout, library, "flipped", [[INV_P], [INV_N]])
+    pmos, nmos = sorted((instance.bbox() for instance in placement.cell.each_inst()), key=lambda box: box.bottom)
+    expected = db.Box(pmos.left, pmos.bottom, pmos.right, nmos.top)
+    assert nmos.width() < pmos.width()
+    assert baseline.shared_oxide(layout, placement.cell) == expected == placement.cell.bbox()
+
+
+def test_pcell_without_oxide_fails(library, layout):
+    pmos = baseline.make_pcell(layout, library, INV_P)
+    stripped = layout.create_cell("stripped")
+    oxide = layout.layer(*rules.LAYERS["ThickGateOx"])
+    for index in layout.layer_indexes():
+        if index != oxide:
+            stripped.shapes(index).insert(pmos.begin_shapes_rec(index))
+    top = layout.create_cell("two")
+    top.insert(db.CellInstArray(pmos.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(stripped.cell_index(), db.Trans(0, 5000)))
+    with pytest.raises(BaselineError, match="stripped in two draws no ThickGateOx"):
+        baseline.shared_oxide(layout, top)
+    with pytest.raises(BaselineError, match="places no PCell"):
+        baseline.shared_oxide(layout, layout.create_cell("none"))
 
 
 def test_closing_a_gap_that_does_not_exist_fails(library, layout):
@@ -395,15 +441,14 @@ def test_each_closed_gap_is_flagged_by_its_rule(gap_run):
 
 def test_ladder_gaps_are_the_rules():
     """The gaps of the ladder, worked out from the rules and the kit's extents beyond the Activ."""
-    n_reach = rule("Gat.c") + rule("TGO.c")
     expected = {"in row n": rule("Act.b"), "in row p": rule("Act.b"), "rows n/n": 2 * rule("Gat.c") + rule("Gat.b"),
-                "rows n/p": n_reach + rule("NW.c1") + rule("TGO.e"), "rows p/p": 2 * rule("Gat.c") + rule("Gat.b")}
+                "rows n/p": rule("NW.d1") + rule("NW.c1"), "rows p/p": 2 * rule("Gat.c") + rule("Gat.b")}
     layout = db.Layout()
     layout.dbu = 0.001
     cell = ladder()
     placement = baseline.place(layout, baseline.pcell_library(baseline.kit_folder()), cell.name, baseline.parts_of(cell))
     assert {gap.kind: gap.value for gap in placement.gaps} == expected == {
-        "in row n": 210, "in row p": 210, "rows n/n": 540, "rows n/p": 2000, "rows p/p": 540}
+        "in row n": 210, "in row p": 210, "rows n/n": 540, "rows n/p": 1240, "rows p/p": 540}
 
 
 # Run the whole script
@@ -419,10 +464,12 @@ def test_inv_end_to_end(built, tmp_path, capsys):
     assert [line["primitive"] for line in lines] == ["inv"]
     line = lines[0]
     assert list(line) == baseline.COLUMNS
-    assert (line["baseline_width_um"], line["baseline_height_um"], line["baseline_area_um2"]) == ("2.32", "6.14", "14.245")
+    assert (line["baseline_width_um"], line["baseline_height_um"], line["baseline_area_um2"]) == ("2.32", "5.38", "12.482")
     assert (line["drawn_width_um"], line["drawn_height_um"]) == ("2.32", "6.2")
-    assert float(line["ratio"]) == pytest.approx(14.384 / 14.245, abs=1e-3)
+    assert float(line["ratio"]) == pytest.approx(14.384 / 12.482, abs=1e-3)
+    assert line["gaps"] == "rows n/p 1.24 um NW.d1" and "gaps rows n/p 1.24 um NW.d1" in out
     assert line["polarities"] == "n/p" and line["pcells"] == "2" and line["dummy_pcells"] == "0"
+    assert (line["added_wells"], line["added_metal1"], line["added_thickgateox"]) == ("0", "0", "1")
     table = (tmp_path / "baseline" / "table.md").read_text().splitlines()
     assert table[0].startswith("Generated by `make baseline`")
     assert (tmp_path / "baseline" / "baseline.gds").is_file()

@@ -56,8 +56,8 @@ CASES = [
     GapCase(ladder, 0, "in row n", "Act.b"),  # 5.5 Activ
     GapCase(ladder, 1, "in row p", "Act.b"),
     GapCase(ladder, 2, "rows n/n", "Gat.b"),  # 5.8 GatPoly
-    GapCase(ladder, 3, "rows n/p", "TGO.e"),  # 5.7 ThickGateOxide
+    GapCase(ladder, 3, "rows n/p", "NW.d1"),  # 5.1 NWell
     GapCase(ladder, 4, "rows p/p", "Gat.b"),
-    GapCase(flipped, 0, "rows p/n", "TGO.e"),
+    GapCase(flipped, 0, "rows p/n", "NW.d1"),
     GapCase(narrow, "M1.d", "", "M1.d"),  # 5.16 Metal1
 ]
