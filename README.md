@@ -332,27 +332,28 @@ From `make floorplan` on commit 378c1a9:
 | total | 1558.0 | 69.635 | 3421.9 | 1126.7 | 2380 |
 
 The block comes to 49.14 x 69.635 um, 3422 um2, which is 422 um2 over the limit. The tail mirror is still drawn in one row, so it sets the width, and every other group is fitted to its 49.14 um. The latch alone leaves 452 um2 of dead space at that width. The logic's 577 um2 of drawn area is above its budget of 350 um2 before any fitting.
+
 ### PCell baseline
 
-`make baseline` compares each primitive that holds devices with the kit's own PCells for the same devices. It places one nmosHV or pmosHV from the kit's PCell library (SG13_dev) for every device in every row of the primitive, leaves them unrouted, checks them with the kit's DRC deck and compares the two bounding boxes. It depends on `make layouts`, and `make check` runs it after the own checks. On this machine it takes 24 s, of which the deck takes about 19 s.
+`make baseline` compares each primitive that holds devices with the kit's own PCells for the same devices. For every device in every row of the primitive it places one nmosHV or pmosHV from the kit's PCell library (SG13_dev), leaves them unrouted, checks them with the kit's DRC deck and compares the two bounding boxes. It depends on `make layouts`, and `make check` runs it after the own checks. It takes about 22 s on this machine, of which the deck takes about 19 s.
 
-The script reads the primitives as the test cells build them, so their sizes are those of `build/area.csv`, and it reads their rows at run time, so a primitive that is redrawn needs no change here. The primitives are listed in `PRIMITIVES` in `pawtile/baseline.py`, and a listed primitive that no test cell places fails the run, as does a row of `build/area.csv` that differs from the primitive as built now. Each PCell gets the device's finger count in that row as ng, the finger width times that count as w, and the device's length as l. A device whose fingers lie in two rows gets a PCell in each. A dummy finger is a device of its own, so it gets a one-finger PCell of its own, and the output counts these. The PCells of a row are placed left to right in the order of each device's first finger there, and the rows from the bottom up in the primitive's order, with their bounding boxes aligned on the left. The script refuses a PCell that is empty, which is what the kit returns when its code fails on a parameter, and one whose gates differ in count, length or width from the device.
+The script reads the primitives as the test cells build them, and their rows at run time, so you need not change it when a primitive is redrawn. You list the primitives in `PRIMITIVES` in `pawtile/baseline.py`. The run fails on a listed primitive that no test cell places and on a row of `build/area.csv` that differs from the primitive as built now. Each PCell gets the device's finger count in that row as ng, the finger width times that count as w, and the device's length as l. A device whose fingers lie in two rows gets a PCell in each, and a dummy finger, being a device of its own, gets a one-finger PCell. The PCells of a row are placed left to right in the order of each device's first finger there, and the rows from the bottom up in the primitive's order, aligned on the left. The script refuses an empty PCell, which is what the kit returns when its code fails on a parameter, and one whose gates differ in count, length or width from the device.
 
-Every gap is measured between the facing Activ edges and is the least that the deck accepts:
+One ThickGateOx rectangle is drawn over each primitive's whole placement, as a designer would draw it over a block of 3.3 V devices. The rectangle is the bounding box of the PCells' own oxide, so it keeps their TGO.a and TGO.c enclosures, and a PCell that draws no oxide fails the run. The gaps between rows are therefore set without ThickGateOx. Every gap is measured between facing Activ edges and is the least that the deck accepts:
 
 | Gap | Value | Rule |
 |---|---|---|
 | two PCells in a row, NMOS or PMOS | 0.21 um | Act.b |
 | two NMOS rows, or two PMOS rows | 0.54 um | Gat.b, between the gate end caps (Gat.c) of the two rows |
-| an NMOS row and a PMOS row, either way up | 2.00 um | TGO.e, between the two rows' ThickGateOx |
+| an NMOS row and a PMOS row, either way up | 1.24 um | NW.d1, from the NMOS Activ to the PMOS NWell, which reaches NW.c1 beyond its Activ |
 
-The script works each gap out from how far the PCells' shapes reach beyond their Activ and from Act.b, Gat.b, Gat.d, M1.b, NW.d1, pSD.d and pSD.j1. Where that leaves two ThickGateOx, NWell or pSD shapes closer than TGO.e, NW.b or pSD.b, it moves them to exactly that space. Between an NMOS and a PMOS row, NW.d1 alone allows 1.24 um, but the oxide of the NMOS (0.52 um beyond its Activ) and that of the PMOS (0.62 um, with its NWell) would then lie 0.10 um apart, which the deck flags as TGO.e. The row gaps assume that gates of the two rows can line up, which they do in every primitive today.
+The script works each gap out from how far the PCells' shapes reach beyond their Activ and from Act.b, Gat.b, Gat.d, M1.b, NW.d1, pSD.d and pSD.j1, taking the gates of two rows of one polarity as lined up. Where that leaves two NWell or pSD shapes closer than NW.b or pSD.b, it moves them apart to exactly that space, and it does the same for ThickGateOx within a row (TGO.e). With an oxide of its own on each PCell, TGO.e between the two rows' oxides would set the NMOS/PMOS gap to 2.00 um.
 
-pmosHV draws its own NWell at NW.c1 around its Activ, so none is added. The script would add one to a PMOS PCell without it. The kit's PCells draw each source and drain strap 0.16 um wide and as long as the finger, which is below M1.d at the 0.5 um fingers of the latch's cross-coupled pairs and their dummies. The script lengthens each such strap to 0.565 um, the least on the grid, because the deck's maximal rule set flags M1.d and has no switch for it alone. Both additions count in the area and are listed in the output.
+pmosHV draws its own NWell at NW.c1 around its Activ, so none is added, but the script would add one to a PMOS PCell without it. The kit's PCells draw each source and drain strap 0.16 um wide and as long as the finger, which is below M1.d for fingers under 0.5625 um (the latch's 0.5 um fingers, say). The script lengthens each such strap to 0.565 um, the least on the grid, because the deck's maximal rule set flags M1.d and has no switch for it alone. The added NWell, Metal1 and ThickGateOx count in the area and are listed in the output.
 
-Both areas are the bounding box of every shape on every layer, which is how `pawtile/build.py` measures a cell for `build/area.csv`. For a primitive that takes in Activ, GatPoly, Cont, Metal1 to Metal3, Via1, Via2, pSD, NWell, ThickGateOx and the port labels. In most primitives NWell or ThickGateOx sets the sides and the bottom of the box and Metal3 the top, and the latch's box is set by its Metal2 tracks at the sides and its Metal3 verticals at the bottom and top. For the baseline it takes in what the PCells draw (Activ, GatPoly, Cont, Metal1, pSD, NWell and ThickGateOx, with the kit's pin, text, HeatTrans and Substrate layers inside them) and the added Metal1, and its box is set by NWell and ThickGateOx. The CSV names the layers at each side of both boxes.
+Both areas are the bounding box of every shape on every layer, which is how `pawtile/build.py` measures a cell for `build/area.csv`. NWell and ThickGateOx set the baseline's box, and the CSV names the layers at each side of both boxes.
 
-The script writes every placement into `build/baseline/baseline.gds`, 20 um apart, and runs the deck once on it. `run_drc.py` runs the main deck's tables in two groups, because it names each report after its tables and a single name would be too long for the file system. The maximal rule set (`sg13g2_maximal.drc`) runs in `klayout -b` with the switches that it reads set as `run_drc.py` sets them, because `run_drc.py` runs it only together with every table. A marker fails the run, and so do a missing or unreadable report, a deck or `klayout` that cannot be found, a run of over 600 s, and a rule that sets a gap but appears in none of the reports. Two groups of rules are left out with the deck's own switches, and the run prints why:
+The script writes every placement into `build/baseline/baseline.gds`, 20 um apart, and runs the deck once on it. `run_drc.py` runs the main deck's tables in two groups, because it names each report after its tables and one name for all would be too long for the file system. The maximal rule set (`sg13g2_maximal.drc`) runs in `klayout -b` with its switches set as `run_drc.py` sets them, because `run_drc.py` runs it only together with every table. The run fails on a marker, a missing or unreadable report, a deck or `klayout` that cannot be found, a run of over 600 s, and a rule that sets a gap but appears in none of the reports. Two groups of rules are left out with the deck's own switches, and the run prints why:
 
 | Rules left out | Switch | Reason |
 |---|---|---|
@@ -361,28 +362,29 @@ The script writes every placement into `build/baseline/baseline.gds`, 20 um apar
 
 | Output | Contents |
 |---|---|
-| `build/baseline/baseline.csv` | one row per primitive: its rows and their polarities, the PCells and how many are dummies, the NWell and Metal1 shapes added, the drawn and baseline width, height and area, the ratio drawn/baseline, each kind of gap with its value and rule, and the layers at each side of both boxes |
+| `build/baseline/baseline.csv` | one row per primitive: its rows and their polarities, the PCells and how many are dummies, the NWell, Metal1 and ThickGateOx shapes added, the drawn and baseline width, height and area, the ratio drawn/baseline, each kind of gap with its value and rule, and the layers at each side of both boxes |
 | `build/baseline/table.md` | the table below, with a first line that names `make baseline` and the commit |
 | `build/baseline/baseline.gds` | the placements, which no block places and which are not committed |
 | `build/baseline/drc/` | the deck's reports and logs |
 
-These are the figures from `make baseline` on commit 93a1ce7:
+These are the figures from `make baseline` on commit 6fc375e:
 
 | Primitive | Rows | Kit PCells (dummies) | Drawn (um) | Drawn (um2) | Baseline (um) | Baseline (um2) | Drawn/baseline |
 |---|---|---|---|---|---|---|---|
 | cc_pair | 1 (p) | 4 (2) | 26.38 x 5.73 | 151.157 | 27.91 x 4.74 | 132.293 | 1.143 |
-| mirror_p | 1 (p) | 4 (2) | 49.14 x 3.4 | 167.076 | 50.67 x 3.24 | 164.171 | 1.018 |
+| mirror_p | 2 (p/p) | 8 (4) | 28.23 x 6.13 | 173.05 | 29.25 x 5.78 | 169.065 | 1.024 |
 | mirror_n | 1 (n) | 4 (2) | 24.78 x 3.12 | 77.314 | 26.17 x 3.04 | 79.557 | 0.972 |
-| latch | 4 (n/n/p/p) | 17 (6) | 22.63 x 17.045 | 385.728 | 22.24 x 7.22 | 160.573 | 2.402 |
-| tgate | 2 (n/p) | 2 (0) | 3.3 x 6.2 | 20.46 | 3.3 x 6.14 | 20.262 | 1.010 |
-| inv | 2 (n/p) | 2 (0) | 2.32 x 6.2 | 14.384 | 2.32 x 6.14 | 14.245 | 1.010 |
-| nand2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 6.14 | 22.165 | 0.890 |
-| nor2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 6.14 | 22.165 | 0.890 |
-| starved | 4 (n/n/p/p) | 4 (0) | 3.92 x 9.66 | 37.867 | 3.92 x 9.22 | 36.142 | 1.048 |
+| latch | 3 (n/n/p) | 15 (4) | 24.98 x 12.07 | 301.509 | 27.53 x 4.92 | 135.448 | 2.226 |
+| tgate | 2 (n/p) | 2 (0) | 3.3 x 6.2 | 20.46 | 3.3 x 5.38 | 17.754 | 1.152 |
+| inv | 2 (n/p) | 2 (0) | 2.32 x 6.2 | 14.384 | 2.32 x 5.38 | 12.482 | 1.152 |
+| nand2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 5.38 | 19.422 | 1.015 |
+| nor2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 5.38 | 19.422 | 1.015 |
+| starved | 2 (n/p) | 4 (0) | 4.7 x 6.2 | 29.14 | 5.21 x 5.38 | 28.03 | 1.040 |
+| delay | 2 (n/p) | 15 (0) | 16.67 x 6.36 | 106.021 | 18.8 x 5.38 | 101.144 | 1.048 |
 
-The project aims at a ratio of at most 1.3 for each primitive with its routing. Eight primitives are within it, and the latch, at 2.40, is not. Its rows carry the Metal2 tracks and shield lines of its swapped pairs, which the unrouted baseline lacks, and the drawn latch is 2.36 times as tall as the baseline. Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n`, `nand2` and `nor2` come out below 1.
+The project aims at a ratio of at most 1.3 for each primitive with its routing. Nine primitives are within it, and the latch, at 2.23, is not. The drawn latch is 2.45 times as tall as its baseline, because its rows carry the Metal2 tracks and shield lines of its swapped pairs, which the unrouted baseline lacks. Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n` comes out below 1.
 
-`tests/test_baseline.py` checks the sizes of the inv's devices against the rules by hand (1.67 x 2.04 um for the NMOS, 2.32 x 3.24 um for the PMOS and 2.32 x 6.14 um for the whole inv), and the gaps of a test cell of every kind (`tests/cases/baseline_cases.py`). It runs the deck on each gap closed by one 5 nm grid step, and on the Metal1 of M1.d one step short, and expects the deck to flag Act.b (section 5.5 of "SG13G2 Layout Rules"), Gat.b (5.8), TGO.e (5.7) and M1.d (5.16), and to flag nothing on the same cells as placed. It also fails the script on a missing kit, library, PCell, deck or `klayout`, an empty or wrong PCell, a missing or garbled `build/area.csv` or report, a time-out and a missing primitive, and runs the whole script on the inv.
+`tests/test_baseline.py` checks the inv's devices against the rules by hand (1.67 x 2.04 um for the NMOS, 2.32 x 3.24 um for the PMOS and 2.32 x 5.38 um for the whole inv), and the gaps of a test cell of every kind (`tests/cases/baseline_cases.py`). It runs the deck on each gap closed by one 5 nm grid step, and on the Metal1 of M1.d one step short, and expects the deck to flag Act.b (section 5.5 of "SG13G2 Layout Rules"), Gat.b (5.8), NW.d1 (5.1) and M1.d (5.16), and to flag nothing on the same cells as placed. It also fails the script on a missing kit, library, PCell, deck or `klayout`, an empty or wrong PCell, a PCell without ThickGateOx, a missing or garbled `build/area.csv` or report, a time-out and a missing primitive, and runs the whole script on the inv.
 
 ### Edge sizes
 
