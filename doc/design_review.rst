@@ -146,7 +146,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The primitives' bounding boxes add up to about 1970 um2, and stacked in the floorplan with their rings they come to about 5200 um2 against 3000 um2. Metal2 bands at a 600 nm pitch beside every row set the area, not the devices.
      - high
      - Dense rows, a two-row tail mirror, a three-row latch and a short delay, with each primitive's area against the kit's PCells.
-     - The dense rows are built: tracks at the Mn.a width and a 415 nm pitch, diffusion lines over the row's own Activ, left-edge sharing, and rows stacked as close as their shapes allow, sharing lines where they can. Every primitive that holds devices is 27% to 48% smaller, the latch 42% (660 to 386 um2) and latch_test 907 to 572 um2, and ``tests/test_dense.py`` checks the five cases of the dense rows. The two-row mirror, the three-row latch, the short delay and the comparison with the kit's PCells are not built yet (the compact-primitives issue).
+     - The dense rows are built: tracks at the Mn.a width and a 415 nm pitch, diffusion lines over the row's own Activ, left-edge sharing, and rows stacked as close as their shapes allow, sharing lines where they can. Every primitive that holds devices is 27% to 48% smaller, the latch 42% (660 to 386 um2) and latch_test 907 to 572 um2, and ``tests/test_dense.py`` checks the five cases of the dense rows. The compact primitives followed: the 1:8 tail mirror in two rows (28.23 um long against 49.14 um), the latch in three rows (302 um2), the starved stage in two rows as tall as ``inv``, and the three-stage ``delay``. ``make baseline`` places the kit's PCells for each primitive's devices at the least gaps that the kit's DRC deck accepts, and every primitive but the latch (2.23) is within 1.3 times its baseline. Figures from the run of ``.ci/run`` on a clean clone of commit COMMIT.
    * - 19
      - The extracted latch_test of the first layout has a trip point of +10.45 mV at a 1.5 V common mode, because its ABBA cross-coupled row puts DIP's units beside the VSS dummies (DIP 0.49 fF above DIN).
      - high
@@ -156,7 +156,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - A starved stage takes 7.50 ns at tt, 7.19 ns at ss_hot and 7.97 ns at ff_cold at a fixed 2.5 uA, while the recovery is slowest at ss_hot, so two stages leave too little margin.
      - medium
      - Three stages, the settling row at every corner, and the decision-time budget held at ff_cold too.
-     - not built yet (the compact delay and the comparator's benches)
+     - ``delay`` draws the three stages with their bias mirrors, and ``make delay-bench`` measures ``delay_test`` at tt, ss_hot and ff_cold. On the schematic a stage takes 7.23, 7.00 and 7.63 ns, and on the extracted netlist 8.92, 8.70 and 9.26 ns, so three extracted stages take 27.8 ns at ff_cold, above the 22 to 24 ns that the decision-time budget assumes. The settling row and decision time at every corner wait for the comparator's benches.
    * - 21
      - A horizontal track that crosses the axis reflects onto itself, so the two nets of a pair run on different lines with different neighbours.
      - high
@@ -176,7 +176,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The first area budget had no line for dead space, and the rings, wells and channels take about 15 um of the block's height.
      - high
      - The block's width is set by its widest group, and the budget carries rings, channels and dead space.
-     - not built yet (the comparator's floorplan estimate). The dense rows shrink the channels inside each primitive, and ``compiler.stack`` shares the lines of neighbouring rows, but the rings, wells and tap rows between groups keep their sizes.
+     - ``make floorplan`` fits the plan's groups to the widest primitive, now the two-row tail mirror at 28.23 um, and estimates 1989 um2 with the plan's 15 um band of rings, or about 2280 um2 with rings on the block's sides too, against the budget of about 2400 um2. The area row itself waits for the comparator's layout.
    * - 25
      - The symmetry limits were not derived from their sensitivities.
      - low

@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
-| `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists and the latch bench |
+| `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the floorplan estimate, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists, the latch bench and the delay bench |
 
 The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
@@ -259,7 +259,7 @@ The area of every cell that `make` writes (bounding box) is in `build/area.csv`.
 | starved | 3.92 x 15.44 | 60.5 | 3.92 x 9.66 | 37.9 | -37% |
 | crossover_test_row | 18.66 x 6.8 | 126.9 | 18.28 x 3.61 | 66.0 | -48% |
 
-The latch is 42% smaller, and it is still drawn in four rows. The widths barely change, because the rows are as long as before, and the heights fall by 27% to 47%. The test cells shrink less, because their rings, wells and tap rows keep their sizes:
+At that commit the latch, still in four rows, was 42% smaller. The widths barely change, because the rows are as long as before, and the heights fall by 27% to 47%. The test cells shrink less, because their rings, wells and tap rows keep their sizes:
 
 | Test cell | Before (um2) | After (um2) |
 |---|---|---|
@@ -310,28 +310,28 @@ The comparator is not drawn yet, so `make floorplan` estimates its area from the
 | Group | Drawn primitives | Stand-ins |
 |---|---|---|
 | input pair | one `cc_pair` | |
-| tail mirror | one `mirror_p` | |
+| tail mirror | one `mirror_p`, in two rows | |
 | loads | | two 2:2 `mirror_n`, one for the NMOS diodes and one for the cross-coupled pair |
 | latch | one `latch` | |
 | switches | four `tgate` (the series switches and the VCM ties) | a `tgate` for each single PMOS VDD tie |
-| logic | three `starved`, the gates of DONEb, GATE_CTRL and RDY, the latch's two output inverters, and an inverter that restores COMP_CLK's polarity after the three stages | a 2:2 `mirror_n` for the delay's bias mirror, and 16 gates for the interlock and the switch requests, counted from their equations |
+| logic | one `delay`, the gates of DONEb, GATE_CTRL and RDY, the latch's two output inverters, and an inverter that restores COMP_CLK's polarity after the three stages | 16 gates for the interlock and the switch requests, counted from their equations |
 
-The block is as wide as its widest primitive. Each group is packed into shelves of that width, tallest instances first and left to right, with a new shelf wherever the next instance does not fit. A group's height is the sum of its shelves' heights, and its dead space is the block's width times that height less the area of its instances. Instances abut, with no space between them. The rings, wells, tap rows and channels are added as a band 15 um high across the block. The total is compared with the plan's budget of about 2400 um2 and the specification's limit of 3000 um2, and an estimate over the limit still exits 0, because it is a figure and not a check. `make floorplan` fails when `build/area.csv` is missing or has a row that does not parse, when a primitive of the table has no row in it, and when a row's area is not its width times its height. `make check` does not run it.
+The block is as wide as its widest primitive. Each group is packed into shelves of that width, tallest instances first and left to right, with a new shelf wherever the next instance does not fit. A group's height is the sum of its shelves' heights, and its dead space is the block's width times that height less the area of its instances. Instances abut, with no space between them. The rings, wells, tap rows and channels are added as a band 15 um high across the block, the plan's figure. The total is compared with the plan's budget of about 2400 um2 and the specification's limit of 3000 um2. `make check` runs the estimate, and an estimate over the limit still exits 0, because it is a figure and not a check. `make floorplan` fails when `build/area.csv` is missing or has a row that does not parse, when a primitive of the table has no row in it, and when a row's area is not its width times its height.
 
-From `make floorplan` on commit 378c1a9:
+From `make floorplan` on commit COMMIT:
 
 | Group | Drawn (um2) | Fitted height (um) | Fitted (um2) | Dead space (um2) | Budget (um2) |
 |---|---|---|---|---|---|
-| input pair | 151.2 | 5.730 | 281.6 | 130.4 | 150 |
-| tail mirror | 167.1 | 3.400 | 167.1 | 0.0 | 210 |
-| loads, estimated | 154.6 | 6.240 | 306.6 | 152.0 | 150 |
-| latch | 385.7 | 17.045 | 837.6 | 451.9 | 200 |
-| switches, estimated | 122.8 | 6.200 | 304.7 | 181.9 | 120 |
-| logic, estimated | 576.7 | 16.020 | 787.2 | 210.5 | 350 |
-| rings, taps, wells and channels | | 15.000 | 737.1 | | 800 |
-| total | 1558.0 | 69.635 | 3421.9 | 1126.7 | 2380 |
+| input pair | 151.2 | 5.730 | 161.8 | 10.6 | 150 |
+| tail mirror | 173.0 | 6.130 | 173.0 | 0.0 | 210 |
+| loads, estimated | 154.6 | 6.240 | 176.2 | 21.5 | 150 |
+| latch | 301.5 | 12.070 | 340.7 | 39.2 | 200 |
+| switches, estimated | 122.8 | 6.200 | 175.0 | 52.3 | 120 |
+| logic, estimated | 491.8 | 19.080 | 538.6 | 46.8 | 350 |
+| rings, taps, wells and channels | | 15.000 | 423.4 | | 800 |
+| total | 1394.9 | 70.450 | 1988.8 | 170.5 | 2380 |
 
-The block comes to 49.14 x 69.635 um, 3422 um2, which is 422 um2 over the limit. The tail mirror is still drawn in one row, so it sets the width, and every other group is fitted to its 49.14 um. The latch alone leaves 452 um2 of dead space at that width. The logic's 577 um2 of drawn area is above its budget of 350 um2 before any fitting.
+The block comes to 28.23 x 70.45 um, 1989 um2, within the plan's budget and the limit. The two-row tail mirror sets the width, and the latch and the pair fit it within 3.3 um. The logic is over its budget before any fitting, and its 16 interlock gates are a count from the equations, not a schematic. Note that the band of rings counts only height. At this width the block is tall and narrow, so the rings and their spacing at its left and right sides matter too. latch_test's two rings add 2.05 um on each side of the latch, which at 70.45 um of height would add about 290 um2 and bring the estimate to about 2280 um2.
 
 ### PCell baseline
 
@@ -382,7 +382,7 @@ These are the figures from `make baseline` on commit 6fc375e:
 | starved | 2 (n/p) | 4 (0) | 4.7 x 6.2 | 29.14 | 5.21 x 5.38 | 28.03 | 1.040 |
 | delay | 2 (n/p) | 15 (0) | 16.67 x 6.36 | 106.021 | 18.8 x 5.38 | 101.144 | 1.048 |
 
-The project aims at a ratio of at most 1.3 for each primitive with its routing. Nine primitives are within it, and the latch, at 2.23, is not. The drawn latch is 2.45 times as tall as its baseline, because its rows carry the Metal2 tracks and shield lines of its swapped pairs, which the unrouted baseline lacks. Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n` comes out below 1.
+The project aims at a ratio of at most 1.3 for each primitive with its routing. Nine primitives are within it, and the latch, at 2.23, is not. It is 2.45 times as tall as its baseline, because its three rows carry 28 lines of Metal2, of which 4 lie over their Activ: the crossovers of its three pairs with a shield line on each side, the halves of the pairs kept apart, and CK and the supplies. The unrouted baseline has none of these, and the latch's pair-symmetry limits (0.01 fF a term, 0.05 fF in total) leave no shield to spare (see Routing between rows and primitives). It is also 9% narrower than its baseline, whose PMOS PCells cannot share the reset switches' VDD diffusion with the pair. `tgate` and `inv` stand at 1.15, because pawtile leaves room for an n ring between the NMOS and the PMOS row (2.24 um of Activ gap, against the baseline's 1.24 um). Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n` comes out below 1.
 
 `tests/test_baseline.py` checks the inv's devices against the rules by hand (1.67 x 2.04 um for the NMOS, 2.32 x 3.24 um for the PMOS and 2.32 x 5.38 um for the whole inv), and the gaps of a test cell of every kind (`tests/cases/baseline_cases.py`). It runs the deck on each gap closed by one 5 nm grid step, and on the Metal1 of M1.d one step short, and expects the deck to flag Act.b (section 5.5 of "SG13G2 Layout Rules"), Gat.b (5.8), NW.d1 (5.1) and M1.d (5.16), and to flag nothing on the same cells as placed. It also fails the script on a missing kit, library, PCell, deck or `klayout`, an empty or wrong PCell, a PCell without ThickGateOx, a missing or garbled `build/area.csv` or report, a time-out and a missing primitive, and runs the whole script on the inv.
 
