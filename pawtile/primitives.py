@@ -395,8 +395,10 @@ def delay(name="delay", stages=3, n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 
     """A chain of current-starved inverters from IN to OUT with its bias, in one NMOS and one PMOS row.
 
     The current into IBIAS sets every stage's. MB1 is the NMOS diode on IBIAS, MB2 copies its current out of
-    the PMOS diode MB3 on VBP, and every stage's MNS and MPS copy IBIAS and VBP. Stages pair up around a
-    shared supply diffusion, and the bias devices share the last stage's.
+    the PMOS diode MB3 on VBP, and every stage's MNS and MPS copy IBIAS and VBP. Every stage but the last
+    starts on its supply, so that its output lies beside the next stage across a diffusion break. Two stages
+    sharing a supply diffusion put the first one's output on the far side of both current sources, and gave
+    Y1 5.9 fF of wiring against 3.6 fF now. The last stage turns round and shares its supply with the bias.
     """
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
     devices = [Device("MB1", nmos, *n_bias, d="IBIAS", g="IBIAS", s="VSS", b="VNB"),
@@ -413,8 +415,8 @@ def delay(name="delay", stages=3, n_size=LOGIC_N, p_size=LOGIC_P, n_bias=(1000, 
         n_stage = [(f"MN{stage}", a, y, f"XN{stage}"), (f"MNS{stage}", "IBIAS", f"XN{stage}", "VSS")]
         p_stage = [(f"MP{stage}", a, y, f"XP{stage}"), (f"MPS{stage}", "VBP", f"XP{stage}", "VDD")]
 
-        # Turn every second stage round, so that it shares the supply diffusion with the one before
-        if index % 2:
+        # Turn every stage but the last round, so that its output meets the next stage's input
+        if index < stages - 1:
             n_stage = [(device, gate, right, left) for device, gate, left, right in reversed(n_stage)]
             p_stage = [(device, gate, right, left) for device, gate, left, right in reversed(p_stage)]
         n_row += n_stage
