@@ -36,9 +36,10 @@ check-rings: layouts
 check-own-rules: layouts
 	$(PYTHON) -m pawtile.checks.own_rules $(BUILD)/gds
 
-# Run the kit's LVS deck on the cells whose sign-off LVS is pending for a reason of the tool
+# Run the kit's LVS deck in deep mode on the cell whose sign-off LVS is pending for a reason of the tool,
+# and on the test cells of the two-row mirror, the three-row latch and the delay
 check-kit-lvs: layouts
-	$(PYTHON) -m pawtile.checks.kit_lvs $(BUILD)/gds $(BUILD)/netlist dense_space_test
+	$(PYTHON) -m pawtile.checks.kit_lvs $(BUILD)/gds $(BUILD)/netlist dense_space_test mirror_p_test latch_test starved_test delay_test
 
 own-checks: check-centroid check-rings check-own-rules check-kit-lvs
 

@@ -23,7 +23,7 @@ The first `make` makes a virtual environment in `.venv` and installs into it wha
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification rows, the committed views and the planted faults |
 | KLayout, Magic, netgen and ngspice on PATH, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | what `signoff` runs |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints. Signoff's LVS uses Magic and netgen. The project runs the kit's KLayout LVS deck only on the one cell that signoff cannot judge (`make check-kit-lvs`, see Dense rows), and you can run it by hand on the CDL views of the others (see Netlists).
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/comparator.toml` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints. Signoff's LVS uses Magic and netgen. `make check-kit-lvs` runs the kit's KLayout LVS deck in deep mode on the one cell that signoff cannot judge (see Dense rows) and on the test cells of the compact primitives (`mirror_p_test`, `latch_test`, `starved_test` and `delay_test`), and you can run it by hand on the CDL views of the others (see Netlists).
 
 ## Describing a primitive
 
