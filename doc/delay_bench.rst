@@ -48,7 +48,7 @@ The deck ``benches/delay.sp`` starts from the operating point with IN low, raise
 
 The load stages and their mirror are in ``benches/starved_stage.spice``. They are kit devices at the sizes of the cell (MN 1/0.45 um, MP 2/0.4 um, MNS and the NMOS mirror devices 1/2 um, MPS and the PMOS diode 2/2 um) and belong to the testbench only. The fourth stage presents the gate capacitance of a real next stage, including the part that its own moving output adds through the gate-drain overlaps. No wiring beyond OUT is included.
 
-The 13 ns input edge has a 10-90 % time of 10.4 ns. A stage's own output takes between 8.4 and 11.3 ns at the three corners (the ``out_10_90_ns`` column of the run below), so the first stage is driven about as the other two are. The delay depends only weakly on the edge. On the extracted netlist at tt, from ``benches/delay_bench.py one --edge`` on commit 42d0474:
+The 13 ns input edge has a 10-90 % time of 10.4 ns. A stage's own output takes between 8.4 and 11.3 ns at the three corners (the ``out_10_90_ns`` column of the run below), so the first stage is driven about as the other two are. The delay depends only weakly on the edge. On the extracted netlist at tt, from ``benches/delay_bench.py one --edge`` on a build of commit 93ba674:
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +58,14 @@ The 13 ns input edge has a 10-90 % time of 10.4 ns. A stage's own output takes b
      - Per stage, rising IN
      - Per stage, falling IN
    * - 10 ns
-     - 8.681 ns
-     - 8.535 ns
+     - 8.180 ns
+     - 8.125 ns
    * - 13 ns
-     - 8.915 ns
-     - 8.762 ns
+     - 8.426 ns
+     - 8.355 ns
    * - 16 ns
-     - 9.157 ns
-     - 8.993 ns
+     - 8.677 ns
+     - 8.587 ns
 
 Hand estimate
 -------------
@@ -106,9 +106,9 @@ The numbers come from ``benches/delay_estimate.sp``, which simulates a single st
    * - Model load of Y1 and Y2, of OUT
      - 4.53 fF, 5.95 fF
    * - Wiring on Y1, Y2, OUT
-     - 5.88 fF, 3.08 fF, 2.37 fF
+     - 3.61 fF, 3.41 fF, 2.32 fF
    * - Estimated per-stage delay, rising and falling IN
-     - 8.749 ns, 8.735 ns
+     - 8.096 ns, 8.113 ns
 
 ``make delay-bench`` fails unless every estimate lies between 0.8 and 1.25 times the simulated per-stage delay, which catches a factor of 2 in either. The tests make the same comparison at tt on the committed schematic netlist and on a hand-written flat stand-in. The two edges of this chain differ by at most 3 %, so the estimate cannot tell them apart. The test with ideal lines of known, unequal delays covers the assignment of the edges instead.
 
@@ -122,7 +122,7 @@ The bench needs the schematic netlist from ``make layouts`` and the extracted ne
    make signoff
    make delay-bench
 
-``make delay-bench`` runs 12 ngspice jobs, at most 2 at a time. For each netlist and corner it runs the testbench and the estimate deck, and it prints each result as the run ends. It took 9 s on commit 42d0474. You can change the inputs with these variables:
+``make delay-bench`` runs 12 ngspice jobs, at most 2 at a time. For each netlist and corner it runs the testbench and the estimate deck, and it prints each result as the run ends. It took 8 s on commit 93ba674. You can change the inputs with these variables:
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ Results
 
 The tables are written only when every run has given its figures and every estimate agrees. A missing or unreadable netlist, a netlist without ``delay_test`` or with other ports, an ngspice error, an OUT that does not cross 1.65 V or does not swing from 10 to 90 %, and a three-stage delay above 60 ns each stop the bench with a line that begins ``delay bench failed:`` and a non-zero exit. The 60 ns limit is over twice what the bias gives at any corner, and it keeps a crossing that belongs to the next input edge out of the table.
 
-This is the table of ``make delay-bench`` on commit 42d0474. The extracted netlist came from ``signoff run signoff/comparator.toml --only lvs,pex`` on commit cadb585, whose layout sources are those of 42d0474. The figures are per stage, in ns.
+This is the table of ``make delay-bench`` in the run of ``.ci/run`` on a clean clone of commit 93ba674, on the sign-off's extracted netlist of that run. The figures are per stage, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -201,25 +201,25 @@ This is the table of ``make delay-bench`` on commit 42d0474. The extracted netli
      - Estimate, falling
    * - extracted
      - tt (27 C)
-     - 8.915
-     - 8.762
-     - 8.915 (rise)
-     - 8.749
-     - 8.735
+     - 8.426
+     - 8.355
+     - 8.426 (rise)
+     - 8.096
+     - 8.113
    * - extracted
      - ss_hot (125 C)
-     - 8.696
-     - 8.469
-     - 8.696 (rise)
-     - 8.804
-     - 8.751
+     - 8.219
+     - 8.079
+     - 8.219 (rise)
+     - 8.159
+     - 8.118
    * - extracted
      - ff_cold (-40 C)
-     - 9.264
-     - 9.165
-     - 9.264 (rise)
-     - 8.855
-     - 8.857
+     - 8.774
+     - 8.739
+     - 8.774 (rise)
+     - 8.189
+     - 8.237
    * - schematic
      - tt (27 C)
      - 7.233
@@ -242,4 +242,4 @@ This is the table of ``make delay-bench`` on commit 42d0474. The extracted netli
      - 6.714
      - 6.775
 
-The extracted stages are about 23 % slower than the schematic ones. More than half of the added load is the wiring on Y1, 5.9 fF against a model load of 4.5 fF, of which 1.9 fF goes to VDD and 1.7 fF to VSS. The delay does not follow the usual order of the corners, because the bias holds the starved current at 2.5 uA in all of them. It is shortest at ss_hot and longest at ff_cold. The estimate moves less than the simulation from ss_hot to ff_cold (1 % against 6 %), so it does not account for that spread.
+The extracted stages are 15 % to 17 % slower than the schematic ones, from the wiring of 3.6, 3.4 and 2.3 fF on Y1, Y2 and OUT against a model load of 4.5 to 6.0 fF. An earlier order of the stages, with the first two sharing a supply diffusion, put 5.9 fF on Y1 and made the extracted stages about 23 % slower than the schematic. The delay does not follow the usual order of the corners, because the bias holds the starved current at 2.5 uA in all of them. It is shortest at ss_hot and longest at ff_cold. The estimate moves less than the simulation from ss_hot to ff_cold (under 1 % against 7 %), so it does not account for that spread.

@@ -146,7 +146,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The primitives' bounding boxes add up to about 1970 um2, and stacked in the floorplan with their rings they come to about 5200 um2 against 3000 um2. Metal2 bands at a 600 nm pitch beside every row set the area, not the devices.
      - high
      - Dense rows, a two-row tail mirror, a three-row latch and a short delay, with each primitive's area against the kit's PCells.
-     - The dense rows are built: tracks at the Mn.a width and a 415 nm pitch, diffusion lines over the row's own Activ, left-edge sharing, and rows stacked as close as their shapes allow, sharing lines where they can. Every primitive that holds devices is 27% to 48% smaller, the latch 42% (660 to 386 um2) and latch_test 907 to 572 um2, and ``tests/test_dense.py`` checks the five cases of the dense rows. The compact primitives followed: the 1:8 tail mirror in two rows (28.23 um long against 49.14 um), the latch in three rows (302 um2), the starved stage in two rows as tall as ``inv``, and the three-stage ``delay``. ``make baseline`` places the kit's PCells for each primitive's devices at the least gaps that the kit's DRC deck accepts, and every primitive but the latch (2.23) is within 1.3 times its baseline. Figures from the run of ``.ci/run`` on a clean clone of commit COMMIT.
+     - The dense rows are built: tracks at the Mn.a width and a 415 nm pitch, diffusion lines over the row's own Activ, left-edge sharing, and rows stacked as close as their shapes allow, sharing lines where they can. Every primitive that holds devices is 27% to 48% smaller, the latch 42% (660 to 386 um2) and latch_test 907 to 572 um2, and ``tests/test_dense.py`` checks the five cases of the dense rows. The compact primitives followed: the 1:8 tail mirror in two rows (28.23 um long against 49.14 um), the latch in three rows (302 um2), the starved stage in two rows as tall as ``inv``, and the three-stage ``delay``. ``make baseline`` places the kit's PCells for each primitive's devices at the least gaps that the kit's DRC deck accepts, and every primitive but the latch (2.23) is within 1.3 times its baseline. Figures from the run of ``.ci/run`` on a clean clone of commit 93ba674.
    * - 19
      - The extracted latch_test of the first layout has a trip point of +10.45 mV at a 1.5 V common mode, because its ABBA cross-coupled row puts DIP's units beside the VSS dummies (DIP 0.49 fF above DIN).
      - high

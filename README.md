@@ -117,7 +117,7 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=
 grep "Netlists match" build/klayout_lvs/cc_pair_test/cc_pair_test.log
 ```
 
-Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on all 41 test cells of a clean clone of commit cc7b60f, every one matched in deep mode, `dense_space_test` included, and each built CDL equalled the committed one. Flat mode was not run on that commit. In flat mode on commit 4656c6d, seven of its eleven test cells matched and four did not:
+Use `--run_mode=deep` to compare cell by cell, because the default flat mode cannot see a connection that a subcircuit lacks. Note that `run_lvs.py` exits 0 on a mismatch, so read the log for "Congratulations! Netlists match." When these commands were run on all 42 test cells of a build of commit 93ba674, every one matched in deep mode, `dense_space_test` included, and each built CDL equalled the committed one. Flat mode was not run on that commit. In flat mode on commit 4656c6d, seven of its eleven test cells matched and four did not:
 
 | Test cell | Flat mode |
 |---|---|
@@ -200,47 +200,47 @@ Two routes join nets that must match:
 
 In the latch, every row that carries both nets of a pair is swapped by its reflection. DIP and DIN cross under the input pair and under the cross-coupled NMOS pair, and LP and LN above the NMOS pair and above the PMOS pair, each net climbing once, so that the two crossovers of a pair add up alike. INP and INN cross once, above the input pair, within their looser limit. Supply lines flank every crossover. In the other rows a pair keeps its halves apart (`Apart`), and mirrored verticals beside the NMOS rows join each net's halves, two on each side for each pair, with CK's beside them. The verticals may run over the ends of the PMOS row, which is wider than the NMOS rows, because only the reset switches' own nets need cuts there. `cc_pair` crosses DP and DN twice, because its TAIL strap at the axis runs under their crossover over the row's Activ, and a single crossover there coupled the climbing net more to TAIL. The supplies are joined at mirrored places at least 1.66 um from the axis. latch_test straps VDD and VSS to both sides of its rings, because a strap on one side alone ran beside the pair lines on that side and gave LP 0.4 fF more to VSS than LN.
 
-The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit cc7b60f. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
+The pair symmetry check gives these figures for the declared pairs of the test cells, in the run of `.ci/run` on a clean clone of commit 93ba674. Each total is the sum of the capacitors that touch the net in signoff's extracted netlist (`build/signoff/comparator/netlists/CELL.spice`), and the worst term is the largest difference between a coupling of the first net and the image's coupling of the second.
 
 | Cell | Pair | Kind | First (fF) | Second (fF) | Total apart (fF) | Worst term apart (fF) |
 |---|---|---|---|---|---|---|
-| `latch_test` | DIP, DIN | latch_node | 28.995 | 28.977 | 0.019 | 0.008 (LN against LP) |
-| `latch_test` | LP, LN | latch_node | 41.246 | 41.221 | 0.025 | 0.008 (DIN against DIP) |
-| `latch_test` | INP, INN | latch_input | 7.958 | 8.027 | 0.069 | 0.006 (DIP against DIN) |
+| `latch_test` | DIP, DIN | latch_node | 25.389 | 25.401 | 0.011 | 0.006 (LN against LP) |
+| `latch_test` | LP, LN | latch_node | 43.711 | 43.687 | 0.024 | 0.006 (DIN against DIP) |
+| `latch_test` | INP, INN | latch_input | 7.961 | 8.030 | 0.069 | 0.005 (DIN against DIP) |
 | `cc_pair_test` | DP, DN | latch_input | 16.904 | 16.927 | 0.023 | 0.000 |
 | `cc_pair_test` | INP, INN | gate | 15.121 | 15.173 | 0.051 | 0.000 |
 | `crossover_test` | GA, GB | latch_node | 7.616 | 7.665 | 0.049 | 0.000 |
 | `crossover_test` | DA, DB | latch_node | 5.728 | 5.777 | 0.049 | 0.001 (S) |
 | `tgate_test` | GP, GN | gate | 3.278 | 3.278 | 0.000 | 0.000 |
 
-The junction area and perimeter of every pair agree to the last printed digit. The edge pairs of 8 fingers a device are drawn swapped too, and their pairs pass within the same limits. The first layout's latch_test had DIP and DIN 0.490 fF apart and LP and LN 0.123 fF, and its INP and INN coupled 0.045 and 0.106 fF to CK. The short covers on the far side were chosen from signoff's extraction of crossover_test in three trial builds made before commit a9fb7e1 and not kept. With no cover, the jogging gate net carried 0.092 fF more than the climbing one. With the near cover alone it carried 0.038 fF more, and with whole covers on both sides 0.100 fF less. The short far cover left it 0.013 fF less at the 600 nm pitch of those builds. At the dense pitch the two nets of `crossover_test` are 0.049 fF apart, 98% of their limit. Trial builds of the dense rows, not kept, gave 0.093 fF with a far cover of 1.2 um, 0.041 fF with a far cover of only 10 nm, and 0.026 fF with the least cover on the near side too, which left a coupling term at 0.0099 fF, so the covers stay as they were.
+The junction area and perimeter of every pair agree to the last printed digit. The edge pairs of 8 fingers a device are drawn swapped too, and their pairs pass within the same limits. The first layout's latch_test had DIP and DIN 0.490 fF apart and LP and LN 0.123 fF, and its INP and INN coupled 0.045 and 0.106 fF to CK. The short covers on the far side were chosen from signoff's extraction of crossover_test in three trial builds made before commit a9fb7e1 and not kept. With no cover, the jogging gate net carried 0.092 fF more than the climbing one. With the near cover alone it carried 0.038 fF more, and with whole covers on both sides 0.100 fF less. The short far cover left it 0.013 fF less at the 600 nm pitch of those builds. At the dense pitch the two nets of `crossover_test` are 0.049 fF apart, 98% of their limit. Trial builds of the dense rows, not kept, gave 0.093 fF with a far cover of 1.2 um, 0.041 fF with a far cover of only 10 nm, and 0.026 fF with the least cover on the near side too, which left a coupling term at 0.0099 fF, so the covers stay as they were. Trial builds of the three-row latch, not kept, crossed each pair once: DIP and DIN were then 0.066 fF apart and LP and LN 0.068 fF, nearly all of it to VSS and VDD, and letting the other net climb under the input pair turned DIP's 0.066 fF deficit into a 0.052 fF excess. Crossing DIP and DIN a second time inside the input pair's own row instead brought them within 0.024 fF but added 1.75 um of height and about 6 fF to each node, so the second crossovers went under and above the cross-coupled NMOS row.
 
 ### Latch trip point
 
 The latch bench (`make latch-bench`, which `make check` runs after the sign-off) finds the trip point of latch_test, the input difference at which LP starts to fall first, by a binary search of 15 decisions over plus and minus 60 mV. It runs the extracted netlist and the schematic at three input common modes, and the schematic again with 0.5 fF from DIP, DIN, LP or LN to VSS, which gives each node's sensitivity. `doc/latch_bench.rst` describes its testbench (CK rises in 350 ps, tt models at 27 C) and how to run one search by hand.
 
-| Common mode | Extracted, first layout | Extracted, swapped rows | Extracted, dense rows | Schematic | DIP and DIN | LP and LN |
-|---|---|---|---|---|---|---|
-| 1.0 V | +5.53 mV | -0.05 mV | +0.10 mV | +0.002 mV | +12.75 and -12.76 mV/fF | +7.32 and -7.33 mV/fF |
-| 1.5 V | +10.50 mV | -0.08 mV | +0.22 mV | +0.002 mV | +21.83 and -21.83 mV/fF | +13.33 and -13.34 mV/fF |
-| 2.0 V | +14.32 mV | -0.11 mV | +0.35 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
+| Common mode | Extracted, first layout | Extracted, swapped rows | Extracted, dense rows | Extracted, three rows | Schematic | DIP and DIN | LP and LN |
+|---|---|---|---|---|---|---|---|
+| 1.0 V | +5.53 mV | -0.05 mV | +0.10 mV | +0.006 mV | +0.002 mV | +12.75 and -12.76 mV/fF | +7.32 and -7.33 mV/fF |
+| 1.5 V | +10.50 mV | -0.08 mV | +0.22 mV | +0.031 mV | +0.002 mV | +21.83 and -21.83 mV/fF | +13.33 and -13.34 mV/fF |
+| 2.0 V | +14.32 mV | -0.11 mV | +0.35 mV | +0.097 mV | +0.002 mV | +27.19 and -27.20 mV/fF | +18.60 and -18.60 mV/fF |
 
-The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The swapped rows are from the run on commit 9c80455, and the dense rows and the schematic from the run of `.ci/run` on a clean clone of commit cc7b60f. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the dense latch adds at most about 0.09 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
+The first layout's column is from the bench on signoff's extraction of commit 43eeade. An earlier search of that netlist, with a clock edge that was not recorded, gave +5.07, +10.45 and +15.77 mV, so the bench agrees at 1.5 V and differs by 0.46 and 1.45 mV at 1.0 and 2.0 V, which the clock edge can explain. The swapped rows are from the run on commit 9c80455, the dense rows from the run of `.ci/run` on a clean clone of commit cc7b60f, and the three rows and the schematic from that on commit 93ba674. A positive trip point means that INP must lie above INN by that much. With a preamplifier gain of 4, the three-row latch adds at most about 0.025 mV of systematic offset at the comparator's input, against the 0.5 mV that the plan allows. LP and LN are less sensitive than DIP and DIN at every common mode, so they keep the limits of DIP and DIN. As a second opinion on the first layout, 21.94 mV/fF (its schematic's DIP sensitivity at 1.5 V) times the 0.490 fF between its DIP and DIN gives 10.75 mV, against the 10.50 mV that the bench found. Note that the trip point of a latch with unequal loads depends on how fast CK rises (see `doc/latch_bench.rst`).
 
 ### Delay
 
-The delay bench (`make delay-bench`, which `make check` runs after the sign-off) measures `delay_test`, the three starved stages of `delay` with their bias mirrors, with 2.5 uA from a testbench source into IBIAS. It gives the delay from IN to OUT for a rising and a falling input at tt, ss_hot and ff_cold, divided by three for one stage, on signoff's extracted netlist and on the schematic. Two more starved stages in the testbench load OUT as the next stage would. Beside each figure it sets a hand estimate, the load capacitance times the swing to the next stage's switching point over the starved current, and it fails when an estimate lies outside 0.8 to 1.25 times the simulation. `doc/delay_bench.rst` describes the testbench and the estimate. From `make delay-bench` on commit COMMIT, in ns a stage:
+The delay bench (`make delay-bench`, which `make check` runs after the sign-off) measures `delay_test`, the three starved stages of `delay` with their bias mirrors, with 2.5 uA from a testbench source into IBIAS. It gives the delay from IN to OUT for a rising and a falling input at tt, ss_hot and ff_cold, divided by three for one stage, on signoff's extracted netlist and on the schematic. Two more starved stages in the testbench load OUT as the next stage would. Beside each figure it sets a hand estimate, the load capacitance times the swing to the next stage's switching point over the starved current, and it fails when an estimate lies outside 0.8 to 1.25 times the simulation. `doc/delay_bench.rst` describes the testbench and the estimate. From `make delay-bench` on commit 93ba674, in ns a stage:
 
 | Netlist | Corner | Rising IN | Falling IN | Estimate, rising | Estimate, falling |
 |---|---|---|---|---|---|
-| extracted | tt | 8.915 | 8.762 | 8.749 | 8.735 |
-| extracted | ss_hot | 8.696 | 8.469 | 8.804 | 8.751 |
-| extracted | ff_cold | 9.264 | 9.165 | 8.855 | 8.857 |
+| extracted | tt | 8.426 | 8.355 | 8.096 | 8.113 |
+| extracted | ss_hot | 8.219 | 8.079 | 8.159 | 8.118 |
+| extracted | ff_cold | 8.774 | 8.739 | 8.189 | 8.237 |
 | schematic | tt | 7.233 | 7.172 | 6.592 | 6.620 |
 | schematic | ss_hot | 7.002 | 6.836 | 6.620 | 6.586 |
 | schematic | ff_cold | 7.627 | 7.632 | 6.714 | 6.775 |
 
-The schematic is within 5% of the 7.5, 7.2 and 8.0 ns that the plan gives for a stage. The extracted stage is 21% to 24% slower, mostly from the wiring of Y1, 5.9 fF, which runs from the first stage's drains at the left end of the cell past the two current sources of the first pair of stages to the second stage's gates. Three extracted stages take 27.8 ns at ff_cold, above the 22 to 24 ns of t_p that the plan's decision-time budget assumes, so the comparator's benches will have to trim the bias current or the stages.
+The schematic is within 5% of the 7.5, 7.2 and 8.0 ns that the plan gives for a stage. The extracted stage is 15% to 17% slower, from 3.6, 3.4 and 2.3 fF of wiring on Y1, Y2 and OUT. Each stage but the last starts on its supply, so that its output lies beside the next stage's input. With the first two stages sharing a supply diffusion instead, Y1 ran past both of their current sources and carried 5.9 fF. Three extracted stages take 26.3 ns at ff_cold, above the 22 to 24 ns of t_p that the plan's decision-time budget assumes, so the comparator's benches will have to trim the bias current or the stages.
 
 ### Areas
 
@@ -285,21 +285,21 @@ Each test cell's area is also signoff's `CELL.area_um2` from that run, which `ma
 
 ### Compact primitives
 
-Three primitives were then redrawn to fit the floorplan. The tail mirror is drawn in two rows, so that it no longer sets the width of the PMOS well, the latch in three rows, and the starved stage in two rows as tall as the logic gates, so that the delay and the decision logic can share one row. The figures before are from `make` on commit 387580d and those after from `make` on commit COMMIT.
+Three primitives were then redrawn to fit the floorplan. The tail mirror is drawn in two rows, so that it no longer sets the width of the PMOS well, the latch in three rows, and the starved stage in two rows as tall as the logic gates, so that the delay and the decision logic can share one row. The figures before are from `make` on commit 387580d and those after from `make` on commit 93ba674.
 
 | Primitive | Before (um) | Before (um2) | After (um) | After (um2) | Change |
 |---|---|---|---|---|---|
 | mirror_p | 49.14 x 3.4 | 167.1 | 28.23 x 6.13 | 173.1 | +4% |
 | latch | 22.63 x 17.045 | 385.7 | 24.98 x 12.07 | 301.5 | -22% |
 | starved | 3.92 x 9.66 | 37.9 | 4.7 x 6.2 | 29.1 | -23% |
-| delay | (new) | | 16.67 x 6.36 | 106.0 | |
+| delay | (new) | | 17.18 x 6.36 | 109.3 | |
 
 | Test cell | Before (um2) | After (um2) |
 |---|---|---|
 | mirror_p_test | 282.906 | 247.555 |
 | latch_test | 572.217 | 457.865 |
 | starved_test | 106.343 | 85.906 |
-| delay_test | (new) | 197.408 |
+| delay_test | (new) | 202.120 |
 
 The mirror is 57% as long as before and almost twice as tall, so its area stays about the same. It does not reach half its length, because each row keeps a dummy at each end and breaks its diffusion once. The latch is 10% wider than before, because its PMOS row now holds the twelve fingers of the reset switches beside the pair's sixteen, and 29% less tall. The starved stage is 6.2 um tall, as tall as `inv` and 0.16 um less than `nand2` and `nor2`, and `delay` is 6.36 um tall.
 
@@ -318,7 +318,7 @@ The comparator is not drawn yet, so `make floorplan` estimates its area from the
 
 The block is as wide as its widest primitive. Each group is packed into shelves of that width, tallest instances first and left to right, with a new shelf wherever the next instance does not fit. A group's height is the sum of its shelves' heights, and its dead space is the block's width times that height less the area of its instances. Instances abut, with no space between them. The rings, wells, tap rows and channels are added as a band 15 um high across the block, the plan's figure. The total is compared with the plan's budget of about 2400 um2 and the specification's limit of 3000 um2. `make check` runs the estimate, and an estimate over the limit still exits 0, because it is a figure and not a check. `make floorplan` fails when `build/area.csv` is missing or has a row that does not parse, when a primitive of the table has no row in it, and when a row's area is not its width times its height.
 
-From `make floorplan` on commit COMMIT:
+From `make floorplan` on commit 93ba674:
 
 | Group | Drawn (um2) | Fitted height (um) | Fitted (um2) | Dead space (um2) | Budget (um2) |
 |---|---|---|---|---|---|
@@ -327,9 +327,9 @@ From `make floorplan` on commit COMMIT:
 | loads, estimated | 154.6 | 6.240 | 176.2 | 21.5 | 150 |
 | latch | 301.5 | 12.070 | 340.7 | 39.2 | 200 |
 | switches, estimated | 122.8 | 6.200 | 175.0 | 52.3 | 120 |
-| logic, estimated | 491.8 | 19.080 | 538.6 | 46.8 | 350 |
+| logic, estimated | 495.0 | 19.080 | 538.6 | 43.6 | 350 |
 | rings, taps, wells and channels | | 15.000 | 423.4 | | 800 |
-| total | 1394.9 | 70.450 | 1988.8 | 170.5 | 2380 |
+| total | 1398.1 | 70.450 | 1988.8 | 167.2 | 2380 |
 
 The block comes to 28.23 x 70.45 um, 1989 um2, within the plan's budget and the limit. The two-row tail mirror sets the width, and the latch and the pair fit it within 3.3 um. The logic is over its budget before any fitting, and its 16 interlock gates are a count from the equations, not a schematic. Note that the band of rings counts only height. At this width the block is tall and narrow, so the rings and their spacing at its left and right sides matter too. latch_test's two rings add 2.05 um on each side of the latch, which at 70.45 um of height would add about 290 um2 and bring the estimate to about 2280 um2.
 
@@ -367,7 +367,7 @@ The script writes every placement into `build/baseline/baseline.gds`, 20 um apar
 | `build/baseline/baseline.gds` | the placements, which no block places and which are not committed |
 | `build/baseline/drc/` | the deck's reports and logs |
 
-These are the figures from `make baseline` on commit 6fc375e:
+These are the figures from `make baseline` in the run of `.ci/run` on a clean clone of commit 93ba674:
 
 | Primitive | Rows | Kit PCells (dummies) | Drawn (um) | Drawn (um2) | Baseline (um) | Baseline (um2) | Drawn/baseline |
 |---|---|---|---|---|---|---|---|
@@ -380,7 +380,7 @@ These are the figures from `make baseline` on commit 6fc375e:
 | nand2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 5.38 | 19.422 | 1.015 |
 | nor2 | 2 (n/p) | 4 (0) | 3.1 x 6.36 | 19.716 | 3.61 x 5.38 | 19.422 | 1.015 |
 | starved | 2 (n/p) | 4 (0) | 4.7 x 6.2 | 29.14 | 5.21 x 5.38 | 28.03 | 1.040 |
-| delay | 2 (n/p) | 15 (0) | 16.67 x 6.36 | 106.021 | 18.8 x 5.38 | 101.144 | 1.048 |
+| delay | 2 (n/p) | 15 (0) | 17.18 x 6.36 | 109.265 | 18.8 x 5.38 | 101.144 | 1.080 |
 
 The project aims at a ratio of at most 1.3 for each primitive with its routing. Nine primitives are within it, and the latch, at 2.23, is not. It is 2.45 times as tall as its baseline, because its three rows carry 28 lines of Metal2, of which 4 lie over their Activ: the crossovers of its three pairs with a shield line on each side, the halves of the pairs kept apart, and CK and the supplies. The unrouted baseline has none of these, and the latch's pair-symmetry limits (0.01 fF a term, 0.05 fF in total) leave no shield to spare (see Routing between rows and primitives). It is also 9% narrower than its baseline, whose PMOS PCells cannot share the reset switches' VDD diffusion with the pair. `tgate` and `inv` stand at 1.15, because pawtile leaves room for an n ring between the NMOS and the PMOS row (2.24 um of Activ gap, against the baseline's 1.24 um). Note that the baseline is no lower bound on area. The PCells cannot share a diffusion, and pawtile shares one between neighbouring devices, which is why `mirror_n` comes out below 1.
 
