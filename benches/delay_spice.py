@@ -1,38 +1,20 @@
 # Delay bench netlists and ngspice runs
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+# Take the kit set-up from kit_spice, and hand it on to delay_bench and the tests
+from kit_spice import ERROR_LINE, BenchError, kit_environment  # noqa: F401
+
 BENCHES = Path(__file__).resolve().parent
 STAGE = BENCHES / "starved_stage.spice"
-KIT = "ihp-sg13g2"
 PORTS = ("IN", "OUT", "IBIAS", "VDD", "VSS")
 VDD = 3.3
 CORNERS = {"tt": ("mos_tt", 27), "ss_hot": ("mos_ss", 125), "ff_cold": ("mos_ff", -40)}
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
 FAILED_LINE = re.compile(r"^(delay|estimate) failed: .*$", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+delay_test\s+(.*)$", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def kit_environment():
-    """The environment in which ngspice loads the kit's .spiceinit, and with it the OSDI models."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found")
-    init = Path(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice")
-    if not (init / ".spiceinit").is_file():
-        raise BenchError(f"the kit has no ngspice set-up in {init}")
-
-    # Set PDK as well, because the kit's .spiceinit builds its OSDI paths from it
-    return dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK=KIT, OMP_NUM_THREADS="1")
 
 
 def logical_lines(text):

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -10,33 +9,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kit_spice import ERROR_LINE, BenchError, kit_environment
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "latch_trip.sp"
-KIT = "ihp-sg13g2"
 COMMON_MODES = (1.0, 1.5, 2.0)
 LOAD_NODES = ("DIP", "DIN", "LP", "LN")
 LOAD_FF = 0.5
 TRIP_LINE = re.compile(r"^trip_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
 MAX_JOBS = 3
-
-
-class BenchError(Exception):
-    pass
-
-
-def kit_environment():
-    """The environment in which ngspice loads the kit's .spiceinit, and with it the OSDI models."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found")
-    init = Path(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice")
-    if not (init / ".spiceinit").is_file():
-        raise BenchError(f"the kit has no ngspice set-up in {init}")
-
-    # Set PDK as well, because the kit's .spiceinit builds its OSDI paths from it
-    return dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK=KIT, OMP_NUM_THREADS="1")
 
 
 def checked_netlist(path):
