@@ -498,7 +498,7 @@ def stack(cell, rows, ring_room=True, aligned=False):
     for row in rows:
         if not row.fingers or any(finger.device not in cell.devices for finger in row.fingers):
             raise LayoutError(f"{cell.name}: a stacked row is empty or names a device that the cell lacks")
-    widest = max(row_width(cell, row) for row in rows)
+    widest = max((row_width(cell, row) for row in rows), default=0)
     for row in rows:
         row.x = -((widest if aligned else row_width(cell, row)) // 2 // rules.GRID * rules.GRID)
         row.y = fit(cell, placed, row, ring_room) if placed else 0
