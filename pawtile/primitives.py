@@ -198,7 +198,7 @@ def single_fingers(sequence, devices, maker):
 def pair_row(cell, names, model, width, length, nets, units=4, dummy_gate=None, dummy_diffusion=None, body="VNB",
              gate_tracks=None, diffusion_tracks=None, ends=(), image=None, dummies=1):
     """A row of two devices, swapped by its reflection (ABBABAAB and repeats), with nets (drain, gate, source)
-    for A and B, in units of two fingers around the drain, with dummies fingers at each end.
+    for A and B, in units of two fingers around the drain, with as many dummy fingers at each end as dummies asks for.
 
     ends are fingers placed outside the dummies on the left, and drawn in mirror image on the right, where
     image renames their devices and nets (for example a switch on one node of a pair to its twin on the other).
@@ -271,8 +271,6 @@ def latch(name="latch", input_size=(1000, 500), cross_n=(500, 500), cross_p=(500
     switches = []
     for device, drain, count in (("MR3", "DIP", scale), ("MR1", "LP", 2 * scale)):
         switches += [Finger(device, "CK", *(("VDD", drain) if index % 2 == 0 else (drain, "VDD"))) for index in range(count)]
-    if len(switches) % 2:
-        raise LayoutError(f"{name}: the reset switches must end on VDD beside the PMOS pair")
     twins = {"MR1": "MR2", "MR3": "MR4", "LP": "LN", "DIP": "DIN"}
 
     # Stack rows whose reflection swaps every pair. A crossover gives the net that climbs about 0.05 fF more,

@@ -3,8 +3,8 @@
 from . import patterns, rules, sizes
 from .cell import Cell, Device, Finger, LayoutError, Port, Row, Wire, bounds, enlarged, ring_outer
 from .compiler import compile_cell, polarity_extent, stack
-from .primitives import (cc_pair, extent, inv, join_shield, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row,
-                         place, placed_extent, relabel, ring, snap, starved, taps, tgate, delay)
+from .primitives import (cc_pair, delay, extent, inv, join_shield, label_tracks, latch, mirror, mirrored_pair, nand2, nor2, pair_row,
+                         place, placed_extent, relabel, ring, snap, starved, taps, tgate)
 from .router import Router, pin
 
 
