@@ -189,13 +189,19 @@ def test_narrow_straps_get_metal1_up_to_m1d(library, layout):
     assert baseline.additions(layout, wide, INV_N, baseline.boxes_of(layout, wide)) == []
 
 
+def without(layout, pcell, name):
+    """A flat copy of pcell with every layer but name."""
+    stripped = layout.create_cell("stripped")
+    leave_out = layout.layer(*rules.LAYERS[name])
+    for index in layout.layer_indexes():
+        if index != leave_out:
+            stripped.shapes(index).insert(pcell.begin_shapes_rec(index))
+    return stripped
+
+
 def test_missing_nwell_is_added(library, layout):
     pmos = baseline.make_pcell(layout, library, INV_P)
-    stripped = layout.create_cell("stripped")
-    well = layout.layer(*rules.LAYERS["NWell"])
-    for index in layout.layer_indexes():
-        if index != well:
-            stripped.shapes(index).insert(pmos.begin_shapes_rec(index))
+    stripped = without(layout, pmos, "NWell")
     boxes = baseline.boxes_of(layout, stripped)
     added = baseline.additions(layout, stripped, INV_P, boxes)
     assert added == [("NWell", boxes["Activ"].enlarged(rule("NW.c1"), rule("NW.c1")))]
@@ -278,11 +284,7 @@ def test_shared_oxide_covers_rows_of_unequal_width(library, layout):
 
 def test_pcell_without_oxide_fails(library, layout):
     pmos = baseline.make_pcell(layout, library, INV_P)
-    stripped = layout.create_cell("stripped")
-    oxide = layout.layer(*rules.LAYERS["ThickGateOx"])
-    for index in layout.layer_indexes():
-        if index != oxide:
-            stripped.shapes(index).insert(pmos.begin_shapes_rec(index))
+    stripped = without(layout, pmos, "ThickGateOx")
     top = layout.create_cell("two")
     top.insert(db.CellInstArray(pmos.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(stripped.cell_index(), db.Trans(0, 5000)))

@@ -256,14 +256,18 @@ def test_switch_level_model_sees_a_fight():
 
 # Wells: the kit's LVS deck compares cell by cell, so a primitive's own layout must join its body net
 
-def own_wells(cell, tmp_path):
-    """The merged NWell polygons that the cell draws itself, without what it places."""
+def own_shapes(cell, tmp_path, layer):
+    """The merged polygons on layer that the cell draws itself, without what it places."""
     path = tmp_path / f"{cell.name}.gds"
     write_gds(cell, path)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell(cell.name)
-    return db.Region(top.shapes(layout.layer(*rules.LAYERS["NWell"]))).merged().count()
+    return db.Region(top.shapes(layout.layer(*rules.LAYERS[layer]))).merged()
+
+
+def own_wells(cell, tmp_path):
+    return own_shapes(cell, tmp_path, "NWell").count()
 
 
 def mirror_in_two_rows():
@@ -298,19 +302,10 @@ def test_two_pmos_rows_without_joined_wells_draw_two(tmp_path, monkeypatch):
 
 # Oxide: two rows may lie closer than TGO.e, so a primitive of several rows draws one ThickGateOx over all
 
-def own_oxides(cell, tmp_path):
-    path = tmp_path / f"{cell.name}.gds"
-    write_gds(cell, path)
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell.name)
-    return db.Region(top.shapes(layout.layer(*rules.LAYERS["ThickGateOx"]))).merged()
-
-
 @pytest.mark.parametrize("maker", [primitives.latch, primitives.starved, primitives.inv, primitives.nand2, primitives.nor2,
                                    primitives.tgate, primitives.delay, mirror_in_two_rows])
 def test_rows_share_one_oxide(tmp_path, maker):
-    oxide = own_oxides(maker(), tmp_path)
+    oxide = own_shapes(maker(), tmp_path, "ThickGateOx")
     print(f"{maker.__name__}: {oxide.count()} ThickGateOx polygon(s)")
     assert oxide.count() == 1
     assert oxide.space_check(rules.value("TGO.e")).is_empty()
