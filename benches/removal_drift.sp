@@ -73,21 +73,24 @@ while k < 11
   let k = k + 1
 end
 
-* The last decision, on the plates' difference when COMP_CLK rises for the tenth time
+* The last decision, against the sign of the plates' difference when COMP_CLK rises for the tenth time.
+* A wrong decision earlier in the loop leaves the last residue far from 1 mV, and counts as wrong too.
 meas tran last_diff find diff when v(xdut.comp_clk)=$&half rise=10
 let at = 10*period + period/2 - 2n
 meas tran last_p find v(outp) at=$&at
 meas tran last_n find v(outn) at=$&at
 let residue_mv = 1000*last_diff
+print residue_mv
 let right = 0
-if last_p > half
-  if last_n < half
-    let right = 1
+if abs(residue_mv - 1) < 0.5
+  if last_p > half
+    if last_n < half
+      let right = 1
+    end
   end
 end
-print residue_mv
 if right = 0
-  echo removal_drift: the last decision is wrong on a residue of $&residue_mv mV, so no drift is printed
+  echo removal_drift: the last decision is wrong or its residue is not 1 mV, so no drift is printed
 else
   let drift_mv = abs(worst)
   print drift_mv
