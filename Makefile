@@ -8,7 +8,7 @@ SCHEMATIC ?= netlist/latch_test.spice
 DELAY_NETLIST ?= $(BUILD)/signoff/comparator/netlists/delay_test.spice
 DELAY_SCHEMATIC ?= $(BUILD)/netlist/delay_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench delay-bias switch-stimulus check clean
 
 all: layouts
 
@@ -69,7 +69,15 @@ latch-bench: $(VENV)/installed
 delay-bench: $(VENV)/installed
 	$(PYTHON) benches/delay_bench.py sweep --netlist $(DELAY_NETLIST) --schematic $(DELAY_SCHEMATIC) --build $(BUILD)/delay_bench
 
-check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench
+# Measure the comparator's t_p in every stress mode, with and without a full-scale residue step
+delay-bias: $(VENV)/installed
+	$(PYTHON) benches/delay_bias.py --build $(BUILD)/delay_bias
+
+# Write the switch-order bench's stimulus again after a change to its generator
+switch-stimulus:
+	python3 benches/switch_order_stimulus.py
+
+check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench delay-bias
 
 clean:
 	rm -rf $(BUILD)

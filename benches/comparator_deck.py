@@ -43,7 +43,7 @@ def run(deck, netlist, folder, corner="tt", params=None, vdd=3.3):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write the run deck: models, corner, the comparator, the deck and its parameters last
-    lines = [f"* {Path(deck).stem} at {corner}", f".lib {models} {section}", f".temp {temp}", ".option seed=1",
+    lines = [f"* {Path(deck).stem} at {corner}", f".lib {models} {section}", f".temp {temp}", ".option seed=1 num_threads=1",
              f".param vdd={vdd}", f'.include "{netlist.resolve()}"', body(deck), f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     (folder / "run.sp").write_text("\n".join(lines) + "\n.end\n")
