@@ -26,7 +26,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - With the series switch opened by a NOR of the ties, a shunt switch closed 82 ps before the series switch opened, which moved the held difference by 7.2 mV.
      - high
      - The series switches open directly from GATE_CTRL, the ties are asserted from a delayed copy and released before the series switches close, and a mode change while GATE_CTRL is high cannot close a tie beside a closed series switch.
-     - not built yet (the switch logic and its transient at every corner)
+     - The switch-order bench (``benches/switch_order.sp``) and its row ``switch_order`` at every corner, on the schematic until the layout exists: EQ and RM change between all four mode states at CLK rising, after the decision, at CLK falling and with CLK low, with INP and INN at 0 V, VCM and 3.3 V, and no two switches of one gate carry more than 1 uA at once for longer than 100 ps. The planted fault ``tie_from_gate_ctrl`` (a VCM tie driven straight from GATE_CTRL) must fail the row. See ``doc/comparator.md`` for the figures and the run that made them. The injection at 1.65 V waits for the kickback bench, which is not built yet.
    * - 4
      - The locked table implied about 285 bench runs, which at 20 s a run did not fit the 60 minutes of CI on 2 cores.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
 Second review
 -------------
 
-A second reading of the plan and the specification, without simulation, found five cases. Each was recomputed by arithmetic against the plan, and the plan was changed as below. None can be run yet, because each concerns a part of the comparator that is not built, so the rows that they bear on stay in ``signoff/pending``.
+A second reading of the plan and the specification, without simulation, found five cases. Each was recomputed by arithmetic against the plan, and the plan was changed as below. Findings 10 and 11 are covered by the comparator's schematic and its two sequence benches. The rows that the others bear on stay in ``signoff/pending`` until their benches are built.
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +76,12 @@ A second reading of the plan and the specification, without simulation, found fi
      - Ten removal-mode decisions on floating 2 pF plates each add Cg (VDD - VCM) / 2 pF, 43 to 75 mV, so the common mode ends 0.4 to 0.6 V high and the tail keeps 0.04 to 0.27 V of headroom.
      - high
      - In removal mode the gates are tied to VDD until CLK falls and to VCM from then until the reconnection, so they meet the plates at the common mode.
-     - not built yet (the removal-drift bench: ten decisions, plate common mode within 50 mV, last 1 mV decision right)
+     - The removal-drift bench (``benches/removal_drift.sp``) and its row ``removal_drift`` at every corner, on the schematic until the layout exists. With the VCM phase taken out (``tests/faults/no_vcm_phase.patch``) the first decision moves the common mode by 50.3 mV against 51.7 mV from the gate capacitance that ngspice reports (``tests/test_removal_drift.py``), and the fault ``no_vcm_phase`` must fail the row.
    * - 11
      - With GATE_CTRL and its delayed copy high and the series switches closed for the next step, raising RM asserts the VDD tie at once. Raising RM while EQ is set closes the VDD tie before the VCM tie releases, which joins VCM to VDD.
      - high
      - The three switch groups are interlocked from their actual control lines, each closing only after the other two show open.
-     - not built yet (the switch-order bench, which judges device currents)
+     - The switch-order bench and the fault ``tie_from_gate_ctrl``, as for finding 3. The bench judges device currents.
    * - 12
      - The tdec bench set no mode, so it ran idle, where the gates had settled before CLK. With mitigation on, a t_p that is short at ss_hot lets the latch fire on an unsettled preamplifier.
      - medium
@@ -91,7 +91,7 @@ A second reading of the plan and the specification, without simulation, found fi
      - The plan did not say when the inputs must settle. A CDAC that moves 10 ns after CLK leaves 3 ns of t_p for recovery, and one that moves on RDY leaves the new residue on the gates for about 970 ns, so the idle shift falls to about 0.07 mV.
      - medium
      - The SAR is synchronous. The CDAC switches on the rising CLK and settles within 5 ns, and every bench and the behavioural SAR use that timing.
-     - not built yet (the stress bench, the memory bench and the behavioural SAR)
+     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The stress bench, the memory bench and the behavioural SAR are not built yet.
 
 Review of the changed plan
 --------------------------
@@ -126,7 +126,7 @@ One reviewer read the plan after findings 9 to 13 were folded in and worked the 
      - The latch resets when COMP_CLK falls, t_p after CLK falls, so OUTP, OUTN and RDY are all low from about 513 ns into each 1 us step, and a register clocked on the next rising CLK stores zero every time.
      - medium
      - The register stores each decision on RDY rising, and the stored bit is applied to the CDAC on the next rising CLK.
-     - not built yet (the comparator's datasheet timing and the benches that drive it)
+     - The comparator's datasheet (``doc/comparator.md``, Timing), and the removal-drift bench, whose register holds the decision while RDY is high and applies it on the next rising CLK. The other benches that drive the comparator are not built yet.
 
 Review of the dense and symmetric layout
 ----------------------------------------

@@ -146,7 +146,8 @@ XMBD DBIAS IBIAS VDD VDD sg13_hv_pmos w=5.33u l=2u ng=2
 XPAIR GP GN VDD TAIL DP DN VDD cc_pair
 XLOAD DP DN VSS VSS loads
 
-* Latch and its outputs
+* Latch and its outputs. A higher GP starves MA and lowers DP, so DN goes to the latch's INP and
+* OUTP rises when INP is above INN
 XLATCH DN DP LP LN DIP DIN COMP_CLK VDD VSS VSS VDD latch
 XOUTP LP OUTP VDD VSS VSS VDD inv
 XOUTN LN OUTN VDD VSS VSS VDD inv

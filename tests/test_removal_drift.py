@@ -98,3 +98,10 @@ def test_ngspice_error_fails(simulator, tmp_path):
     netlist.write_text("* garbled\n.subckt comparator VDD VSS\nXM1 VDD VSS nothing_here\n.ends comparator\n")
     with pytest.raises(BenchError, match="ngspice"):
         run(GATE_DECK, netlist, tmp_path / "run")
+
+
+@pytest.mark.parametrize("patch", [NO_VCM_PHASE, INVERTED_LATCH, ROOT / "tests" / "faults" / "tie_from_gate_ctrl.patch"],
+                         ids=lambda path: path.stem)
+def test_planted_patch_applies_to_the_reference(patch, tmp_path):
+    netlist = patched(patch, tmp_path)
+    assert netlist.read_text() != REFERENCE.read_text()

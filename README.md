@@ -11,7 +11,7 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
-| `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the floorplan estimate, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists, the latch bench and the delay bench |
+| `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the floorplan estimate, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists, the latch bench, the delay bench and the comparator's t_p in every stress mode |
 
 The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
@@ -420,6 +420,18 @@ A set of edge cells is built and checked with the test cells, so that a change t
 The areas are from the run of `.ci/run` on a clean clone of commit cc7b60f, and `build/area.csv` holds the rows of their primitives and rings too. In the whole sign-off run every edge cell passes drc, lvs and pex. In `make check` the centroid check passes on every edge pair, the ring check on every edge ring, and the own rules check on every edge cell. The kit's KLayout LVS deck, run by hand in deep mode, matched all 24 edge cells built from the sources of commit cc7b60f.
 
 A single tap row beside an NMOS keeps LU.b only while the fingers are short enough. With the row below the device, the far edge of the N+ area lies the finger width plus 0.48 um from it, so at most 19.52 um of finger passes (20.48 um at 20 um fingers), and the kit's deck does not flag it. Before the dense rows the tracks below the row added 1.7 um, and 18.3 um passed. The edge NMOS cells therefore have a tap row on each side, which puts every N+ point within 10.64 um of a tie at 20 um fingers. The one-sided form stays in the own rules tests, where it passes at 19.52 um and fails at 19.525 um and 20 um.
+
+## Comparator
+
+The comparator's schematic is `netlist/comparator_reference.spice`, written by hand in sg13_hv_nmos and sg13_hv_pmos. It places its own copies of the primitives' subcircuits (`cc_pair`, `mirror_p`, `latch`, `delay`, `tgate`, `inv`, `nand2`, `nor2`) at the sizes the layout will draw, with the preamplifier's loads, the switches of each gate node and the interlocked switch logic. `signoff/comparator.toml` lists it as the cell `comparator`, with this schematic and no layout yet. `doc/comparator.md` is its datasheet: ports, the timing that the SAR must keep, the three stress modes, and the results with the runs that made them.
+
+| Bench | Row | What it checks |
+|---|---|---|
+| `benches/switch_order.sp`, judged by `benches/switch_order.py` | `switch_order`, 100 ps at most, in six parts at every corner | no two switches of one gate node carry more than 1 uA at once while EQ and RM change between all four mode states at and between the clock edges |
+| `benches/removal_drift.sp` | `removal_drift`, 50 mV at most, at every corner | the plates' common mode over ten removal-mode decisions on floating 2 pF plates, the last on a 1 mV residue |
+| `benches/delay_bias.py` (`make delay-bias`) | none, a figure for the datasheet | t_p in each stress mode, with and without a full-scale residue step, and how far TAIL and IBIAS move while it runs |
+
+Both rows are open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss on the schematic fails CI. Two planted faults guard them: `tie_from_gate_ctrl` must fail `switch_order` and `no_vcm_phase` must fail `removal_drift`. The specification's own rows stay open until their benches are built.
 
 ## Own checks
 
