@@ -38,8 +38,6 @@ class Group(NamedTuple):
     parts: tuple
 
 
-INTERLOCK = "no schematic of the interlock exists, so its gates are counted from the switch equations"
-
 # Groups of the architecture plan, section Floorplan, with their budgets
 GROUPS = (
     # One pair, section Starting sizes and budgets
@@ -71,20 +69,22 @@ GROUPS = (
              "the single PMOS removal switch is not drawn, so a tgate stands in for it and overstates it by its NMOS row"),
     )),
 
-    # Gates named in section Operation, the three-stage delay, and an interlock counted from its equations
+    # The decision logic, the t_p delay and the switch logic of the comparator's reference schematic
     Group("logic, interlock and t_p delay", 350.0, (
         Part("nor2", 1, "DONEb from OUTP and OUTN"),
         Part("nand2", 1, "GATE_CTRL from CLK and DONEb"),
-        Part("inv", 1, "RDY from DONEb"),
+        Part("inv", 2, "RDY and DONE from DONEb"),
         Part("inv", 2, "OUTP and OUTN from the latch nodes"),
         Part("delay", 1, "t_p delay, three starved stages with their bias mirrors"),
-        Part("inv", 1, "COMP_CLK, restoring the polarity after three inverting stages"),
-        Part("nor2", 3, "requests: idle mode, VDD tie, VCM tie", INTERLOCK),
-        Part("nand2", 2, "requests: series switch, RM with GATE_CTRL", INTERLOCK),
-        Part("inv", 2, "requests: EQ or RM, CLK inverted", INTERLOCK),
-        Part("nand2", 3, "interlock, each group's request with both other groups open", INTERLOCK),
-        Part("nor2", 3, "interlock, the other two groups' lines combined", INTERLOCK),
-        Part("inv", 3, "complementary drives of the three switch groups", INTERLOCK),
+        Part("inv", 3, "COMP_CLK, sharpening the delay's edge and restoring its polarity"),
+        Part("nor2", 2, "switch requests: EQ or RM, VCM tie"),
+        Part("nand2", 3, "switch requests: series switches, RM with CLK, VDD tie"),
+        Part("inv", 4, "switch requests: their complements"),
+        Part("nor2", 2, "open states of the series switches and the VCM ties"),
+        Part("inv", 8, "open states: the PMOS lines sensed, and two gate delays on each"),
+        Part("nand2", 3, "interlock, the other two groups open"),
+        Part("nor2", 3, "interlock, each group's request with the other two open"),
+        Part("inv", 5, "drives of the switch lines SP, SN, CP, CN and VP"),
     )),
 )
 
