@@ -176,7 +176,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - The first area budget had no line for dead space, and the rings, wells and channels take about 15 um of the block's height.
      - high
      - The block's width is set by its widest group, and the budget carries rings, channels and dead space.
-     - ``make floorplan`` fits the plan's groups to the widest primitive, now the two-row tail mirror at 28.23 um, and estimates 1989 um2 with the plan's 15 um band of rings, or about 2280 um2 with rings on the block's sides too, against the budget of about 2400 um2. The area row itself waits for the comparator's layout.
+     - ``make floorplan`` fits the plan's groups to the widest primitive, now the two-row tail mirror at 28.23 um. With the gates of the comparator's reference schematic (commit ac6afe3) it estimates 2339 um2 with the plan's 15 um band of rings, or about 2680 um2 with rings on the block's sides too, against the budget of about 2400 um2. The area row itself waits for the comparator's layout.
    * - 25
      - The symmetry limits were not derived from their sensitivities.
      - low

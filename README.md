@@ -314,11 +314,11 @@ The comparator is not drawn yet, so `make floorplan` estimates its area from the
 | loads | | two 2:2 `mirror_n`, one for the NMOS diodes and one for the cross-coupled pair |
 | latch | one `latch` | |
 | switches | four `tgate` (the series switches and the VCM ties) | a `tgate` for each single PMOS VDD tie |
-| logic | one `delay`, the gates of DONEb, GATE_CTRL and RDY, the latch's two output inverters, and an inverter that restores COMP_CLK's polarity after the three stages | 16 gates for the interlock and the switch requests, counted from their equations |
+| logic | one `delay` and the 39 gates of the comparator's reference schematic: DONEb, GATE_CTRL, RDY, DONE, the latch's two output inverters, three inverters after the delay for COMP_CLK, and the 30 gates of the switch logic | |
 
 The block is as wide as its widest primitive. Each group is packed into shelves of that width, tallest instances first and left to right, with a new shelf wherever the next instance does not fit. A group's height is the sum of its shelves' heights, and its dead space is the block's width times that height less the area of its instances. Instances abut, with no space between them. The rings, wells, tap rows and channels are added as a band 15 um high across the block, the plan's figure. The total is compared with the plan's budget of about 2400 um2 and the specification's limit of 3000 um2. `make check` runs the estimate, and an estimate over the limit still exits 0, because it is a figure and not a check. `make floorplan` fails when `build/area.csv` is missing or has a row that does not parse, when a primitive of the table has no row in it, and when a row's area is not its width times its height.
 
-From `make floorplan` on commit 93ba674:
+From `make floorplan` on commit ac6afe3, where the logic group first took its gates from the reference schematic:
 
 | Group | Drawn (um2) | Fitted height (um) | Fitted (um2) | Dead space (um2) | Budget (um2) |
 |---|---|---|---|---|---|
@@ -327,11 +327,11 @@ From `make floorplan` on commit 93ba674:
 | loads, estimated | 154.6 | 6.240 | 176.2 | 21.5 | 150 |
 | latch | 301.5 | 12.070 | 340.7 | 39.2 | 200 |
 | switches, estimated | 122.8 | 6.200 | 175.0 | 52.3 | 120 |
-| logic, estimated | 495.0 | 19.080 | 538.6 | 43.6 | 350 |
+| logic | 750.2 | 31.480 | 888.7 | 138.5 | 350 |
 | rings, taps, wells and channels | | 15.000 | 423.4 | | 800 |
-| total | 1398.1 | 70.450 | 1988.8 | 167.2 | 2380 |
+| total | 1653.3 | 82.850 | 2338.9 | 262.1 | 2380 |
 
-The block comes to 28.23 x 70.45 um, 1989 um2, within the plan's budget and the limit. The two-row tail mirror sets the width, and the latch and the pair fit it within 3.3 um. The logic is over its budget before any fitting, and its 16 interlock gates are a count from the equations, not a schematic. Note that the band of rings counts only height. At this width the block is tall and narrow, so the rings and their spacing at its left and right sides matter too. latch_test's two rings add 2.05 um on each side of the latch, which at 70.45 um of height would add about 290 um2 and bring the estimate to about 2280 um2.
+The block comes to 28.23 x 82.85 um, 2339 um2, within the plan's budget and the limit. The two-row tail mirror sets the width, and the latch and the pair fit it within 3.3 um. The logic is more than twice its budget. On commit 93ba674, before the reference schematic existed, the logic group counted 16 gates for the switch logic from its equations, and the estimate was 1989 um2 at a height of 70.45 um. The reference's switch logic has 30 gates, because each open state is sensed from both lines of its group and held back by two inverters, and COMP_CLK takes three inverters after the delay. Note that the band of rings counts only height. At this width the block is tall and narrow, so the rings and their spacing at its left and right sides matter too. latch_test's two rings add 2.05 um on each side of the latch, which at 82.85 um of height would add about 340 um2 and bring the estimate to about 2680 um2.
 
 ### PCell baseline
 
