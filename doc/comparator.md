@@ -83,7 +83,7 @@ The delay's current is a copy of IBIAS from the tail mirror's gate node, so a st
 | ss_hot | 15.31, 15.29, 15.28 | 14.92 to 14.98 | 15.69 | 10.2 at most |
 | ff_cold | 16.94, 16.93, 16.93 | 16.22 to 16.26 | 17.64 | 10.9 at most |
 
-t_p differs by at most 0.032 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p by up to 0.72 ns in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out, because the kit's models then left ngspice's transient stuck on IBIAS (timestep too small) at several corners. The settling of the preamplifier at COMP_CLK, which t_p must cover, is measured by the tdec bench, which is not built yet.
+t_p differs by at most 0.032 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p by up to 0.72 ns in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out. In trial runs of the removal-drift bench at reltol 3e-4, not kept, ngspice's transient stuck on IBIAS (timestep too small) at tt with the capacitor, and the same runs passed at all five corners without it. The settling of the preamplifier at COMP_CLK, which t_p must cover, is measured by the tdec bench, which is not built yet.
 
 ## Results
 
