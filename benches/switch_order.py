@@ -85,14 +85,14 @@ def overlaps(first, second):
     return found
 
 
-def rises(time, values, level):
+def rises(values, level):
     return sum(1 for before, after in zip(values, values[1:]) if before <= level < after)
 
 
 def judge(columns, decisions, vdd):
     """The longest time in seconds for which two switches of one gate conduct together, and where."""
     time = columns["time"]
-    found = rises(time, columns["rdy"], vdd / 2)
+    found = rises(columns["rdy"], vdd / 2)
     if found != decisions:
         raise JudgeError(f"RDY rose {found} times, not {decisions}, so the comparator did not decide in every cycle")
 
