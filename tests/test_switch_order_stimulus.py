@@ -201,3 +201,18 @@ def test_select_text():
 def test_each_gate_sees_every_level():
     for side in (0, 1):
         assert {eval(INPUTS[index][side], {"vdd": VDD}) for index in range(len(INPUTS))} == {0, VDD / 2, VDD}
+
+
+# Keep the deck and its sign-off row in step with the stimulus
+
+def test_deck_and_row_match_the_stimulus():
+    deck = (ROOT / "benches" / "switch_order.sp").read_text()
+    stops = re.findall(r"(?m)^tran \S+ (\d+)n$", deck)
+    assert stops == [str((CYCLES + 1) * PERIOD_NS)]
+
+    # The bench and row entries, read as text so that Python 3.10 serves
+    config = (ROOT / "signoff" / "comparator.toml").read_text()
+    assert re.findall(r'(?m)^post = "python3 benches/switch_order.py --decisions (\d+)"$', config) == [str(CYCLES)]
+    row = config[config.index('name = "switch_order"\nabout'):]
+    parts = re.search(r"(?m)^at = \{part = \[([\d, ]+)\]\}$", row)
+    assert parts and [int(part) for part in parts[1].split(",")] == list(range(1, PARTS + 1))
