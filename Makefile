@@ -8,7 +8,7 @@ SCHEMATIC ?= netlist/latch_test.spice
 DELAY_NETLIST ?= $(BUILD)/signoff/comparator/netlists/delay_test.spice
 DELAY_SCHEMATIC ?= $(BUILD)/netlist/delay_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench delay-bias switch-stimulus check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench delay-bias pair-size switch-stimulus check clean
 
 all: layouts
 
@@ -73,11 +73,15 @@ delay-bench: $(VENV)/installed
 delay-bias: $(VENV)/installed
 	$(PYTHON) benches/delay_bias.py --build $(BUILD)/delay_bias
 
+# Measure the preamplifier's noise at ss_hot and the reconnection loss at tt against the input pair's width
+pair-size: $(VENV)/installed
+	$(PYTHON) benches/pair_size.py --build $(BUILD)/pair_size
+
 # Write the switch-order bench's stimulus again after a change to its generator
 switch-stimulus:
 	python3 benches/switch_order_stimulus.py
 
-check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench delay-bias
+check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench delay-bias pair-size
 
 clean:
 	rm -rf $(BUILD)

@@ -3,10 +3,10 @@
 
 * Input pair, DABBABAABD with a dummy at each end
 .subckt cc_pair INP INN VDD TAIL DP DN BULK
-XMA DP INP TAIL BULK sg13_hv_pmos w=28u l=1u ng=8
-XMB DN INN TAIL BULK sg13_hv_pmos w=28u l=1u ng=8
-XMD1 TAIL VDD TAIL BULK sg13_hv_pmos w=3.5u l=1u ng=1
-XMD2 TAIL VDD TAIL BULK sg13_hv_pmos w=3.5u l=1u ng=1
+XMA DP INP TAIL BULK sg13_hv_pmos w=20u l=1u ng=8
+XMB DN INN TAIL BULK sg13_hv_pmos w=20u l=1u ng=8
+XMD1 TAIL VDD TAIL BULK sg13_hv_pmos w=2.5u l=1u ng=1
+XMD2 TAIL VDD TAIL BULK sg13_hv_pmos w=2.5u l=1u ng=1
 .ends cc_pair
 
 * Tail mirror, 1:8 in two rows of 2/2 um fingers
