@@ -56,7 +56,8 @@ while k < 10
   let minus = common - vtest/2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
-  stop when v(rdy) > 3
+  stop when v(outp) > 2.5
+  stop when v(outn) > 2.5
   tran 1n 40n
   delete all
   let last = length(time) - 1

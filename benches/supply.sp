@@ -33,7 +33,7 @@ if m ne 0
 end
 
 * Four cycles after the first rising CLK. The first microsecond brings the mode's resting state
-tran 2n 5u
+tran 20n 5u
 let reached = time[length(time) - 1]
 if reached < 4.999u
   echo Error: the transient stopped at $&reached s
