@@ -7,9 +7,11 @@ import statistics
 import sys
 from pathlib import Path
 
+from comparator_deck import CORNERS as DECK_CORNERS
+from comparator_deck import VALUE_LINE
+
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
-VALUE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+CORNERS = tuple(DECK_CORNERS)
 FOLDER = re.compile(r"^(tt|ss_hot|ff_cold|sf|fs)_(.*)$")
 
 

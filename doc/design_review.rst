@@ -16,7 +16,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - Both gates are tied to one voltage, so on reconnection to the floating 2 pF top plates they take alpha = Cg/(Cg + 2 pF), about 5 percent, of the residue. A binary SAR with that loss has about 266 missing codes, and no binding row sees it.
      - high
      - alpha and the full-scale injection are measured by the kickback bench at 100 mV and 1.65 V, the behavioural SAR runs modes 1 and 2 with them, and ``pawtile:sar-mitigation`` stays open until a remedy is designed.
-     - not built yet (the kickback bench and the behavioural SAR)
+     - The kickback bench (``benches/kickback.sp``) prints alpha beside the kickback at every residue it runs. Its stretch row ``kickback_large_input`` runs 100 mV and 1.65 V at tt, and ``doc/comparator.md`` gives alpha from the sign-off run that made it. The behavioural SAR in modes 1 and 2 is not built yet.
    * - 2
      - The equalization-switch fault changes only the layout, and GP and GN were not labelled, so the stress rewrite found no device and crashed, which is no catch. One cut contact also leaves the other half of the transmission gate passing.
      - high
@@ -26,17 +26,17 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - With the series switch opened by a NOR of the ties, a shunt switch closed 82 ps before the series switch opened, which moved the held difference by 7.2 mV.
      - high
      - The series switches open directly from GATE_CTRL, the ties are asserted from a delayed copy and released before the series switches close, and a mode change while GATE_CTRL is high cannot close a tie beside a closed series switch.
-     - The switch-order bench (``benches/switch_order.sp``) and its row ``switch_order`` at every corner, on the schematic until the layout exists: EQ and RM change between all four mode states at CLK rising, after the decision, at CLK falling and with CLK low, with INP and INN at 0 V, VCM and 3.3 V, and no two switches of one gate carry more than 1 uA at once for longer than 100 ps. The planted fault ``tie_from_gate_ctrl`` (a VCM tie driven straight from GATE_CTRL) must fail the row. See ``doc/comparator.md`` for the figures and the run that made them. The injection at 1.65 V waits for the kickback bench, which is not built yet.
+     - The switch-order bench (``benches/switch_order.sp``) and its row ``switch_order`` at every corner, on the schematic until the layout exists: EQ and RM change between all four mode states at CLK rising, after the decision, at CLK falling and with CLK low, with INP and INN at 0 V, VCM and 3.3 V, and no two switches of one gate carry more than 1 uA at once for longer than 100 ps. The planted fault ``tie_from_gate_ctrl`` (a VCM tie driven straight from GATE_CTRL) must fail the row. See ``doc/comparator.md`` for the figures and the run that made them. The injection at 1.65 V is part of what the kickback stretch row ``kickback_large_input`` measures at tt in modes 1 and 2.
    * - 4
      - The locked table implied about 285 bench runs, which at 20 s a run did not fit the 60 minutes of CI on 2 cores.
      - medium
      - Stretch rows other than the common-mode offset run at tt only, each bench's short form is bounded by count and takes under 8 s of one core, and a whole run is timed before the benches are frozen.
-     - not built yet (the benches)
+     - The deck benches are bounded by count: ten decisions for the offset search, one decision for tdec, four cycles for supply, one cycle for kickback, two for memory. ``benches/bench_times.py`` times every bench at tt on one core from a sign-off run's folders, and a whole ``signoff run`` was timed with CI restricted to two cores. ``doc/comparator.md`` (Running the benches) gives both figures and the runs that made them.
    * - 5
      - The decision time was measured from COMP_CLK instead of CLK, so it left out t_p, and a wrong decision still printed a time.
      - medium
      - tdec runs from CLK rising to the output that the sign of vod selects, a wrong decision prints no value, and t_p comes from a delay starved by the bias current.
-     - not built yet (the tdec bench and its test with an offset input)
+     - The tdec bench (``benches/tdec.sp``) and the row ``decision_time`` at every corner in modes 0, 1 and 2. ``tests/test_comparator_benches.py`` gives a copy of the reference an offset of about -11 mV (one input device of 18 um) and checks that -1 mV then prints no time and +1 mV does.
    * - 6
      - In removal mode both gates fall from 3.3 V onto the inputs, so 1.9 fF of difference to ground, or 0.95 fF of coupling to a line that swings on the same edge, gives the 1.5 mV kickback limit. In DABBAD one gate strap is about 8 um of Metal2 longer than the other.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - The idle shift at the second decision is about 3.6 mV, so with a 1 mV second step the mitigation rows fail at any corner with more than 1 mV of systematic offset.
      - medium
      - The systematic offset after extraction is budgeted below 1 mV at every corner. The second step was first set to 1.8 mV and is now placed from the trip point (finding 14).
-     - not built yet (the stress rows and ``offset_corners``)
+     - ``offset_corners`` runs the offset bench without mismatch at every corner in modes 0, 1 and 2, and the schematic's trip point lies within the search's last step of 0.125 mV of zero at all fifteen points (``doc/comparator.md``, Results). The stress rows are not built yet, and neither is the extracted comparator that the 1 mV budget is for.
    * - 8
      - The two devices of a mirror share one gate net, as do a diode load and its cross-coupled partner, so a centroid check that finds devices by gate net measures nothing there. Told apart by drain net, a plain ABAB mirror puts the centroids at least one finger pitch apart (two pitches, 2.76 um, in units of two fingers of L = 1 um).
      - low
@@ -86,12 +86,12 @@ A second reading of the plan and the specification, without simulation, found fi
      - The tdec bench set no mode, so it ran idle, where the gates had settled before CLK. With mitigation on, a t_p that is short at ss_hot lets the latch fire on an unsettled preamplifier.
      - medium
      - The locked decision_time row runs modes 0, 1 and 2 from their resting states, and the tdec bench also measures the 0.1 mV settling at COMP_CLK.
-     - not built yet (the decision_time row)
+     - The tdec bench runs each mode from its resting state and prints the preamplifier's input-referred distance from its settled output when COMP_CLK starts the latch. The project's row ``settling`` holds it to 0.1 mV at every corner in modes 0, 1 and 2, and ``doc/comparator.md`` gives t_p and the settling margin at each corner.
    * - 13
      - The plan did not say when the inputs must settle. A CDAC that moves 10 ns after CLK leaves 3 ns of t_p for recovery, and one that moves on RDY leaves the new residue on the gates for about 970 ns, so the idle shift falls to about 0.07 mV.
      - medium
      - The SAR is synchronous. The CDAC switches on the rising CLK and settles within 5 ns, and every bench and the behavioural SAR use that timing.
-     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The stress bench, the memory bench and the behavioural SAR are not built yet.
+     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The memory bench (``benches/memory.sp``) steps its residue 1.2 ns after the second rising CLK. The stress bench and the behavioural SAR are not built yet.
 
 Review of the changed plan
 --------------------------
@@ -121,7 +121,7 @@ One reviewer read the plan after findings 9 to 13 were folded in and worked the 
      - With the noise bench's method, a stand-in with diode loads gives 0.21 mV at 28 um per side at tt, and 0.34 to 0.39 mV at 8 um per side at ss_hot, which a few kilo-ohms of series switch take over 0.4 mV.
      - medium
      - The pair is sized against both the offset and the noise rows at ss_hot with the noise bench itself.
-     - not built yet (the noise row at every corner)
+     - The noise bench (``benches/noise.sp``) and the row ``noise`` at every corner. ``make pair-size`` runs it at ss_hot for input devices of 12, 16, 20 and 28 um beside the reconnection loss at tt, and the pair was cut from 28 to 20 um on that table (``doc/comparator.md``, Sizing the input pair).
    * - 17
      - The latch resets when COMP_CLK falls, t_p after CLK falls, so OUTP, OUTN and RDY are all low from about 513 ns into each 1 us step, and a register clocked on the next rising CLK stores zero every time.
      - medium

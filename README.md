@@ -423,15 +423,22 @@ A single tap row beside an NMOS keeps LU.b only while the fingers are short enou
 
 ## Comparator
 
-The comparator's schematic is `netlist/comparator_reference.spice`, written by hand in sg13_hv_nmos and sg13_hv_pmos. It places its own copies of the primitives' subcircuits (`cc_pair`, `mirror_p`, `latch`, `delay`, `tgate`, `inv`, `nand2`, `nor2`) at the sizes the layout will draw, with the preamplifier's loads, the switches of each gate node and the interlocked switch logic. `signoff/comparator.toml` lists it as the cell `comparator`, with this schematic and no layout yet. `doc/comparator.md` is its datasheet: ports, the timing that the SAR must keep, the three stress modes, and the results with the runs that made them.
+The comparator's schematic is `netlist/comparator_reference.spice`, written by hand in sg13_hv_nmos and sg13_hv_pmos. It places its own copies of the primitives' subcircuits (`cc_pair`, `mirror_p`, `latch`, `delay`, `tgate`, `inv`, `nand2`, `nor2`) at the sizes the layout will draw, with the preamplifier's loads, the switches of each gate node and the interlocked switch logic. `signoff/comparator.toml` lists it as the cell `comparator`, with this schematic and no layout yet. `doc/comparator.md` is its datasheet: ports, the timing that the SAR must keep, the three stress modes, the sizes, and the results with the runs that made them.
 
-| Bench | Row | What it checks |
+| Bench | Rows | What it measures |
 |---|---|---|
-| `benches/switch_order.sp`, judged by `benches/switch_order.py` | `switch_order`, 100 ps at most, in six parts at every corner | no two switches of one gate node carry more than 1 uA at once while EQ and RM change between all four mode states at and between the clock edges |
-| `benches/removal_drift.sp` | `removal_drift`, 50 mV at most, at every corner | the plates' common mode over ten removal-mode decisions on floating 2 pF plates, the last on a 1 mV residue |
-| `benches/delay_bias.py` (`make delay-bias`) | none, a figure for the datasheet | t_p in each stress mode, with and without a full-scale residue step, and how far TAIL and IBIAS move while it runs |
+| `benches/offset.sp` | `offset` (40 mismatch samples), `offset_corners`, `offset_common_mode` (stretch) | the trip point, by a binary search of ten decisions |
+| `benches/noise.sp` | `noise` | the preamplifier's input-referred noise, with the latch in reset |
+| `benches/tdec.sp` | `decision_time`, and the project's row `settling` | the time from CLK to the correct output at 1 mV, and the preamplifier's distance from its settled output when the latch starts |
+| `benches/supply.sp` | `supply_current` | the mean VDD current at a 1 MHz clock, IBIAS included |
+| `benches/kickback.sp` | `kickback`, `kickback_large_input` (stretch) | the largest move of the difference of two floating 2 pF plates over a cycle, and the reconnection loss alpha |
+| `benches/memory.sp` | `decision_memory` (stretch) | the move of the offset after a full-scale step of the opposite sign |
+| `benches/switch_order.sp`, judged by `benches/switch_order.py` | the project's row `switch_order` | no two switches of one gate node carry more than 1 uA at once while EQ and RM change at and between the clock edges |
+| `benches/removal_drift.sp` | the project's row `removal_drift` | the plates' common mode over ten removal-mode decisions on floating 2 pF plates |
 
-Both rows are open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss on the schematic fails CI. Two planted faults guard them: `tie_from_gate_ctrl` must fail `switch_order` and `no_vcm_phase` must fail `removal_drift`. The specification's own rows stay open until their benches are built.
+`make delay-bias` measures t_p in each stress mode with and without a full-scale residue step, and `make pair-size` measures the noise at ss_hot and alpha against the input pair's width. Both are figures for the datasheet, not rows.
+
+Every binding row and every row of the project's own is met on the schematic, except the stress rows, whose bench is not built yet. The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss). The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Three planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, and `half_input`, one input device with half its fingers, must fail `offset`.
 
 ## Own checks
 

@@ -62,7 +62,7 @@ DONE is the inverse of DONEb. The VDD request takes DONE rather than GATE_CTRL, 
 
 | Part | Devices |
 |---|---|
-| input pair | two sg13_hv_pmos of 28/1 um in 8 fingers, and two dummies of 3.5/1 um on TAIL with their gates on VDD |
+| input pair | two sg13_hv_pmos of 20/1 um in 8 fingers, and two dummies of 2.5/1 um on TAIL with their gates on VDD |
 | tail mirror | 1:8, a diode of 4/2 um and an output of 32/2 um in fingers of 2/2 um, with four dummy fingers |
 | delay bias | a copy of 5.33/2 um from the tail mirror's gate (IBIAS), 4:3 of IBIAS |
 | loads | NMOS diodes of 2/4 um in 5 fingers, beside a cross-coupled pair of 0.4/4 um |
@@ -71,30 +71,127 @@ DONE is the inverse of DONEb. The VDD request takes DONE rather than GATE_CTRL, 
 | switches | series and VCM ties: transmission gates of 2/0.5 um NMOS and 4/0.5 um PMOS; VDD ties: 2/0.5 um PMOS |
 | logic | 30 gates of the switch logic, and 7 for OUTP, OUTN, DONEb, GATE_CTRL, RDY and DONE, all `inv`, `nand2` and `nor2` at their default sizes |
 
-The floorplan estimate (`make floorplan`) now counts these gates, and comes to 2339 um2 on commit ac6afe3, against 1989 um2 with the 16 gates that it first took from the switch equations (see the README, Floorplan estimate).
+The floorplan estimate (`make floorplan`) counts these gates, and came to 2339 um2 on commit ac6afe3 with input devices of 28 um, against 1989 um2 with the 16 gates that it first took from the switch equations (see the README, Floorplan estimate).
+
+### Sizing the input pair
+
+The input pair sets the offset, most of the noise and the gate capacitance, and the gate capacitance sets the reconnection loss alpha in both mitigation modes. The noise row binds first. At 20 um per side the offset's three sigma is about half its limit (see Results), while the noise at ss_hot, its worst corner, already uses four fifths of its row, so the pair is kept no wider than the noise row needs with some margin. `make pair-size` runs the noise bench at ss_hot and the kickback bench at tt (mode 1, 1 mV) on copies of the reference with other widths, eight fingers and dummies of one finger each:
+
+| Width per side (um) | Noise at ss_hot (mV rms) | Gain at ss_hot | alpha at 1 mV, tt |
+|---|---|---|---|
+| 12 | 0.379 | 3.50 | 0.0319 |
+| 16 | 0.345 | 3.93 | 0.0391 |
+| 20 | 0.321 | 4.27 | 0.0462 |
+| 28 | 0.287 | 4.84 | 0.0600 |
+
+The table comes from `make pair-size` in the run of `.ci/run` on a clean clone of commit a5f60b7.
+
+20 um per side leaves about 20% of the noise row at ss_hot and cuts alpha by about a quarter against the 28 um first planned. 16 um would leave about 14%, which is too little before extraction and mismatch are counted. The gain falls with the width, because a narrower device at the same current sits deeper in strong inversion, where it gives less transconductance for its current.
 
 ### t_p and the tail's swing
 
-The delay's current is a copy of IBIAS from the tail mirror's gate node, so a step on TAIL couples into the delay's bias through the tail device's gate-drain capacitance. The VCM phase keeps TAIL still at the reconnection in both mitigation modes, because the gates arrive there from VCM. TAIL still moves with the residue itself, by about 0.55 V when the residue steps from 1 mV to 1.65 V, and this happens in every mode alike. From `make delay-bias` in the run of `.ci/run` on a clean clone of commit 3e1c84e (schematic):
+The delay's current is a copy of IBIAS from the tail mirror's gate node, so a step on TAIL couples into the delay's bias through the tail device's gate-drain capacitance. The VCM phase keeps TAIL still at the reconnection in both mitigation modes, because the gates arrive there from VCM. TAIL still moves with the residue itself when the residue steps to full scale, and this happens in every mode alike. From `make delay-bias` in the run of `.ci/run` on a clean clone of commit a5f60b7 (schematic):
 
 | Corner | t_p, 1 mV residue, modes 0, 1, 2 (ns) | t_p after a step from 1 mV to 1.65 V (ns) | t_p after a step from 1.65 V to 1 mV, idle (ns) | IBIAS moves during t_p (mV) |
 |---|---|---|---|---|
-| tt | 15.99, 15.98, 15.99 | 15.45 to 15.51 | 16.55 | 10.6 at most |
-| ss_hot | 15.31, 15.29, 15.28 | 14.92 to 14.98 | 15.69 | 10.2 at most |
-| ff_cold | 16.94, 16.93, 16.93 | 16.22 to 16.26 | 17.64 | 10.9 at most |
+| tt | 15.99, 16.00, 15.99 | 15.50 to 15.52 | 16.53 | 10.5 at most |
+| ss_hot | 15.31, 15.29, 15.27 | 14.91 to 14.96 | 15.69 | 10.0 at most |
+| ff_cold | 16.94, 16.93, 16.94 | 16.23 to 16.27 | 17.66 | 10.8 at most |
 
-t_p differs by at most 0.032 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p by up to 0.72 ns in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out. In trial runs of the removal-drift bench at reltol 3e-4, not kept, ngspice's transient stuck on IBIAS (timestep too small) at tt with the capacitor, and the same runs passed at all five corners without it. The settling of the preamplifier at COMP_CLK, which t_p must cover, is measured by the tdec bench, which is not built yet.
+The table sums up the one that `make delay-bias` prints, which gives every mode and step apart with the moves of TAIL and IBIAS.
+
+t_p differs by at most 0.037 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out. In trial runs of the removal-drift bench at reltol 3e-4, not kept, ngspice's transient stuck on IBIAS (timestep too small) at tt with the capacitor, and the same runs passed at all five corners without it.
 
 ## Results
 
-The two rows below are the project's own rows in `signoff/comparator.toml`. Each runs at every corner of the specification. Both stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them.
+Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from `signoff run signoff/comparator.toml --only spec` on commit 9e8ea83, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. The run of `.ci/run` on a clean clone of commit a5f60b7 gave the same figures, except the supply current in removal mode, which its transient's longer steps between edges moved by at most 0.005 uA. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
 
-| Row | Limit | tt | ss_hot | ff_cold | sf | fs |
+| Row | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| switch_order: longest overlap of two switches of one gate above 1 uA | 100 ps | 0 ps | 0 ps | 0 ps | 0 ps | 0 ps |
-| removal_drift: largest move of the plates' common mode over ten decisions | 50 mV | 3.60 mV | 3.66 mV | 3.69 mV | 3.60 mV | 3.60 mV |
+| offset | mV | -7.0940 to 6.0482 |  |  |  |  |
+| offset_corners | mV | 0.0208 | 0.0208 | 0.0208 | 0.0208 | 0.0208 |
+| noise | mV | 0.2803 | 0.3207 | 0.2493 | 0.2771 | 0.2838 |
+| decision_time | ns | 16.7859 to 16.8053 | 16.3089 to 16.3139 | 17.6175 to 17.6451 | 16.6984 to 16.7127 | 16.8490 to 16.8818 |
+| supply_current | uA | 22.7583 to 31.8115 | 22.5041 to 31.5149 | 23.2280 to 32.3193 | 22.7728 to 31.8339 | 22.7437 to 31.7894 |
+| kickback | mV | 0.0629 to 0.1091 | 0.0604 to 0.1050 | 0.0615 to 0.1095 | 0.0649 to 0.1119 | 0.0608 to 0.1063 |
+| offset_common_mode | mV | -7.1251 to 6.0731 |  |  |  |  |
+| decision_memory | mV | 0.0002 to 0.2799 |  |  |  |  |
+| kickback_large_input | mV | 0.1346 to 44.8700 |  |  |  |  |
+| switch_order | ps | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| removal_drift | mV | 2.7560 | 2.7880 | 2.8250 | 2.7530 | 2.7540 |
+| settling | mV | 0.0002 to 0.0006 | 0.0002 to 0.0037 | 0.0002 | 0.0002 to 0.0006 | 0.0003 to 0.0006 |
 
-The figures come from `signoff run signoff/comparator.toml` in the run of `.ci/run` on a clean clone of commit 3e1c84e. Each switch_order figure is the worst of the row's six parts at that corner, and all 30 runs gave 0 ps. In every removal_drift run the common mode fell steadily, by 0.33 to 0.40 mV a decision, and the last residue was within 0.01 mV of 1 mV.
+| Row | Limit |
+|---|---|
+| offset, offset_corners | -15 to 15 mV |
+| noise | 0.4 mV rms at most |
+| decision_time | 30 ns at most |
+| settling (own row) | 0.1 mV at most |
+| supply_current | 60 uA at most |
+| kickback | 1.5 mV at most |
+| switch_order (own row) | 100 ps at most |
+| removal_drift (own row) | 50 mV at most |
+| offset_common_mode (stretch) | -15 to 15 mV |
+| decision_memory (stretch, tt) | -0.5 to 0.5 mV |
+| kickback_large_input (stretch, tt) | 1.5 mV at most |
+
+The mismatch samples of the offset bench, by mode and input common mode:
+
+| Point | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt_mode_0_vcm_0.8 | 40 | -0.526 | 2.200 | -7.125 | 6.073 |
+| tt_mode_0_vcm_1.65 | 40 | -0.523 | 2.190 | -7.094 | 6.048 |
+| tt_mode_0_vcm_2.5 | 40 | -0.501 | 2.189 | -7.067 | 6.065 |
+| tt_mode_2_vcm_1.65 | 40 | -0.523 | 2.190 | -7.094 | 6.048 |
+
+Without mismatch the search ends on the same step at every corner and in every mode, so the schematic's own offset lies within that step of 0.125 mV, well below the 1 mV that the stress rows allow after extraction. The samples give the same offsets in modes 0 and 2 to within the search's last step, because in both modes the gates carry the settled input when the latch starts.
+
+A full-scale step of the opposite sign moves the offset of the next decision by 0.28 mV in idle mode, inside the 0.5 mV of the stretch row `decision_memory`, because the preamplifier has not quite recovered when the latch starts. In both mitigation modes the gates wait at VCM and the move is below 0.001 mV.
+
+### t_p and settling
+
+The tdec bench measures t_p from CLK rising to COMP_CLK at VDD/2, and the preamplifier's distance from its settled output, referred to the input, when COMP_CLK reaches 10% of VDD and the latch's tail begins to conduct. The settling margin is the time from the last moment at which that distance was above 0.1 mV until then. In idle mode the gates have carried the input since the operating point, so the margin only says that the preamplifier never left it. In the mitigation modes the gates return from VCM at CLK rising, and the margin is the one that t_p must keep.
+
+| Corner | t_p (ns) | Decision time (ns) | Distance at the latch's start (mV) | Settling margin, modes 1 and 2 (ns) |
+|---|---|---|---|---|
+| tt | 15.96 to 15.98 | 16.79 to 16.81 | 0.0006 at most | 10.12 at least |
+| ss_hot | 15.30 | 16.31 | 0.0037 at most | 7.68 at least |
+| ff_cold | 16.89 to 16.92 | 17.62 to 17.65 | 0.0002 at most | 12.14 at least |
+| sf | 15.87 to 15.89 | 16.70 to 16.71 | 0.0006 at most | 10.01 at least |
+| fs | 16.03 to 16.06 | 16.85 to 16.88 | 0.0006 at most | 10.19 at least |
+
+### Reconnection loss
+
+In both mitigation modes the gates meet the floating plates at VCM, so they take a fraction alpha of the held difference. The kickback bench prints alpha as the loss at the moment the latch starts, from the same runs as its rows. The loss falls at large residues because the input device on the high side turns off.
+
+| Residue (V) | Corner | alpha, modes 1 and 2 |
+|---|---|---|
+| 0.001 | tt | 0.0462 |
+| 0.001 | ss_hot | 0.0445 |
+| 0.001 | ff_cold | 0.0480 |
+| 0.001 | sf | 0.0469 |
+| 0.001 | fs | 0.0454 |
+| 0.1 | tt | 0.0462 |
+| 1.65 | tt | 0.0272 |
+
+At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_input` misses its 1.5 mV. That row is a stretch row, kept for the behavioural SAR study, where the loss is judged against the converter's DNL (`pawtile:sar-mitigation`).
+
+### The specification benches
+
+| Bench | Method |
+|---|---|
+| `benches/offset.sp` | ten decisions, each from the mode's resting state, halving an interval of -64 to 64 mV, shifted by a third of its last step so that no decision falls on an input of exactly zero. It prints no value when every decision has the same sign |
+| `benches/noise.sp` | `.noise` from a differential source at the pins to DN - DP, in idle mode with CLK low, so the series switches are in the path and the latch is in reset. The output noise from 1 kHz to 10 GHz is divided by the gain at 1 kHz |
+| `benches/tdec.sp` | one decision at vod from the mode's resting state. The settled output and the gain come from two operating points in idle mode, at vod and at -vod, so that the gain is a slope and the offset does not enter it. A wrong or missing decision prints no time |
+| `benches/supply.sp` | four cycles of a 1 MHz clock on a 10 mV residue that changes sign after each rising CLK. Every decision must follow its residue, and the mean current of the VDD source, which carries the IBIAS branch too, is printed |
+| `benches/kickback.sp` | plates of 2 pF sampled at vcm plus and minus vid/2 and left floating 2 ns before CLK rises. The largest move of their difference over one full cycle of 1 us, from 1 ns before the reconnection until 1 ns before the next |
+| `benches/memory.sp` | two runs of two cycles of 40 ns. In the first, the residue before the second decision is the same 1 mV; in the second it is -1.65 V, the full-scale step of the opposite sign. The difference of the preamplifier's outputs when the latch starts the second decision, over the gain, is the move of the offset, because the latch resets fully in between |
+
+Each deck checks its parameters before it simulates. A missing parameter stops ngspice at parse time, and a mode other than 0, 1 or 2 or a vod below 1 uV ends the run with an error line, so the run gives no figure.
+
+The offset bench changes the input sources in place (`alter`) before each decision rather than through `alterparam` and `reset`. Each `reset` parses the netlist again, about 0.2 s a decision, and that would take the bench over 8 s at tt in removal mode. A run keeps its mismatch sample either way, and each decision still starts from a fresh operating point. The binary search was compared once with a slow ramp of the input over 32 decisions on a copy of the reference with one input device of 18 um (`tests/test_comparator_benches.py`): the search found -11.229 mV and the ramp turned between its decisions at -11.251 and -11.129 mV, at -11.190 mV, 0.04 mV apart (pytest in the same run of `.ci/run`).
+
+The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4 of its 8 fingers) must fail the offset row, and signoff's faults check plants it in a copy of the project. In the run of `.ci/run` on commit a5f60b7 every decision of every sample came out positive, so the trip point lay below the search's interval of -64 mV, no offset was printed, and the row failed in all 80 runs.
 
 ### Switch order
 
@@ -102,7 +199,7 @@ The figures come from `signoff run signoff/comparator.toml` in the run of `.ci/r
 
 The bench judges the devices' currents, not their control lines, because a switch near a rail conducts until its gate is within a threshold of that rail. `benches/switch_order.py` reads the current through the series switch, the VCM tie and the VDD tie of each gate and prints the longest time for which two of them carry more than 1 uA at once. The discharge of a gate into VCM at the start of the VCM phase does not count, because the other two switches carry no current then. The bench fails when RDY does not rise once per cycle, and when any of the six switches never carries 1 uA, since the stimulus would then not have exercised it. It reads the device currents by their names in the schematic, so it cannot run on an extracted netlist until the layout's devices can be found in the same way.
 
-A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie of GP driven straight from GATE_CTRL) must fail the row, and signoff's faults check plants it in a copy of the project. In the same run it failed all 30 runs of the row, with overlaps of 11 to 80 ns.
+A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie of GP driven straight from GATE_CTRL) must fail the row, and signoff's faults check plants it in a copy of the project. In the run of `.ci/run` on commit a5f60b7 it failed all 30 runs of the row, with overlaps of 11 to 80 ns.
 
 ### Removal drift
 
@@ -110,22 +207,36 @@ A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie o
 
 A clock of 50 ns rather than 1 us keeps the run short. The comparator itself is the same at either clock, and only the plates' leakage would act for 20 times longer at 1 us, which the bench does not cover.
 
-The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 77.4 fF for one input device with its gate at VCM and 47.8 fF at VDD, 62.6 fF on average, so Cg (VDD - VCM) / 2 pF gives 51.7 mV a decision. The bench finds 50.3 mV at the first decision (pytest in the run of `.ci/run` on commit 3e1c84e). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run it moved the common mode by 436 to 443 mV over the ten decisions at the five corners.
+The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 57.20 fF for one input device with its gate at VCM and 34.33 fF at VDD, 45.77 fF on average, so Cg (VDD - VCM) / 2 pF gives 37.76 mV a decision. The bench finds 38.77 mV at the first decision (pytest in the run of `.ci/run` on commit a5f60b7). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run it moved the common mode by 346 to 352 mV over the ten decisions at the five corners.
 
 ## Running the benches
 
 Each bench runs from the project's root:
 
 ```sh
-signoff sim signoff/comparator.toml switch_order --corner tt
-signoff sim signoff/comparator.toml removal_drift --corner tt
+signoff sim signoff/comparator.toml offset --corner tt
+signoff sim signoff/comparator.toml tdec --corner ss_hot
 make delay-bias
+make pair-size
 ```
 
-`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1 and skip the first Newton solve of the operating point (noopiter). With the default tolerances the kit's models leave ngspice's transient stuck on IBIAS while the delay's slow edge switches the COMP_CLK buffer, and at ff_cold the first solve of the operating point ends in NaN.
+`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1 and skip the first Newton solve of the operating point (noopiter). With a looser truncation error (trtol 2, 3 or the default) the kit's PSP models stall ngspice's transient (timestep too small) at roughly one COMP_CLK edge in a few hundred, and at ff_cold the first solve of the operating point ends in NaN. The stall was not traced to a cause. It struck at different edges whenever an option changed, and no run named in this datasheet stalled with trtol=1.
 
-One part of switch_order takes 4.6 to 5.2 s of one core at tt, and removal_drift takes 16.2 s, above the 8 s that each bench's short form is allowed (ngspice alone on this machine, from the run folders of the run on commit 3e1c84e). Three ways to shorten it were tried and each failed at ff_cold with the transient stuck on IBIAS: the default trtol with a 0.2 ns step limit, trtol=2 and trtol=3.
+`benches/bench_times.py` runs the decks of a sign-off run again at tt, one at a time on one core, and prints how long each took. On commit 9e8ea83, after the sign-off run of the Results, pinned to one core with taskset while the other cores were idle:
+
+| Bench | Runs at tt | Least (s) | Most (s) |
+|---|---|---|---|
+| offset | 3 | 4.7 | 7.6 |
+| noise | 1 | 0.4 | 0.4 |
+| tdec | 6 | 1.1 | 2.1 |
+| supply | 3 | 4.4 | 7.1 |
+| kickback | 18 | 1.4 | 2.6 |
+| memory | 3 | 3.4 | 6.9 |
+| switch_order | 6 | 4.0 | 4.8 |
+| removal_drift | 1 | 15.9 | 15.9 |
+
+Every bench but removal_drift stays under the 8 s that a bench's short form is allowed. removal_drift takes 15.9 s, because its ten decisions keep the transient busy throughout, and a longer step between edges (tstep 5 ns) saved nothing. The run of `.ci/run` on a clean clone of commit a5f60b7, held to two cores with taskset and with an empty HOME, passed in 31.6 minutes. Its sign-off took 826 s for the specification rows and 672 s for the faults, which run one at a time, and under a minute for DRC, LVS, extraction and the rebuilt views. Under `half_input` the faults check runs the offset row's 80 samples again on one core. In a whole run it does not run the specification rows again on a clean copy, which it does when it runs alone (`--only faults` took 27 minutes on this machine).
 
 ## Open items
 
-The offset, noise, tdec, supply, kickback, memory and stress benches are not built yet, and neither is the layout. Their rows stay open in `signoff/pending`.
+The stress bench is not built yet, and neither is the layout. Their rows stay open in `signoff/pending`.
