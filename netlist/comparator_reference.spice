@@ -138,9 +138,9 @@ XVP VGO VP VDD VSS VSS VDD inv
 
 * Comparator
 .subckt comparator VDD VSS INP INN VCM IBIAS CLK EQ RM OUTP OUTN RDY
-* Bias: the 1:8 tail mirror, and 4:3 of IBIAS for the delay
+* Bias: the 1:8 tail mirror, and a copy of IBIAS for the delay
 XTAIL IBIAS TAIL VDD VDD mirror_p
-XMBD DBIAS IBIAS VDD VDD sg13_hv_pmos w=5.33u l=2u ng=2
+XMBD DBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=2
 
 * Preamplifier
 XPAIR GP GN VDD TAIL DP DN VDD cc_pair

@@ -15,8 +15,8 @@ from comparator_deck import BenchError  # noqa: E402
 # Schematic delay of one starved stage at 2.5 uA and tt, from make delay-bench on commit 93ba674 (README, Delay)
 STAGE_NS = 7.233
 BIAS_UA = 2.5
-# The comparator's delay runs at 4:3 of IBIAS: the copy is 5.33 um wide against the 4 um diode
-DELAY_UA = BIAS_UA * 5.33 / 4
+# The comparator's delay runs at IBIAS: its copy is 4 um wide, as the tail mirror's diode is
+DELAY_UA = BIAS_UA * 4 / 4
 
 
 @pytest.mark.parametrize("values, expected", [([15.0, 15.3, 15.1], 0.3), ([15.3, 15.0, 15.1], 0.3), ([15.1, 15.1], 0.0)])
