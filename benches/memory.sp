@@ -9,7 +9,7 @@ Ibias IBIAS 0 2.5u
 Vmode MODE 0 {mode}
 Veq EQ 0 {mode == 1 ? vdd : 0}
 Vrm RM 0 {mode == 2 ? vdd : 0}
-Vclk CLK 0 PULSE(0 {vdd} 1n 0.1n 0.1n 19.9n 40n)
+Vclk CLK 0 PULSE(0 {vdd} 1n 0.1n 0.1n 27.9n 56n)
 XDUT VDD VSS INP INN VCM IBIAS CLK EQ RM OUTP OUTN RDY comparator
 Coutp OUTP 0 5f
 Coutn OUTN 0 5f
@@ -18,7 +18,7 @@ Crdy RDY 0 5f
 * The previous step's residue until the second rising CLK, then a residue of 1 mV, reached 1.2 ns later.
 * The control section sets the previous residue
 Vbefore BEFORE 0 0.001
-Vramp RAMP 0 PWL(0 0 41.2n 0 42.2n 1)
+Vramp RAMP 0 PWL(0 0 57.2n 0 58.2n 1)
 Binp INP 0 V = {vcm} + (v(BEFORE) + (0.001 - v(BEFORE))*v(RAMP))/2
 Binn INN 0 V = {vcm} - (v(BEFORE) + (0.001 - v(BEFORE))*v(RAMP))/2
 
@@ -58,28 +58,34 @@ alter veq dc = $equalize
 alter vrm dc = $remove
 setplot const
 
-* Two runs: after a step on the same residue, and after a full-scale step of the opposite sign.
-* Each keeps the preamplifier's output when COMP_CLK reaches 10% of VDD for the second time
+* Two runs: one decision on the 1 mV residue from the mode's resting state, and the second of two
+* decisions after a full-scale step of the opposite sign. Each keeps the preamplifier's output when
+* COMP_CLK reaches 10% of VDD before that decision. Each half of the 56 ns clock outlasts t_p, so that the
+* latch has reset before the second decision
 let held = vector(2)
 let outcome = vector(2)
 let run = 0
 while run < 2
   let history = 0.001
+  let stop = 30n
+  let edge = 1
   if run = 1
     let history = -1.65
+    let stop = 88n
+    let edge = 2
   end
   alter vbefore dc = $&history
-  tran 1n 64n
+  tran 1n $&stop
   let last = length(time) - 1
   let reached = time[last]
-  if reached < 63.9n
+  if reached < stop - 0.1n
     echo Error: the transient stopped at $&reached s
     quit 1
   end
   let half = v(vdd)[0]/2
   let tenth = half/5
   let output = v(xdut.dn) - v(xdut.dp)
-  meas tran start_at when v(xdut.comp_clk)=$&tenth rise=2
+  meas tran start_at when v(xdut.comp_clk)=$&tenth rise=$&edge
   meas tran found find output at=$&start_at
   let held[run] = found
   let outcome[run] = v(outp)[last] - v(outn)[last]
@@ -88,9 +94,9 @@ while run < 2
 end
 
 * The offset moves by the difference of the two held outputs over the gain, with the latch fully reset in
-* between. The second decision after the same residue must be positive
+* between. The decision from the resting state must be positive
 if outcome[0] lt half
-  echo Error: the second decision after the same residue is not positive
+  echo Error: the decision on 1 mV from the resting state is not positive
   quit 1
 end
 let gain = $gain

@@ -1,5 +1,5 @@
 * Removal drift of the plates' common mode
-.param vdd=3.3 step=2m residue=-1m period=50n
+.param vdd=3.3 step=2m residue=-1m period=60n
 
 * Gear integration, a tight truncation error (trtol) and no first Newton solve of the operating point:
 * the trapezoidal rule rings, longer steps leave Newton stuck on IBIAS while the delay's slow edge

@@ -9,15 +9,15 @@ Ibias IBIAS 0 2.5u
 Vmode MODE 0 {mode}
 Veq EQ 0 {mode == 1 ? vdd : 0}
 Vrm RM 0 {mode == 2 ? vdd : 0}
-Vclk CLK 0 PULSE(0 {vdd} 1u 0.1n 0.1n 499.9n 1u)
+Vclk CLK 0 PULSE(0 {vdd} 100n 0.1n 0.1n 499.9n 1u)
 XDUT VDD VSS INP INN VCM IBIAS CLK EQ RM OUTP OUTN RDY comparator
 Coutp OUTP 0 5f
 Coutn OUTN 0 5f
 Crdy RDY 0 5f
 
 * A residue of 10 mV that changes sign 1 ns after each rising CLK, so that the decisions alternate
-Vinp INP 0 PULSE({vcm - 5m} {vcm + 5m} 1.001u 1n 1n 999n 2u)
-Vinn INN 0 PULSE({vcm + 5m} {vcm - 5m} 1.001u 1n 1n 999n 2u)
+Vinp INP 0 PULSE({vcm - 5m} {vcm + 5m} 101n 1n 1n 999n 2u)
+Vinn INN 0 PULSE({vcm + 5m} {vcm - 5m} 101n 1n 1n 999n 2u)
 
 .control
 set noinit
@@ -32,10 +32,11 @@ if m ne 0
   end
 end
 
-* Four cycles after the first rising CLK. The first microsecond brings the mode's resting state
-tran 20n 5u
+* Four cycles after the first rising CLK. A longer step between edges (tstep 5 ns) stalls the transient at
+* ff_cold in equalization mode, while the delay's first stage switches
+tran 2n 4.1u
 let reached = time[length(time) - 1]
-if reached < 4.999u
+if reached < 4.099u
   echo Error: the transient stopped at $&reached s
   quit 1
 end
@@ -45,7 +46,7 @@ let half = v(vdd)[0]/2
 let k = 1
 let wrong = 0
 while k < 5
-  let at = k*1u + 100n
+  let at = (k - 1)*1u + 200n
   meas tran p_now find v(outp) at=$&at
   meas tran n_now find v(outn) at=$&at
   let positive = (k - 2*floor(k/2)) = 1
@@ -64,7 +65,7 @@ if wrong gt 0
   echo Error: $&wrong of the four decisions did not follow the residue
   quit 1
 end
-meas tran idd avg i(vdd) from=1u to=5u
+meas tran idd avg i(vdd) from=100n to=4.1u
 let idd_ua = -1e6*idd
 print idd_ua
 .endc

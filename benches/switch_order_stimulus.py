@@ -7,11 +7,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 OUTPUT = HERE / "switch_order_stimulus.spice"
 
-PERIOD_NS = 80
+PERIOD_NS = 100
 EDGE_NS = 0.1
 # Offsets within a cycle, from CLK rising: the rising edge, GATE_CTRL high with CLK high, the falling edge,
 # and GATE_CTRL high with CLK low once the latch has reset
-SLOTS_NS = (0.0, 28.0, 40.0, 66.0)
+SLOTS_NS = (0.0, 34.0, 50.0, 84.0)
 LANES = ("at CLK rising", "after the decision", "at CLK falling", "with CLK low")
 
 # Mode states as (EQ, RM): idle, equalization, removal, both

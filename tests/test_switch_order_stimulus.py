@@ -60,7 +60,7 @@ def test_committed_deck_matches_the_script(capsys):
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("226.1n", "226.2n", 1),
+    lambda text: text.replace("284.1n", "284.2n", 1),
     lambda text: text.replace(".elseif (part == 6)", ".elseif (part == 7)"),
     lambda text: text + "* stray line\n",
     lambda text: text.rstrip("\n"),
@@ -117,15 +117,15 @@ def test_walk_starts_idle_and_is_repeatable():
 def test_levels_hand_worked():
     # Walk 00, 11, 10, 01, 00, 10: the fifth event opens the second cycle, at CLK rising again
     states = [0, 3, 1, 2, 0, 1]
-    eq = [(0, "0"), (80, "0"), (80.1, "{vdd}"), (120, "{vdd}"), (120.1, "0"), (160, "0"), (160.1, "{vdd}")]
-    rm = [(0, "0"), (80, "0"), (80.1, "{vdd}"), (108, "{vdd}"), (108.1, "0"), (120, "0"), (120.1, "{vdd}"),
-          (146, "{vdd}"), (146.1, "0")]
+    eq = [(0, "0"), (100, "0"), (100.1, "{vdd}"), (150, "{vdd}"), (150.1, "0"), (200, "0"), (200.1, "{vdd}")]
+    rm = [(0, "0"), (100, "0"), (100.1, "{vdd}"), (134, "{vdd}"), (134.1, "0"), (150, "0"), (150.1, "{vdd}"),
+          (184, "{vdd}"), (184.1, "0")]
     assert stimulus.levels(states, 0) == [(pytest.approx(time), level) for time, level in eq]
     assert stimulus.levels(states, 1) == [(pytest.approx(time), level) for time, level in rm]
 
 
 def test_levels_start_at_the_first_state():
-    assert stimulus.levels([1, 0], 0) == [(0, "{vdd}"), (80, "{vdd}"), (pytest.approx(80.1), "0")]
+    assert stimulus.levels([1, 0], 0) == [(0, "{vdd}"), (100, "{vdd}"), (pytest.approx(100.1), "0")]
     assert stimulus.levels([1, 0], 1) == [(0, "0")]
     assert stimulus.levels([3, 2], 1) == [(0, "{vdd}")]
 
@@ -178,7 +178,7 @@ def test_deck_structure():
     conditions = [line for line in lines if line.startswith(".")]
     assert conditions == [".if (part == 1)"] + [f".elseif (part == {part})" for part in range(2, PARTS + 1)] + [".endif"]
     assert f"Each run lasts {RUN_NS} ns" in stimulus.text()
-    assert "Vclk CLK 0 PULSE(0 {vdd} 80n 0.1n 0.1n 39.9n 80n)" in lines
+    assert "Vclk CLK 0 PULSE(0 {vdd} 100n 0.1n 0.1n 49.9n 100n)" in lines
 
 
 # Pick the inputs by part

@@ -64,7 +64,7 @@ DONE is the inverse of DONEb. The VDD request takes DONE rather than GATE_CTRL, 
 |---|---|
 | input pair | two sg13_hv_pmos of 20/1 um in 8 fingers, and two dummies of 2.5/1 um on TAIL with their gates on VDD |
 | tail mirror | 1:8, a diode of 4/2 um and an output of 32/2 um in fingers of 2/2 um, with four dummy fingers |
-| delay bias | a copy of 5.33/2 um from the tail mirror's gate (IBIAS), 4:3 of IBIAS |
+| delay bias | a copy of 4/2 um from the tail mirror's gate (IBIAS), so that each stage of the delay runs at IBIAS |
 | loads | NMOS diodes of 2/4 um in 5 fingers, beside a cross-coupled pair of 0.4/4 um |
 | latch | the `latch` primitive at its default sizes |
 | t_p | the `delay` primitive (three starved stages), followed by three inverters that sharpen its edge |
@@ -87,6 +87,10 @@ The input pair sets the offset, most of the noise and the gate capacitance, and 
 The table comes from `make pair-size` in the run of `.ci/run` on a clean clone of commit a5f60b7.
 
 20 um per side leaves about 20% of the noise row at ss_hot and cuts alpha by about a quarter against the 28 um first planned. 16 um would leave about 14%, which is too little before extraction and mismatch are counted. The gain falls with the width, because a narrower device at the same current sits deeper in strong inversion, where it gives less transconductance for its current.
+
+### t_p and the preamplifier's recovery
+
+In idle mode the gates carry the last residue until CLK rises, so after a full-scale step of the opposite sign the preamplifier must swing back across its whole range within t_p. It recovers slowest at ss_hot, where t_p is shortest. With the delay first run at 4:3 of IBIAS (t_p 15.3 ns at ss_hot), the memory bench as it stood on commit b62a895, run through `benches/comparator_deck.py`, moved the next offset by 2.08 mV at ss_hot in idle mode, so a decision on 1 mV after such a step came out wrong. Every other corner stayed within 0.3 mV, and both mitigation modes within 0.002 mV, because their gates wait at VCM. The delay therefore runs at IBIAS itself, which lengthens t_p by a third, and the project's row `memory_corners` holds the memory to the stretch row's 0.5 mV at every corner and in every mode (Results). The decision time rises to about 23 ns at ff_cold, where the delay is slowest. Note that this is tight for the layout. The extracted stages of `delay_test` are about 21% slower than on the schematic (design review, finding 20), which would bring the decision time at ff_cold near 28 ns of the 30 ns row after extraction, so the layout must measure it again. The two ways to trade it against the memory were tried on copies of the reference of commit 6790159, through `benches/comparator_deck.py`, with one device changed each time. A delay copy of 4.4/2 um (1.1 times IBIAS) gave 21.1 ns at ff_cold and a memory of 0.48 mV at ss_hot, and a 1:12 tail mirror with the delay at 4:3 gave 0.56 mV at a supply current of 41.8 uA.
 
 ### t_p and the tail's swing
 
@@ -185,7 +189,7 @@ At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_i
 | `benches/tdec.sp` | one decision at vod from the mode's resting state. The settled output and the gain come from two operating points in idle mode, at vod and at -vod, so that the gain is a slope and the offset does not enter it. A wrong or missing decision prints no time |
 | `benches/supply.sp` | four cycles of a 1 MHz clock on a 10 mV residue that changes sign after each rising CLK. Every decision must follow its residue, and the mean current of the VDD source, which carries the IBIAS branch too, is printed |
 | `benches/kickback.sp` | plates of 2 pF sampled at vcm plus and minus vid/2 and left floating 2 ns before CLK rises. The largest move of their difference over one full cycle of 1 us, from 1 ns before the reconnection until 1 ns before the next |
-| `benches/memory.sp` | two runs of two cycles of 40 ns. In the first, the residue before the second decision is the same 1 mV; in the second it is -1.65 V, the full-scale step of the opposite sign. The difference of the preamplifier's outputs when the latch starts the second decision, over the gain, is the move of the offset, because the latch resets fully in between |
+| `benches/memory.sp` | two runs on a clock of 56 ns, each half of which outlasts t_p. The first makes one decision on 1 mV from the mode's resting state. The second makes a decision on -1.65 V, the full-scale step of the opposite sign, and then one on 1 mV, reached 1.2 ns after the second rising CLK. The difference of the preamplifier's outputs when the latch starts each 1 mV decision, over the gain from two operating points in idle mode, is the move of the offset, because the latch resets fully in between |
 
 Each deck checks its parameters before it simulates. A missing parameter stops ngspice at parse time, and a mode other than 0, 1 or 2 or a vod below 1 uV ends the run with an error line, so the run gives no figure.
 
@@ -195,7 +199,7 @@ The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4
 
 ### Switch order
 
-`benches/switch_order.sp` changes EQ and RM between all four mode states at four places in the clock cycle: at CLK rising, after the decision while GATE_CTRL is high, at CLK falling, and with CLK low once the latch has reset. Over its six parts each of these places meets all twelve changes between two states, including both bits at once. INP and INN sit at 0 V and 3.3 V in parts 1 and 2, at VCM and 0 V in parts 3 and 4, and at 3.3 V and VCM in parts 5 and 6, so that each gate sees each level. The stimulus is written by `benches/switch_order_stimulus.py` (`make switch-stimulus`).
+`benches/switch_order.sp` changes EQ and RM between all four mode states at four places in the clock cycle: at CLK rising, after the decision while GATE_CTRL is high, at CLK falling, and with CLK low once the latch has reset. Over its six parts each of these places meets all twelve changes between two states, including both bits at once. INP and INN sit at 0 V and 3.3 V in parts 1 and 2, at VCM and 0 V in parts 3 and 4, and at 3.3 V and VCM in parts 5 and 6, so that each gate sees each level. The clock has a period of 100 ns, so that each half outlasts t_p and the changes after the decision and with CLK low come after the latch has decided and reset. The stimulus is written by `benches/switch_order_stimulus.py` (`make switch-stimulus`).
 
 The bench judges the devices' currents, not their control lines, because a switch near a rail conducts until its gate is within a threshold of that rail. `benches/switch_order.py` reads the current through the series switch, the VCM tie and the VDD tie of each gate and prints the longest time for which two of them carry more than 1 uA at once. The discharge of a gate into VCM at the start of the VCM phase does not count, because the other two switches carry no current then. The bench fails when RDY does not rise once per cycle, and when any of the six switches never carries 1 uA, since the stimulus would then not have exercised it. It reads the device currents by their names in the schematic, so it cannot run on an extracted netlist until the layout's devices can be found in the same way.
 
@@ -203,9 +207,9 @@ A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie o
 
 ### Removal drift
 
-`benches/removal_drift.sp` samples the top plates, 2 pF per side, at VCM minus and plus 0.5 mV and leaves them floating. It then runs ten consecutive decisions in removal mode, with a clock of 50 ns. The SAR register in the testbench holds OUTP - OUTN while RDY and CLK are high, and from the second rising CLK on, each stored bit moves the bottom plates by 2 mV differentially against the decision within 1 ns. The residue therefore alternates between -1 mV and +1 mV, and the tenth decision sees +1 mV. The bench prints the largest move of the plates' common mode, taken 1 ns before each rising CLK against its value before the first decision, and it prints no value when the last decision is wrong or the last residue is not within 0.5 mV of 1 mV, which a wrong decision earlier in the loop would cause.
+`benches/removal_drift.sp` samples the top plates, 2 pF per side, at VCM minus and plus 0.5 mV and leaves them floating. It then runs ten consecutive decisions in removal mode, with a clock of 60 ns. The SAR register in the testbench holds OUTP - OUTN while RDY and CLK are high, and from the second rising CLK on, each stored bit moves the bottom plates by 2 mV differentially against the decision within 1 ns. The residue therefore alternates between -1 mV and +1 mV, and the tenth decision sees +1 mV. The bench prints the largest move of the plates' common mode, taken 1 ns before each rising CLK against its value before the first decision, and it prints no value when the last decision is wrong or the last residue is not within 0.5 mV of 1 mV, which a wrong decision earlier in the loop would cause.
 
-A clock of 50 ns rather than 1 us keeps the run short. The comparator itself is the same at either clock, and only the plates' leakage would act for 20 times longer at 1 us, which the bench does not cover.
+A clock of 60 ns rather than 1 us keeps the run short, and each half of it still outlasts t_p. The comparator itself is the same at either clock, and only the plates' leakage would act for about 17 times longer at 1 us, which the bench does not cover.
 
 The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 57.20 fF for one input device with its gate at VCM and 34.33 fF at VDD, 45.77 fF on average, so Cg (VDD - VCM) / 2 pF gives 37.76 mV a decision. The bench finds 38.77 mV at the first decision (pytest in the run of `.ci/run` on commit a5f60b7). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run it moved the common mode by 346 to 352 mV over the ten decisions at the five corners.
 
