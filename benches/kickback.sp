@@ -39,7 +39,7 @@ if m ne 0
 end
 
 * One full cycle from the first rising CLK, which reconnects the gates in modes 1 and 2
-tran 10n 1011n
+tran 1n 1011n
 let reached = time[length(time) - 1]
 if reached < 1010.9n
   echo Error: the transient stopped at $&reached s

@@ -47,7 +47,7 @@ set noinit
 * Ten decisions after the sampling period
 let period = @vclk[pulse][6]
 let stop = 11*period
-tran 2n $&stop
+tran 1n $&stop
 let reached = time[length(time) - 1]
 if reached < stop - 1p
   echo Error: the transient stopped at $&reached s

@@ -30,7 +30,7 @@ save v(rdy)
 + @n.xdut.xswn.xs.xmn.nsg13_hv_nmos[ids] @n.xdut.xswn.xs.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xswn.xc.xmn.nsg13_hv_nmos[ids] @n.xdut.xswn.xc.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xswn.xmv.nsg13_hv_pmos[ids]
-tran 2n 300n
+tran 0.5n 300n
 
 * Current through each switch, in either direction
 let series_p = abs(@n.xdut.xswp.xs.xmn.nsg13_hv_nmos[ids]) + abs(@n.xdut.xswp.xs.xmp.nsg13_hv_pmos[ids])

@@ -156,7 +156,7 @@ Measurements on the landed primitives changed the floorplan, the routing and the
      - A starved stage takes 7.50 ns at tt, 7.19 ns at ss_hot and 7.97 ns at ff_cold at a fixed 2.5 uA, while the recovery is slowest at ss_hot, so two stages leave too little margin.
      - medium
      - Three stages, the settling row at every corner, and the decision-time budget held at ff_cold too.
-     - ``delay`` draws the three stages with their bias mirrors, and ``make delay-bench`` measures ``delay_test`` at tt, ss_hot and ff_cold. On the schematic a stage takes 7.23, 7.00 and 7.63 ns, and on the extracted netlist 8.92, 8.70 and 9.26 ns, so three extracted stages take 27.8 ns at ff_cold, above the 22 to 24 ns that the decision-time budget assumes. The settling row and decision time at every corner wait for the comparator's benches.
+     - ``delay`` draws the three stages with their bias mirrors, and ``make delay-bench`` measures ``delay_test`` at tt, ss_hot and ff_cold. On the schematic a stage takes 7.23, 7.00 and 7.63 ns, and on the extracted netlist 8.92, 8.70 and 9.26 ns, so three extracted stages take 27.8 ns at ff_cold, above the 22 to 24 ns that the decision-time budget assumes. On the comparator's schematic, the rows ``decision_time`` and ``settling`` hold at every corner in every mode (``doc/comparator.md``, Results). The delay now runs at IBIAS rather than 4:3 of it, so that t_p also covers the recovery from a full-scale step in idle mode at ss_hot (the project's row ``memory_corners``), and the decision time after extraction waits for the comparator's layout.
    * - 21
      - A horizontal track that crosses the axis reflects onto itself, so the two nets of a pair run on different lines with different neighbours.
      - high

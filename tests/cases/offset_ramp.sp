@@ -26,7 +26,7 @@ set noinit
 let period = @vclk[pulse][6]
 let cycles = 32
 let stop = (cycles + 1)*period
-tran 2n $&stop
+tran 1n $&stop
 let reached = time[length(time) - 1]
 if reached < stop - 1p
   echo Error: the transient stopped at $&reached s
