@@ -30,6 +30,7 @@ save v(rdy)
 + @n.xdut.xswn.xs.xmn.nsg13_hv_nmos[ids] @n.xdut.xswn.xs.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xswn.xc.xmn.nsg13_hv_nmos[ids] @n.xdut.xswn.xc.xmp.nsg13_hv_pmos[ids]
 + @n.xdut.xswn.xmv.nsg13_hv_pmos[ids]
+* Steps of 0.5 ns at most: with 2 ns a run under the planted fault tie_from_gate_ctrl stalled at ff_cold
 tran 0.5n 300n
 
 * Current through each switch, in either direction

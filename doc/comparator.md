@@ -84,7 +84,7 @@ The input pair sets the offset, most of the noise and the gate capacitance, and 
 | 20 | 0.321 | 4.27 | 0.0462 |
 | 28 | 0.287 | 4.84 | 0.0600 |
 
-The table comes from `make pair-size` in the run of `.ci/run` on a clean clone of commit a5f60b7.
+The table comes from `make pair-size` on a clean clone of commit 398ba10.
 
 20 um per side leaves about 20% of the noise row at ss_hot and cuts alpha by about a quarter against the 28 um first planned. 16 um would leave about 14%, which is too little before extraction and mismatch are counted. The gain falls with the width, because a narrower device at the same current sits deeper in strong inversion, where it gives less transconductance for its current.
 
@@ -94,36 +94,37 @@ In idle mode the gates carry the last residue until CLK rises, so after a full-s
 
 ### t_p and the tail's swing
 
-The delay's current is a copy of IBIAS from the tail mirror's gate node, so a step on TAIL couples into the delay's bias through the tail device's gate-drain capacitance. The VCM phase keeps TAIL still at the reconnection in both mitigation modes, because the gates arrive there from VCM. TAIL still moves with the residue itself when the residue steps to full scale, and this happens in every mode alike. From `make delay-bias` in the run of `.ci/run` on a clean clone of commit a5f60b7 (schematic):
+The delay's current is a copy of IBIAS from the tail mirror's gate node, so a step on TAIL couples into the delay's bias through the tail device's gate-drain capacitance. The VCM phase keeps TAIL still at the reconnection in both mitigation modes, because the gates arrive there from VCM. TAIL still moves with the residue itself when the residue steps to full scale, and this happens in every mode alike. From `make delay-bias` on a clean clone of commit 398ba10 (schematic):
 
 | Corner | t_p, 1 mV residue, modes 0, 1, 2 (ns) | t_p after a step from 1 mV to 1.65 V (ns) | t_p after a step from 1.65 V to 1 mV, idle (ns) | IBIAS moves during t_p (mV) |
 |---|---|---|---|---|
-| tt | 15.99, 16.00, 15.99 | 15.50 to 15.52 | 16.53 | 10.5 at most |
-| ss_hot | 15.31, 15.29, 15.27 | 14.91 to 14.96 | 15.69 | 10.0 at most |
-| ff_cold | 16.94, 16.93, 16.94 | 16.23 to 16.27 | 17.66 | 10.8 at most |
+| tt | 21.20, 21.18, 21.22 | 20.48 to 20.56 | 21.96 | 10.8 at most |
+| ss_hot | 20.46, 20.50, 20.50 | 19.98 to 20.02 | 20.98 | 10.4 at most |
+| ff_cold | 22.24, 22.27, 22.27 | 21.41 to 21.47 | 23.19 | 11.1 at most |
 
 The table sums up the one that `make delay-bias` prints, which gives every mode and step apart with the moves of TAIL and IBIAS.
 
-t_p differs by at most 0.037 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out. In trial runs of the removal-drift bench at reltol 3e-4, not kept, ngspice's transient stuck on IBIAS (timestep too small) at tt with the capacitor, and the same runs passed at all five corners without it.
+t_p differs by at most 0.034 ns between the modes on a 1 mV residue, so the bias needs no capacitor of its own. A full-scale step shortens t_p in every mode, but only when the new residue is large, which the preamplifier resolves quickly. A step down to a small residue lengthens t_p in idle mode and leaves it alone in the mitigation modes, where the gates come from VCM. A MOS capacitor of 8/4 um from IBIAS to VDD was tried first and taken out. In trial runs of the removal-drift bench at reltol 3e-4, not kept, ngspice's transient stuck on IBIAS (timestep too small) at tt with the capacitor, and the same runs passed at all five corners without it.
 
 ## Results
 
-Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from `signoff run signoff/comparator.toml --only spec` on commit 9e8ea83, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. The run of `.ci/run` on a clean clone of commit a5f60b7 gave the same figures, except the supply current in removal mode, which its transient's longer steps between edges moved by at most 0.005 uA. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
+Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from `signoff run signoff/comparator.toml --only spec` on a clean clone of commit 398ba10, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| offset | mV | -7.0940 to 6.0482 |  |  |  |  |
+| offset | mV | -7.0985 to 6.0589 |  |  |  |  |
 | offset_corners | mV | 0.0208 | 0.0208 | 0.0208 | 0.0208 | 0.0208 |
 | noise | mV | 0.2803 | 0.3207 | 0.2493 | 0.2771 | 0.2838 |
-| decision_time | ns | 16.7859 to 16.8053 | 16.3089 to 16.3139 | 17.6175 to 17.6451 | 16.6984 to 16.7127 | 16.8490 to 16.8818 |
-| supply_current | uA | 22.7583 to 31.8115 | 22.5041 to 31.5149 | 23.2280 to 32.3193 | 22.7728 to 31.8339 | 22.7437 to 31.7894 |
-| kickback | mV | 0.0629 to 0.1091 | 0.0604 to 0.1050 | 0.0615 to 0.1095 | 0.0649 to 0.1119 | 0.0608 to 0.1063 |
+| decision_time | ns | 22.0042 to 22.0109 | 21.4397 to 21.4442 | 22.9914 to 22.9941 | 21.8857 to 21.8898 | 22.1267 to 22.1376 |
+| supply_current | uA | 21.5278 to 30.4977 | 21.1658 to 30.0900 | 22.1586 to 31.1542 | 21.5502 to 30.5262 | 21.5064 to 30.4669 |
+| kickback | mV | 0.0629 to 0.1091 | 0.0604 to 0.1050 | 0.0615 to 0.1095 | 0.0649 to 0.1119 | 0.0609 to 0.1063 |
 | offset_common_mode | mV | -7.1251 to 6.0731 |  |  |  |  |
-| decision_memory | mV | 0.0002 to 0.2799 |  |  |  |  |
-| kickback_large_input | mV | 0.1346 to 44.8700 |  |  |  |  |
+| decision_memory | mV | -0.0001 to 0.0095 |  |  |  |  |
+| kickback_large_input | mV | 0.1346 to 44.8840 |  |  |  |  |
 | switch_order | ps | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| removal_drift | mV | 2.7560 | 2.7880 | 2.8250 | 2.7530 | 2.7540 |
-| settling | mV | 0.0002 to 0.0006 | 0.0002 to 0.0037 | 0.0002 | 0.0002 to 0.0006 | 0.0003 to 0.0006 |
+| removal_drift | mV | 2.6810 | 2.7330 | 2.7380 | 2.6750 | 2.6810 |
+| settling | mV | 0.0002 to 0.0003 | 0.0002 to 0.0005 | 0.0002 | 0.0002 to 0.0003 | 0.0003 |
+| memory_corners | mV | -0.0001 to 0.0095 | -0.0005 to 0.1900 | 0.0001 | -0.0002 to 0.0104 | -0.0001 to 0.0084 |
 
 | Row | Limit |
 |---|---|
@@ -136,6 +137,7 @@ Every row below runs on the schematic at each corner of the specification, with 
 | switch_order (own row) | 100 ps at most |
 | removal_drift (own row) | 50 mV at most |
 | offset_common_mode (stretch) | -15 to 15 mV |
+| memory_corners (own row) | -0.5 to 0.5 mV |
 | decision_memory (stretch, tt) | -0.5 to 0.5 mV |
 | kickback_large_input (stretch, tt) | 1.5 mV at most |
 
@@ -144,13 +146,13 @@ The mismatch samples of the offset bench, by mode and input common mode:
 | Point | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
 |---|---|---|---|---|---|
 | tt_mode_0_vcm_0.8 | 40 | -0.526 | 2.200 | -7.125 | 6.073 |
-| tt_mode_0_vcm_1.65 | 40 | -0.523 | 2.190 | -7.094 | 6.048 |
+| tt_mode_0_vcm_1.65 | 40 | -0.520 | 2.193 | -7.098 | 6.059 |
 | tt_mode_0_vcm_2.5 | 40 | -0.501 | 2.189 | -7.067 | 6.065 |
-| tt_mode_2_vcm_1.65 | 40 | -0.523 | 2.190 | -7.094 | 6.048 |
+| tt_mode_2_vcm_1.65 | 40 | -0.520 | 2.193 | -7.098 | 6.059 |
 
 Without mismatch the search ends on the same step at every corner and in every mode, so the schematic's own offset lies within that step of 0.125 mV, well below the 1 mV that the stress rows allow after extraction. The samples give the same offsets in modes 0 and 2 to within the search's last step, because in both modes the gates carry the settled input when the latch starts.
 
-A full-scale step of the opposite sign moves the offset of the next decision by 0.28 mV in idle mode, inside the 0.5 mV of the stretch row `decision_memory`, because the preamplifier has not quite recovered when the latch starts. In both mitigation modes the gates wait at VCM and the move is below 0.001 mV.
+A full-scale step of the opposite sign moves the offset of the next decision by 0.19 mV at ss_hot in idle mode and by 0.01 mV at most at the other corners, inside the 0.5 mV of `memory_corners` and of the stretch row `decision_memory`. In both mitigation modes the gates wait at VCM and the move stays below 0.001 mV. See t_p and the preamplifier's recovery, above.
 
 ### t_p and settling
 
@@ -158,11 +160,11 @@ The tdec bench measures t_p from CLK rising to COMP_CLK at VDD/2, and the preamp
 
 | Corner | t_p (ns) | Decision time (ns) | Distance at the latch's start (mV) | Settling margin, modes 1 and 2 (ns) |
 |---|---|---|---|---|
-| tt | 15.96 to 15.98 | 16.79 to 16.81 | 0.0006 at most | 10.12 at least |
-| ss_hot | 15.30 | 16.31 | 0.0037 at most | 7.68 at least |
-| ff_cold | 16.89 to 16.92 | 17.62 to 17.65 | 0.0002 at most | 12.14 at least |
-| sf | 15.87 to 15.89 | 16.70 to 16.71 | 0.0006 at most | 10.01 at least |
-| fs | 16.03 to 16.06 | 16.85 to 16.88 | 0.0006 at most | 10.19 at least |
+| tt | 21.18 to 21.19 | 22.00 to 22.01 | 0.0003 at most | 15.32 at least |
+| ss_hot | 20.43 | 21.44 | 0.0005 at most | 12.81 at least |
+| ff_cold | 22.27 | 22.99 | 0.0002 at most | 17.48 at least |
+| sf | 21.06 | 21.89 | 0.0003 at most | 15.20 at least |
+| fs | 21.31 to 21.32 | 22.13 to 22.14 | 0.0003 at most | 15.45 at least |
 
 ### Reconnection loss
 
@@ -193,9 +195,9 @@ At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_i
 
 Each deck checks its parameters before it simulates. A missing parameter stops ngspice at parse time, and a mode other than 0, 1 or 2 or a vod below 1 uV ends the run with an error line, so the run gives no figure.
 
-The offset bench changes the input sources in place (`alter`) before each decision rather than through `alterparam` and `reset`. Each `reset` parses the netlist again, about 0.2 s a decision, and that would take the bench over 8 s at tt in removal mode. A run keeps its mismatch sample either way, and each decision still starts from a fresh operating point. The binary search was compared once with a slow ramp of the input over 32 decisions on a copy of the reference with one input device of 18 um (`tests/test_comparator_benches.py`): the search found -11.229 mV and the ramp turned between its decisions at -11.251 and -11.129 mV, at -11.190 mV, 0.04 mV apart (pytest in the same run of `.ci/run`).
+The offset bench changes the input sources in place (`alter`) before each decision rather than through `alterparam` and `reset`. Each `reset` parses the netlist again, about 0.2 s a decision, and that would take the bench over 8 s at tt in removal mode. A run keeps its mismatch sample either way, and each decision still starts from a fresh operating point. The binary search was compared once with a slow ramp of the input over 32 decisions on a copy of the reference with one input device of 18 um (`tests/test_comparator_benches.py`): the search found -11.229 mV and the ramp turned between its decisions at -11.237 and -11.116 mV, at -11.177 mV, 0.05 mV apart (pytest on a clean clone of commit 398ba10).
 
-The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4 of its 8 fingers) must fail the offset row, and signoff's faults check plants it in a copy of the project. In the run of `.ci/run` on commit a5f60b7 every decision of every sample came out positive, so the trip point lay below the search's interval of -64 mV, no offset was printed, and the row failed in all 80 runs.
+The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4 of its 8 fingers) must fail the offset row, and signoff's faults check plants it in a copy of the project. In `signoff run signoff/comparator.toml --only faults` on a clean clone of commit 398ba10 every decision of every sample came out positive, so the trip point lay below the search's interval of -64 mV, no offset was printed, and the row failed in all 80 runs.
 
 ### Switch order
 
@@ -203,7 +205,7 @@ The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4
 
 The bench judges the devices' currents, not their control lines, because a switch near a rail conducts until its gate is within a threshold of that rail. `benches/switch_order.py` reads the current through the series switch, the VCM tie and the VDD tie of each gate and prints the longest time for which two of them carry more than 1 uA at once. The discharge of a gate into VCM at the start of the VCM phase does not count, because the other two switches carry no current then. The bench fails when RDY does not rise once per cycle, and when any of the six switches never carries 1 uA, since the stimulus would then not have exercised it. It reads the device currents by their names in the schematic, so it cannot run on an extracted netlist until the layout's devices can be found in the same way.
 
-A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie of GP driven straight from GATE_CTRL) must fail the row, and signoff's faults check plants it in a copy of the project. In the run of `.ci/run` on commit a5f60b7 it failed all 30 runs of the row, with overlaps of 11 to 80 ns.
+A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie of GP driven straight from GATE_CTRL) must fail the row, and signoff's faults check plants it in a copy of the project. In the same run of the faults it failed all 30 runs of the row, with overlaps of 12.6 to 100.3 ns.
 
 ### Removal drift
 
@@ -211,7 +213,7 @@ A planted ordering error (`tests/faults/tie_from_gate_ctrl.patch`, the VCM tie o
 
 A clock of 60 ns rather than 1 us keeps the run short, and each half of it still outlasts t_p. The comparator itself is the same at either clock, and only the plates' leakage would act for about 17 times longer at 1 us, which the bench does not cover.
 
-The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 57.20 fF for one input device with its gate at VCM and 34.33 fF at VDD, 45.77 fF on average, so Cg (VDD - VCM) / 2 pF gives 37.76 mV a decision. The bench finds 38.77 mV at the first decision (pytest in the run of `.ci/run` on commit a5f60b7). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run it moved the common mode by 346 to 352 mV over the ten decisions at the five corners.
+The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 57.20 fF for one input device with its gate at VCM and 34.33 fF at VDD, 45.77 fF on average, so Cg (VDD - VCM) / 2 pF gives 37.76 mV a decision. The bench finds 38.66 mV at the first decision (pytest on a clean clone of commit 398ba10). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run of the faults it moved the common mode by 345 to 351 mV over the ten decisions at the five corners.
 
 ## Running the benches
 
@@ -224,22 +226,24 @@ make delay-bias
 make pair-size
 ```
 
-`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1 and skip the first Newton solve of the operating point (noopiter). With a looser truncation error (trtol 2, 3 or the default) the kit's PSP models stall ngspice's transient (timestep too small) at roughly one COMP_CLK edge in a few hundred, and at ff_cold the first solve of the operating point ends in NaN. The stall was not traced to a cause. It struck at different edges whenever an option changed, and no run named in this datasheet stalled with trtol=1.
+`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1, skip the first Newton solve of the operating point (noopiter), and keep ngspice's longest step at 1 ns or less around the clock's edges (0.5 ns in switch_order, 2 ns in supply, which has the longest quiet stretches). With a looser truncation error (trtol 2, 3 or the default) or longer steps (5 ns and 20 ns in supply, 2 ns in switch_order) the kit's PSP models stall ngspice's transient (timestep too small) now and then, always while the delay's slow edge switches the COMP_CLK buffer or the latch regenerates, and mostly at ff_cold. At ff_cold the first solve of the operating point also ends in NaN. The stall was not traced to a cause. It moves to another edge or run whenever an option changes, so any change of a deck can bring it back, and the settings above are those under which every run named in this datasheet completed. Note that the layout's extracted netlist will need the same trials.
 
-`benches/bench_times.py` runs the decks of a sign-off run again at tt, one at a time on one core, and prints how long each took. On commit 9e8ea83, after the sign-off run of the Results, pinned to one core with taskset while the other cores were idle:
+`benches/bench_times.py` runs the decks of a sign-off run again at tt, one at a time on one core, and prints how long each took. From the sign-off run of the Results (commit 398ba10), pinned to one core with taskset while the other cores were idle:
 
 | Bench | Runs at tt | Least (s) | Most (s) |
 |---|---|---|---|
-| offset | 3 | 4.7 | 7.6 |
+| offset | 3 | 4.6 | 8.1 |
 | noise | 1 | 0.4 | 0.4 |
-| tdec | 6 | 1.1 | 2.1 |
-| supply | 3 | 4.4 | 7.1 |
-| kickback | 18 | 1.4 | 2.6 |
-| memory | 3 | 3.4 | 6.9 |
-| switch_order | 6 | 4.0 | 4.8 |
-| removal_drift | 1 | 15.9 | 15.9 |
+| tdec | 6 | 1.2 | 1.8 |
+| supply | 3 | 6.1 | 9.6 |
+| kickback | 18 | 2.3 | 4.1 |
+| memory | 3 | 2.9 | 5.8 |
+| switch_order | 6 | 4.1 | 5.6 |
+| removal_drift | 1 | 17.1 | 17.1 |
 
-Every bench but removal_drift stays under the 8 s that a bench's short form is allowed. removal_drift takes 15.9 s, because its ten decisions keep the transient busy throughout, and a longer step between edges (tstep 5 ns) saved nothing. The run of `.ci/run` on a clean clone of commit a5f60b7, held to two cores with taskset and with an empty HOME, passed in 31.6 minutes. Its sign-off took 826 s for the specification rows and 672 s for the faults, which run one at a time, and under a minute for DRC, LVS, extraction and the rebuilt views. Under `half_input` the faults check runs the offset row's 80 samples again on one core. In a whole run it does not run the specification rows again on a clean copy, which it does when it runs alone (`--only faults` took 27 minutes on this machine).
+Three benches exceed the 8 s that a bench's short form is allowed, each in its slowest mode. offset takes 8.1 s and supply 9.6 s in removal mode, where the ties switch after every decision, and removal_drift takes 17.1 s, because its ten decisions keep the transient busy throughout. Their steps cannot be lengthened, because longer steps stall the transient (see above), and a supply run with 20 ns steps between the edges and 1 ns steps for 30 ns after each edge saved 15%, not enough to be kept.
+
+The run of `.ci/run` on a clean clone of commit a5f60b7, held to two cores with taskset and with an empty HOME, passed in 31.6 minutes. That commit still ran the delay at 4:3 of IBIAS, so its benches were shorter than those above. Its sign-off took 826 s for the specification rows and 672 s for the faults, which run one at a time, and under a minute for DRC, LVS, extraction and the rebuilt views. Under `half_input` the faults check runs the offset row's 80 samples again on one core. In a whole run it does not run the specification rows again on a clean copy, which it does when it runs alone (`--only faults` took 27 minutes on this machine).
 
 ## Open items
 
