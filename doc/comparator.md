@@ -90,7 +90,7 @@ The table comes from `make pair-size` on a clean clone of commit 398ba10.
 
 ### t_p and the preamplifier's recovery
 
-In idle mode the gates carry the last residue until CLK rises, so after a full-scale step of the opposite sign the preamplifier must swing back across its whole range within t_p. It recovers slowest at ss_hot, where t_p is shortest. With the delay first run at 4:3 of IBIAS (t_p 15.3 ns at ss_hot), the memory bench as it stood on commit b62a895, run through `benches/comparator_deck.py`, moved the next offset by 2.08 mV at ss_hot in idle mode, so a decision on 1 mV after such a step came out wrong. Every other corner stayed within 0.3 mV, and both mitigation modes within 0.002 mV, because their gates wait at VCM. The delay therefore runs at IBIAS itself, which lengthens t_p by a third, and the project's row `memory_corners` holds the memory to the stretch row's 0.5 mV at every corner and in every mode (Results). The decision time rises to about 23 ns at ff_cold, where the delay is slowest. Note that this is tight for the layout. The extracted stages of `delay_test` are about 21% slower than on the schematic (design review, finding 20), which would bring the decision time at ff_cold near 28 ns of the 30 ns row after extraction, so the layout must measure it again. The two ways to trade it against the memory were tried on copies of the reference of commit 6790159, through `benches/comparator_deck.py`, with one device changed each time. A delay copy of 4.4/2 um (1.1 times IBIAS) gave 21.1 ns at ff_cold and a memory of 0.48 mV at ss_hot, and a 1:12 tail mirror with the delay at 4:3 gave 0.56 mV at a supply current of 41.8 uA.
+In idle mode the gates carry the last residue until CLK rises, so after a full-scale step of the opposite sign the preamplifier must swing back across its whole range within t_p. It recovers slowest at ss_hot, where t_p is shortest. With the delay first run at 4:3 of IBIAS (t_p 15.3 ns at ss_hot), the memory bench as it stood on commit b62a895, run through `benches/comparator_deck.py`, moved the next offset by 2.08 mV at ss_hot in idle mode, so a decision on 1 mV after such a step came out wrong. Every other corner stayed within 0.3 mV, and both mitigation modes within 0.002 mV, because their gates wait at VCM. The delay therefore runs at IBIAS itself, which lengthens t_p by a third, and the project's row `memory_corners` holds the memory to the stretch row's 0.5 mV at every corner and in every mode (Results). The decision time rises to about 23 ns at ff_cold, where the delay is slowest. Note that this is tight for the layout. The extracted stages of `delay_test` are about 21% slower than on the schematic (design review, finding 20), which would bring the decision time at ff_cold near 28 ns of the 30 ns row after extraction, so the layout must measure it again. The two ways to trade it against the memory were tried with the memory bench of commit 0fa9164, through `benches/comparator_deck.py`, on copies of that commit's reference with one device changed each time. A delay copy of 4.4/2 um (1.1 times IBIAS) gave 21.1 ns at ff_cold and a memory of 0.48 mV at ss_hot, and a 1:12 tail mirror with the delay at 4:3 gave 0.56 mV at a supply current of 41.8 uA.
 
 ### t_p and the tail's swing
 
@@ -191,11 +191,11 @@ At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_i
 | `benches/tdec.sp` | one decision at vod from the mode's resting state. The settled output and the gain come from two operating points in idle mode, at vod and at -vod, so that the gain is a slope and the offset does not enter it. A wrong or missing decision prints no time |
 | `benches/supply.sp` | four cycles of a 1 MHz clock on a 10 mV residue that changes sign after each rising CLK. Every decision must follow its residue, and the mean current of the VDD source, which carries the IBIAS branch too, is printed |
 | `benches/kickback.sp` | plates of 2 pF sampled at vcm plus and minus vid/2 and left floating 2 ns before CLK rises. The largest move of their difference over one full cycle of 1 us, from 1 ns before the reconnection until 1 ns before the next |
-| `benches/memory.sp` | two runs on a clock of 56 ns, each half of which outlasts t_p. The first makes one decision on 1 mV from the mode's resting state. The second makes a decision on -1.65 V, the full-scale step of the opposite sign, and then one on 1 mV, reached 1.2 ns after the second rising CLK. The difference of the preamplifier's outputs when the latch starts each 1 mV decision, over the gain from two operating points in idle mode, is the move of the offset, because the latch resets fully in between |
+| `benches/memory.sp` | two runs on a clock of 56 ns rather than two trip-point searches, which would take about four times as long, each half of which outlasts t_p. The first makes one decision on 1 mV from the mode's resting state. The second makes a decision on -1.65 V, the full-scale step of the opposite sign, and then one on 1 mV, reached 1.2 ns after the second rising CLK. The difference of the preamplifier's outputs when the latch starts each 1 mV decision, over the gain from two operating points in idle mode, is the move of the offset, because the latch resets fully in between |
 
 Each deck checks its parameters before it simulates. A missing parameter stops ngspice at parse time, and a mode other than 0, 1 or 2 or a vod below 1 uV ends the run with an error line, so the run gives no figure.
 
-The offset bench changes the input sources in place (`alter`) before each decision rather than through `alterparam` and `reset`. Each `reset` parses the netlist again, about 0.2 s a decision, and that would take the bench over 8 s at tt in removal mode. A run keeps its mismatch sample either way, and each decision still starts from a fresh operating point. The binary search was compared once with a slow ramp of the input over 32 decisions on a copy of the reference with one input device of 18 um (`tests/test_comparator_benches.py`): the search found -11.229 mV and the ramp turned between its decisions at -11.237 and -11.116 mV, at -11.177 mV, 0.05 mV apart (pytest on a clean clone of commit 398ba10).
+The offset bench changes the input sources in place (`alter`) before each decision rather than through `alterparam` and `reset`. Each `reset` parses the netlist again, about 0.2 s a decision, which would add about 2 s to every run. A run keeps its mismatch sample either way, and each decision still starts from a fresh operating point. The binary search was compared once with a slow ramp of the input over 32 decisions on a copy of the reference with one input device of 18 um (`tests/test_comparator_benches.py`): the search found -11.229 mV and the ramp turned between its decisions at -11.237 and -11.116 mV, at -11.177 mV, 0.05 mV apart (pytest on a clean clone of commit 398ba10).
 
 The fault `half_input` (`tests/faults/half_input.patch`, one input device with 4 of its 8 fingers) must fail the offset row, and signoff's faults check plants it in a copy of the project. In `signoff run signoff/comparator.toml --only faults` on a clean clone of commit 398ba10 every decision of every sample came out positive, so the trip point lay below the search's interval of -64 mV, no offset was printed, and the row failed in all 80 runs.
 
