@@ -12,7 +12,8 @@ from comparator_deck import VALUE_LINE
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = tuple(DECK_CORNERS)
-FOLDER = re.compile(r"^(tt|ss_hot|ff_cold|sf|fs)_(.*)$")
+CORNER_PATTERN = "|".join(CORNERS)
+KICKBACK_RUN = re.compile(rf"^({CORNER_PATTERN})_mode_([012])_vcm_[\d.]+_vid_(-?[\d.e-]+)$")
 
 
 class TableError(Exception):
@@ -114,13 +115,13 @@ def timing(spec):
     lines = ["| Corner | t_p (ns) | Decision time (ns) | Distance at the latch's start (mV) | Settling margin, modes 1 and 2 (ns) |",
              "|---|---|---|---|---|"]
     for corner in CORNERS:
-        names = [name for name in runs if FOLDER.match(name) and FOLDER.match(name)[1] == corner]
+        names = [name for name in runs if name.startswith(corner + "_mode_")]
         if not names:
             raise TableError(f"the tdec bench has no run at {corner}")
         tp = [figure(runs, "tp_ns", name) for name in names]
         tdec = [figure(runs, "tdec_ns", name) for name in names]
         settle = [figure(runs, "settle_mv", name) for name in names]
-        margin = [figure(runs, "settle_margin_ns", name) for name in names if "_mode_0_" not in name + "_"]
+        margin = [figure(runs, "settle_margin_ns", name) for name in names if "_mode_0_" not in name]
         lines.append(f"| {corner} | {span(tp, 2)} | {span(tdec, 2)} | {max(settle):.4f} at most | {min(margin):.2f} at least |")
     return "\n".join(lines)
 
@@ -130,7 +131,7 @@ def loss(spec):
     runs = printed(spec, "kickback")
     found = {}
     for name in runs:
-        match = re.match(r"^(tt|ss_hot|ff_cold|sf|fs)_mode_([012])_vcm_[\d.]+_vid_(-?[\d.e-]+)$", name)
+        match = KICKBACK_RUN.match(name)
         if not match:
             raise TableError(f"kickback run folder {name} is not named by corner, mode, vcm and vid")
         corner, mode, residue = match[1], int(match[2]), abs(float(match[3]))
