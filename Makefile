@@ -8,7 +8,7 @@ SCHEMATIC ?= netlist/latch_test.spice
 DELAY_NETLIST ?= $(BUILD)/signoff/comparator/netlists/delay_test.spice
 DELAY_SCHEMATIC ?= $(BUILD)/netlist/delay_test.spice
 
-.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench delay-bias pair-size switch-stimulus check clean
+.PHONY: all layouts test check-centroid check-rings check-own-rules check-kit-lvs own-checks baseline signoff area-crosscheck floorplan check-symmetry latch-bench delay-bench delay-bias pair-size switch-stimulus sar-inputs sar-study check-sar check clean
 
 all: layouts
 
@@ -77,11 +77,25 @@ delay-bias: $(VENV)/installed
 pair-size: $(VENV)/installed
 	$(PYTHON) benches/pair_size.py --build $(BUILD)/pair_size
 
+# Measure the SAR study's tables on the reference again (alpha, tail voltage and timing), after a change to it
+sar-inputs: $(VENV)/installed
+	$(PYTHON) benches/sar_inputs.py --build $(BUILD)/sar_inputs
+
+# Run the behavioural SAR and write its report and DNL plot into SAR_OUT
+SAR_OUT ?= doc
+sar-study: $(VENV)/installed
+	$(PYTHON) benches/sar.py --report $(SAR_OUT)/sar_study.md --plot $(SAR_OUT)/sar_dnl.png
+
+# Run the behavioural SAR and compare its report with the committed one
+check-sar: $(VENV)/installed
+	$(PYTHON) benches/sar.py --report $(BUILD)/sar/sar_study.md
+	diff -u doc/sar_study.md $(BUILD)/sar/sar_study.md || { echo "doc/sar_study.md is out of date: run make sar-study"; exit 1; }
+
 # Write the switch-order bench's stimulus again after a change to its generator
 switch-stimulus:
 	python3 benches/switch_order_stimulus.py
 
-check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench delay-bias pair-size
+check: layouts test own-checks baseline floorplan signoff area-crosscheck check-symmetry latch-bench delay-bench delay-bias pair-size check-sar
 
 clean:
 	rm -rf $(BUILD)
