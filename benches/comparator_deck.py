@@ -49,6 +49,11 @@ def run(deck, netlist, folder, corner="tt", params=None, vdd=3.3):
     (folder / "run.sp").write_text("\n".join(lines) + "\n.end\n")
 
     # Run it in its folder, where the deck writes its data files
+    return simulate(folder, environment)
+
+
+def simulate(folder, environment=None):
+    """Run folder/run.sp in ngspice. Returns (values, log), or raises BenchError on any error or stall."""
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)

@@ -1,13 +1,12 @@
 # Stress bench: a second decision after a large first step
 
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import stress_model
+from comparator_deck import BenchError, simulate
 from stress_rewrite import RewriteError, rewrite
 
 CELL = "comparator"
@@ -22,8 +21,7 @@ LEAD_NS = 1.0
 LEAD_TOLERANCE_NS = 0.25
 SETTLE_TRIES = 3
 SAMPLE_NS = 60.0
-VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b.*$|timestep too small.*$", re.IGNORECASE | re.MULTILINE)
+PLATE_TOLERANCE_V = 20e-6
 
 DECK = """\
 * stress trial: mode {mode}, first step {first:.6g} V, second step {second:.6g} V
@@ -127,18 +125,10 @@ class Bench:
         folder = self.folder / f"{MODES[mode]}_{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(self.deck(mode, first, second, comp))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        errors = [match.group(0).strip() for match in NGSPICE_ERROR.finditer(log)]
-        if done.returncode != 0 or errors:
-            raise StressError(f"ngspice failed in {folder} ({'; '.join(errors[:2]) or f'exit {done.returncode}'})")
-        values = {}
-        for name, word in VALUE_LINE.findall(log):
-            try:
-                values[name.lower()] = float(word)
-            except ValueError:
-                continue
+        try:
+            values, _ = simulate(folder)
+        except BenchError as error:
+            raise StressError(f"mode {mode}: {error}") from None
         wanted = ("comp1", "comp2", "first", "second", "plate", *(f"shift_{one.tag}" for one in self.stressed))
         if missing := [name for name in wanted if name not in values]:
             raise StressError(f"the run in {folder} printed no {', '.join(missing)}")
@@ -152,6 +142,9 @@ class Bench:
         for _ in range(SETTLE_TRIES):
             found = self.simulate(mode, first, second, comp)
             if all(abs(real - guess) <= LEAD_TOLERANCE_NS for real, guess in zip(found.comp_ns, comp)):
+                if abs(found.plate_v - second) > PLATE_TOLERANCE_V:
+                    raise StressError(f"mode {mode}: the plates stood {found.plate_v * 1e3:.4f} mV apart when the second "
+                                      f"decision started, not {second * 1e3:.4f} mV")
                 return found, comp
             comp = found.comp_ns
         raise StressError(f"mode {mode}: COMP_CLK kept moving against the plates' release after {SETTLE_TRIES} runs "
@@ -217,9 +210,10 @@ def main():
         bench = Bench(folder, header.resolve(), cells.resolve(), stressed, vdd, vcm)
 
         # Find each mode's trip point, then judge the second step on either side of it
-        figures = []
+        # Start each mode from the COMP_CLK times that the last run found
+        figures, comp = [], (21.0, 21.0)
         for mode, name in MODES.items():
-            trip, comp = bench.trip(mode, (20.0, 20.0))
+            trip, comp = bench.trip(mode, comp)
             same, comp = bench.trial(mode, FIRST_V, trip + WINDOW_V, comp)
             other, comp = bench.trial(mode, FIRST_V, trip - WINDOW_V, comp)
             bench.decision(same.first_v, f"{name} mode, first step")

@@ -5,8 +5,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy
-
 BTI = Path(__file__).resolve().parent / "bti.toml"
 KEYS = ("gain_mv_per_v", "tau_us", "step_us")
 
@@ -22,13 +20,16 @@ class StressModel:
     step: float  # seconds
 
     def stress(self, source, gate):
-        """Source-to-gate voltage of a PMOS, clamped at zero."""
+        """Source-to-gate voltage of a PMOS, clamped at zero, for numbers or arrays."""
+        # Import numpy here, so that the stress bench runs on a Python without it
+        import numpy
+
         return numpy.maximum(numpy.asarray(source, dtype=float) - numpy.asarray(gate, dtype=float), 0.0)
 
     def settle(self, shift, stress, seconds):
-        """The shift after holding a constant stress for some seconds, from the shift given."""
-        target = self.gain * numpy.asarray(stress, dtype=float)
-        return target + (numpy.asarray(shift, dtype=float) - target) * math.exp(-seconds / self.tau)
+        """The shift after holding a constant stress for some seconds, from the shift given (numbers or arrays)."""
+        target = self.gain * stress
+        return target + (shift - target) * math.exp(-seconds / self.tau)
 
     def pulse(self, stress, seconds):
         """The shift after one stress pulse from no shift."""

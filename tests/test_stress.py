@@ -142,14 +142,14 @@ def test_ngspice_shift_after_a_pulse_matches_numpy(tmp_path):
 class StandIn(stress.Bench):
     """Decides on the second step against a fixed trip point, with COMP_CLK at fixed delays."""
 
-    def __init__(self, trip, comp=(20.0, 21.0)):
+    def __init__(self, trip, comp=(20.0, 21.0), plate_error=0.0):
         super().__init__("/nonexistent", "header", "cells", [], 3.3, 1.65)
-        self.trip_v, self.comp, self.calls = trip, comp, []
+        self.trip_v, self.comp, self.plate_error, self.calls = trip, comp, plate_error, []
 
     def simulate(self, mode, first, second, comp):
         self.calls.append((second, comp))
         sign = 1 if second > self.trip_v else -1
-        return stress.Trial(3.3, 3.3 * sign, self.comp, second, 0.0)
+        return stress.Trial(3.3, 3.3 * sign, self.comp, second + self.plate_error, 0.0)
 
 
 @pytest.mark.parametrize("trip", [-0.43e-3, 0.0, 2.71e-3, -15.9e-3, 15.9e-3])
@@ -173,10 +173,32 @@ def test_release_follows_comp_clk():
     assert comp == (20.1, 23.9) and [call[1] for call in bench.calls] == [(20.0, 21.0), (20.1, 23.9)]
 
 
-def test_release_within_tolerance_runs_once():
-    bench = StandIn(0.0, comp=(20.2, 21.2))
+@pytest.mark.parametrize("comp, runs", [((20.24, 21.0), 1), ((20.0, 20.76), 1), ((20.26, 21.0), 2), ((20.0, 20.74), 2)])
+def test_release_tolerance(comp, runs):
+    bench = StandIn(0.0, comp=comp)
     bench.trial(2, 1.65, 1e-3, (20.0, 21.0))
-    assert len(bench.calls) == 1
+    assert len(bench.calls) == runs
+
+
+def test_release_that_never_settles_fails():
+    class Drifting(StandIn):
+        def simulate(self, mode, first, second, comp):
+            self.comp = (comp[0] + 1.0, comp[1])
+            return super().simulate(mode, first, second, comp)
+
+    with pytest.raises(stress.StressError, match="kept moving"):
+        Drifting(0.0).trial(1, 1.65, 1e-3, (20.0, 21.0))
+
+
+@pytest.mark.parametrize("error", [21e-6, -21e-6])
+def test_plates_off_their_level_fail(error):
+    with pytest.raises(stress.StressError, match="plates stood"):
+        StandIn(0.0, plate_error=error).trial(0, 1.65, 1e-3, (20.0, 21.0))
+
+
+@pytest.mark.parametrize("error", [19e-6, -19e-6])
+def test_plates_within_tolerance_pass(error):
+    StandIn(0.0, plate_error=error).trial(0, 1.65, 1e-3, (20.0, 21.0))
 
 
 def test_undecided_output_fails():
@@ -222,3 +244,11 @@ def test_command_fails_on_a_netlist_without_gn(tmp_path):
     (tmp_path / "cells.spice").write_text(REFERENCE.read_text().replace(" GN ", " GX "))
     done = command(tmp_path)
     assert done.returncode != 0 and "has no net GN" in done.stdout and " = " not in done.stdout
+
+
+def test_command_needs_no_numpy():
+    script = ("import sys; sys.modules['numpy'] = None; sys.path.insert(0, 'benches'); import stress, stress_model; "
+              "print(stress_model.load().spice_lines('gp1', 'TAIL', 'GP', 'G1')[0])")
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr, end="", flush=True)
+    assert done.returncode == 0 and done.stdout.startswith("Bshift_gp1 G1 GP")
