@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 DEVICE = "sg13_hv_pmos"
 GATE_NETS = ("GP", "GN")
 TWO_NODES = set("RCLDVIB")
-FOUR_NODES = set("MEG")
+FOUR_NODES = set("EG")
 
 
 class RewriteError(Exception):
@@ -82,6 +82,10 @@ def split_element(line, subckts):
         if len(plain) < 2 or "=" in " ".join(words[1:len(plain) + 1]):
             raise RewriteError(f"cannot read the instance line {line!r}")
         return name, plain[:-1], plain[-1], words[len(plain) + 1:]
+    if letter == "M":
+        if len(words) < 6:
+            raise RewriteError(f"the MOSFET line {line!r} has too few fields")
+        return name, words[1:5], words[5], words[6:]
     if letter in TWO_NODES or letter in FOUR_NODES:
         count = 2 if letter in TWO_NODES else 4
         if len(words) < count + 1:
@@ -117,7 +121,7 @@ def flatten(subckts, cell):
                     if path:
                         inner.add(local.lower())
                     mapped.append(local)
-            child = subckts.get(model.lower()) if model else None
+            child = subckts.get(model.lower()) if model and name[0].upper() == "X" else None
             if child is None:
                 leaves.append((name[0] + "_".join([*path, name]) if path else name, mapped, model, rest))
                 continue

@@ -80,8 +80,9 @@ def test_rewrite_moves_the_input_gates_of_the_reference():
 
 def test_rewrite_reads_a_flat_extracted_netlist():
     text, stressed = rewrite((CASES / "stress_flat.spice").read_text(), "comparator", MODEL)
-    assert sorted((one.instance, one.gate) for one in stressed) == [("X1", "GP__1"), ("X2", "GP__2"), ("X3", "GN"), ("X4", "GN__1")]
+    assert sorted((one.instance, one.gate) for one in stressed) == [("M4", "GN__1"), ("X1", "GP__1"), ("X2", "GP__2"), ("X3", "GN")]
     assert "X9 DP VDD TAIL VDD sg13_hv_pmos" in text
+    assert "M4 DN pawtile_gate_gn2 TAIL VDD sg13_hv_pmos w=10u l=1u ng=4" in text
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -103,6 +104,7 @@ def test_rewrite_fails_without_its_nets_or_devices(old, new, says):
     (".subckt comparator GP GN\nQ1 GP GN 0 npn\n.ends\n", "does not read"),
     (".subckt sub A\nR1 A 0 1\n.ends\n.subckt comparator GP GN\nX1 GP sub w=1\n.ends\n", "passes parameters"),
     (".subckt comparator GP GN\nR1 GP\n.ends\n", "too few nodes"),
+    (".subckt comparator GP GN\nM1 GP GN 0\n.ends\n", "too few fields"),
     (".subckt sub A\nR1 A B 1\n.ends\n.subckt comparator GP X1_B\nX1 GP sub\nR2 X1_B GN 1\n.ends\n", "clash"),
 ])
 def test_rewrite_refuses_a_garbled_netlist(text, says):
