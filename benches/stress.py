@@ -27,7 +27,9 @@ DECK = """\
 * stress trial: mode {mode}, first step {first:.6g} V, second step {second:.6g} V
 .include "{header}"
 .include "{cells}"
-.option method=gear noopiter trtol=1
+* Give every node 1e12 ohm to ground, so that a gate node left floating at rest by an open tie still has an
+* operating point at ff_cold. A gate node would take about 0.1 s to discharge through it
+.option method=gear noopiter trtol=1 rshunt=1e12
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
