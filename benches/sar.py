@@ -9,20 +9,18 @@ from pathlib import Path
 
 import numpy
 
-from sar_inputs import TableError, read_table
+from sar_inputs import CORNERS, RESIDUES_V, VCM, TableError, read_table
 from stress_model import ModelError, load
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "benches"
 VDD = 3.3
-VCM = 1.65
 RANGE = 1.65
 BITS = 10
 CODES = 2 ** BITS
 LSB = 2 * RANGE / CODES
-CORNERS = ("tt", "ss_hot", "ff_cold")
 MODES = {0: "idle", 1: "equalization", 2: "removal"}
-RESIDUES = (0.001, 0.01, 0.1, 0.4, 1.65)
+RESIDUES = tuple(residue for residue in RESIDUES_V if residue > 0)
 VARIANTS = ((0, False), (1, True), (2, True), (1, False), (2, False))
 SWEEP_PER_LSB = 64
 RESOLUTION_LSB = 1e-6

@@ -52,6 +52,8 @@ def parse(text):
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
+        if keyword == ".global":
+            raise RewriteError(f"the netlist declares global nets ({line}), which the flattening would split")
         if keyword == ".subckt":
             if current is not None:
                 raise RewriteError(f".subckt {words[1] if len(words) > 1 else ''} is defined inside .subckt {current.name}")

@@ -16,12 +16,12 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - Both gates are tied to one voltage, so on reconnection to the floating 2 pF top plates they take alpha = Cg/(Cg + 2 pF), about 5 percent, of the residue. A binary SAR with that loss has about 266 missing codes, and no binding row sees it.
      - high
      - alpha and the full-scale injection are measured by the kickback bench at 100 mV and 1.65 V, the behavioural SAR runs modes 1 and 2 with them, and ``pawtile:sar-mitigation`` stays open until a remedy is designed.
-     - The kickback bench (``benches/kickback.sp``) prints alpha beside the kickback at every residue it runs. Its stretch row ``kickback_large_input`` runs 100 mV and 1.65 V at tt, and ``doc/comparator.md`` gives alpha from the sign-off run that made it. The behavioural SAR in modes 1 and 2 is not built yet.
+     - The kickback bench (``benches/kickback.sp``) prints alpha beside the kickback, and its stretch row ``kickback_large_input`` runs 100 mV and 1.65 V at tt. ``make sar-inputs`` measures alpha at five residues of either sign in modes 1 and 2 at tt, ss_hot and ff_cold, and the behavioural SAR (``benches/sar.py``, ``make sar-study``, repeated by ``make check``) runs modes 1 and 2 with it: 218 to 220 missing codes against none in idle mode (``doc/comparator.md``, SAR study). ``pawtile:sar-mitigation`` stays open. ``tests/test_sar_inputs.py`` compares alpha at 1 mV with Cg / (Cg + 2 pF) from an AC analysis of the gate node, 0.04617 against 0.04749 at tt.
    * - 2
      - The equalization-switch fault changes only the layout, and GP and GN were not labelled, so the stress rewrite found no device and crashed, which is no catch. One cut contact also leaves the other half of the transmission gate passing.
      - high
      - GP, GN, COMP_CLK and the tail node are labelled on metal in the top cell, the rewrite finds them by those labels, and the patch cuts every VCM connection of one side's tie.
-     - not built yet (the comparator layout, the stress bench and the fault ``open_eq_switch``)
+     - The stress rewrite (``benches/stress_rewrite.py``) finds the input devices by their gates on GP and GN, or on pieces of those nets in an extracted netlist, and ``tests/test_stress.py`` holds that it fails on a netlist without GP or GN and on one without a device on either. Until the layout is drawn, the fault ``open_eq_switch`` (``tests/faults/open_eq_switch.patch``) cuts GP's VCM tie in the schematic, and it must fail ``stress_equalize``. In the faults check of ``.ci/run`` on a clean clone of commit d9a9947 the second decision in equalization mode came out wrong at all five corners, with 2.03 to 2.22 mV of shift. The labels on metal and a patch of the layout wait for the comparator layout (``pawtile:comparator-layout``).
    * - 3
      - With the series switch opened by a NOR of the ties, a shunt switch closed 82 ps before the series switch opened, which moved the held difference by 7.2 mV.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - The idle shift at the second decision is about 3.6 mV, so with a 1 mV second step the mitigation rows fail at any corner with more than 1 mV of systematic offset.
      - medium
      - The systematic offset after extraction is budgeted below 1 mV at every corner. The second step was first set to 1.8 mV and is now placed from the trip point (finding 14).
-     - ``offset_corners`` runs the offset bench without mismatch at every corner in modes 0, 1 and 2, and the schematic's trip point lies within the search's last step of 0.125 mV of zero at all fifteen points (``doc/comparator.md``, Results). The stress rows are not built yet, and neither is the extracted comparator that the 1 mV budget is for.
+     - ``offset_corners`` runs the offset bench without mismatch at every corner in modes 0, 1 and 2, and the schematic's trip point lies within the search's last step of 0.125 mV of zero at all fifteen points (``doc/comparator.md``, Results). The stress rows place their second step from the trip point (finding 14), and they are met on the schematic at all five corners (``doc/comparator.md``, Stress). The extracted comparator that the 1 mV budget is for is not built yet.
    * - 8
      - The two devices of a mirror share one gate net, as do a diode load and its cross-coupled partner, so a centroid check that finds devices by gate net measures nothing there. Told apart by drain net, a plain ABAB mirror puts the centroids at least one finger pitch apart (two pitches, 2.76 um, in units of two fingers of L = 1 um).
      - low
@@ -71,7 +71,7 @@ A second reading of the plan and the specification, without simulation, found fi
      - In mode 1 with the steps coupled onto floating 2 pF plates, the first reconnection after a 1.65 V step loses about 71 mV (Cg = 90 fF), which overturns a second step of a few mV in a healthy comparator. With one VCM tie cut, the floating gate returns about 35 mV in the correct direction, so the planted fault ``open_eq_switch`` could never fail its row.
      - high
      - The stress bench holds each plate at its step's exact level through 100 ohm from the rising CLK until 1 ns before COMP_CLK rises, then releases it. The reconnection loss is judged by the kickback rows and ``pawtile:sar-mitigation``.
-     - not built yet (the stress rows and the fault ``open_eq_switch``)
+     - The stress bench (``benches/stress.py``) holds the plates so, and its rows ``stress_idle``, ``stress_equalize`` and ``stress_remove`` are met on the schematic at all five corners, and the fault ``open_eq_switch`` fails ``stress_equalize`` (``doc/comparator.md``, Stress, from ``.ci/run`` on a clean clone of commit d9a9947). The loss itself is judged by the behavioural SAR (finding 1).
    * - 10
      - Ten removal-mode decisions on floating 2 pF plates each add Cg (VDD - VCM) / 2 pF, 43 to 75 mV, so the common mode ends 0.4 to 0.6 V high and the tail keeps 0.04 to 0.27 V of headroom.
      - high
@@ -91,7 +91,7 @@ A second reading of the plan and the specification, without simulation, found fi
      - The plan did not say when the inputs must settle. A CDAC that moves 10 ns after CLK leaves 3 ns of t_p for recovery, and one that moves on RDY leaves the new residue on the gates for about 970 ns, so the idle shift falls to about 0.07 mV.
      - medium
      - The SAR is synchronous. The CDAC switches on the rising CLK and settles within 5 ns, and every bench and the behavioural SAR use that timing.
-     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The memory bench (``benches/memory.sp``) steps its residue 1.2 ns after the second rising CLK. The stress bench and the behavioural SAR are not built yet.
+     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The memory bench (``benches/memory.sp``) steps its residue 1.2 ns after the second rising CLK. The stress bench steps its plates 0.1 ns after each rising CLK and holds them for the whole step in idle mode. The behavioural SAR applies each bit on the next rising CLK and keeps the residue on the gates for the whole step in idle mode, and its twelve codes of largest DNL are those expected (``tests/test_sar.py``).
 
 Review of the changed plan
 --------------------------
@@ -111,12 +111,12 @@ One reviewer read the plan after findings 9 to 13 were folded in and worked the 
      - With one VCM tie cut, the stress difference is 0.825 V against about 1.19 V in idle mode, so the shift is about 2.5 mV. Against a fixed 1.8 mV second step the faulty comparator is wrong by only 0.7 mV, and 0.8 mV of systematic offset, inside its budget, lets it pass.
      - high
      - The stress bench finds the trip point in the same mode after a neutral first step and places the second step at the trip point plus 1.25 mV, which leaves about 1.24 mV to the healthy result, 1.25 mV to the fault and 2.35 mV to idle.
-     - not built yet (the stress rows and the fault ``open_eq_switch``)
+     - The stress bench finds the trip point by nine halvings after a neutral first step in each mode (``tests/test_stress.py`` holds the search with a stand-in simulator, including trip points at either end and outside). On the schematic the healthy shift left at the second decision is below 0.007 mV in both mitigation modes, 3.81 to 4.01 mV in idle mode, and 2.03 to 2.22 mV with the fault ``open_eq_switch``, so the 1.25 mV window separates all three at every corner.
    * - 15
      - alpha depends on the residue (0.052 at 1 mV and 0.026 at 1.65 V for 28 um per side) and on the corner, so weights from the small-signal alpha give a transfer that runs backwards by about 15 codes at mid-scale, which a histogram DNL cannot see.
      - high
      - Fixed-weight correction is no longer the remedy. The behavioural SAR takes alpha(v) from the kickback bench at five residues and three corners, and is judged on code error and monotonicity as well as DNL.
-     - not built yet (the behavioural SAR in modes 1 and 2, and ``pawtile:sar-mitigation``)
+     - The behavioural SAR takes alpha(r) from ``make sar-inputs`` and reports missing codes, worst DNL, worst code error and monotonicity for each mode and corner (``doc/comparator.md``, SAR study). With the measured alpha(r) and no correction, modes 1 and 2 stay monotonic in the sweep but lose 218 to 220 codes, and ``pawtile:sar-mitigation`` stays open. No correction is modelled.
    * - 16
      - With the noise bench's method, a stand-in with diode loads gives 0.21 mV at 28 um per side at tt, and 0.34 to 0.39 mV at 8 um per side at ss_hot, which a few kilo-ohms of series switch take over 0.4 mV.
      - medium

@@ -105,6 +105,7 @@ def test_rewrite_fails_without_its_nets_or_devices(old, new, says):
     (".subckt sub A\nR1 A 0 1\n.ends\n.subckt comparator GP GN\nX1 GP sub w=1\n.ends\n", "passes parameters"),
     (".subckt comparator GP GN\nR1 GP\n.ends\n", "too few nodes"),
     (".subckt comparator GP GN\nM1 GP GN 0\n.ends\n", "too few fields"),
+    (".global VSUBS\n.subckt comparator GP GN\nR1 GP GN 1\n.ends\n", "global nets"),
     (".subckt sub A\nR1 A B 1\n.ends\n.subckt comparator GP X1_B\nX1 GP sub\nR2 X1_B GN 1\n.ends\n", "clash"),
 ])
 def test_rewrite_refuses_a_garbled_netlist(text, says):

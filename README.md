@@ -13,13 +13,13 @@ On a fresh machine with the tools listed below, these two commands from the repo
 | `make` | builds every layout and netlist from source into `build/` (`build/gds`, `build/netlist`) and writes `build/area.csv` |
 | `make check` | runs the tests, the centroid, ring and own rules checks, the PCell baseline, the floorplan estimate, the sign-off (`signoff run signoff/comparator.toml`), the area cross-check, the pair symmetry check on the sign-off's extracted netlists, the latch bench, the delay bench and the comparator's t_p in every stress mode |
 
-The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
+The first `make` makes a virtual environment in `.venv` and installs into it what the build and the tests import (klayout, numpy, matplotlib, pillow and pytest, from `pyproject.toml`), with pawtile itself in editable form. It does so again only when `pyproject.toml` changes. `.ci/run` installs make, patch and Python's venv module where they are missing, builds from source and calls `make check`, then prints `signoff/pending`.
 
 ## Tools you need
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with its venv module, and access to PyPI for the first `make` | the library, the build, the tests and the own checks |
+| Python 3.11 or newer with its venv module (`python3` on PATH), and access to PyPI for the first `make` | the library, the build, the tests and the own checks. signoff runs the stress bench with `python3`, which needs only the standard library |
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification rows, the committed views and the planted faults |
 | KLayout, Magic, netgen and ngspice on PATH, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | what `signoff` runs |
 
@@ -435,10 +435,13 @@ The comparator's schematic is `netlist/comparator_reference.spice`, written by h
 | `benches/memory.sp` | `decision_memory` (stretch) | the move of the offset after a full-scale step of the opposite sign |
 | `benches/switch_order.sp`, judged by `benches/switch_order.py` | the project's row `switch_order` | no two switches of one gate node carry more than 1 uA at once while EQ and RM change at and between the clock edges |
 | `benches/removal_drift.sp` | the project's row `removal_drift` | the plates' common mode over ten removal-mode decisions on floating 2 pF plates |
+| `benches/stress.py`, a command bench | `stress_idle`, `stress_equalize`, `stress_remove` | the second decision after a 1.65 V first step, at the trip point plus 1.25 mV, with the stress model of `benches/bti.toml` on the input devices |
 
 `make delay-bias` measures t_p in each stress mode with and without a full-scale residue step, and `make pair-size` measures the noise at ss_hot and alpha against the input pair's width. Both are figures for the datasheet, not rows.
 
-Every binding row and every row of the project's own is met on the schematic, except the stress rows, whose bench is not built yet. The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss). The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Three planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, and `half_input`, one input device with half its fingers, must fail `offset`.
+The behavioural 10-bit SAR (`benches/sar.py`) runs the same stress model in numpy, with the reconnection loss in modes 1 and 2. `make sar-inputs` measures its tables on the schematic (alpha against the residue, the tail voltage, t_p and the decision time), `make sar-study` writes `doc/sar_study.md` and the DNL plot `doc/sar_dnl.png`, and `make check` runs the loop again and fails when the report has changed. The datasheet's SAR study gives the results.
+
+Every binding row and every row of the project's own is met on the schematic. The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss), and the same loss keeps the project's row `pawtile:sar-mitigation` open. The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Four planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, `half_input`, one input device with half its fingers, must fail `offset`, and `open_eq_switch`, GP's VCM tie cut, must fail `stress_equalize`.
 
 ## Own checks
 

@@ -108,7 +108,7 @@ t_p differs by at most 0.034 ns between the modes on a 1 mV residue, so the bias
 
 ## Results
 
-Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from `signoff run signoff/comparator.toml --only spec` on a clean clone of commit 398ba10, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
+Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from the sign-off in `.ci/run` on a clean clone of commit d9a9947, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. Every row that an earlier run on commit 398ba10 measured came out the same. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
@@ -118,6 +118,9 @@ Every row below runs on the schematic at each corner of the specification, with 
 | decision_time | ns | 22.0042 to 22.0109 | 21.4397 to 21.4442 | 22.9914 to 22.9941 | 21.8857 to 21.8898 | 22.1267 to 22.1376 |
 | supply_current | uA | 21.5278 to 30.4977 | 21.1658 to 30.0900 | 22.1586 to 31.1542 | 21.5502 to 30.5262 | 21.5064 to 30.4669 |
 | kickback | mV | 0.0629 to 0.1091 | 0.0604 to 0.1050 | 0.0615 to 0.1095 | 0.0649 to 0.1119 | 0.0609 to 0.1063 |
+| stress_idle | V | -3.3000 | -3.3000 | -3.3000 | -3.3000 | -3.3000 |
+| stress_equalize | V | 3.3000 | 3.3000 | 3.3000 | 3.3000 | 3.3000 |
+| stress_remove | V | 3.3000 | 3.3000 | 3.3000 | 3.3000 | 3.3000 |
 | offset_common_mode | mV | -7.1251 to 6.0731 |  |  |  |  |
 | decision_memory | mV | -0.0001 to 0.0095 |  |  |  |  |
 | kickback_large_input | mV | 0.1346 to 44.8840 |  |  |  |  |
@@ -134,6 +137,8 @@ Every row below runs on the schematic at each corner of the specification, with 
 | settling (own row) | 0.1 mV at most |
 | supply_current | 60 uA at most |
 | kickback | 1.5 mV at most |
+| stress_idle | -1.0 V at most (the second decision must be wrong) |
+| stress_equalize, stress_remove | 1.0 V at least |
 | switch_order (own row) | 100 ps at most |
 | removal_drift (own row) | 50 mV at most |
 | offset_common_mode (stretch) | -15 to 15 mV |
@@ -215,6 +220,92 @@ A clock of 60 ns rather than 1 us keeps the run short, and each half of it still
 
 The same bench with the VCM phase taken out (`tests/faults/no_vcm_phase.patch`, which ties the gates to VDD whenever GATE_CTRL is high in removal mode) is checked against a hand calculation in `tests/test_removal_drift.py`. ngspice reports a gate capacitance of 57.20 fF for one input device with its gate at VCM and 34.33 fF at VDD, 45.77 fF on average, so Cg (VDD - VCM) / 2 pF gives 37.76 mV a decision. The bench finds 38.66 mV at the first decision (pytest on a clean clone of commit 398ba10). The same patch is planted as the fault `no_vcm_phase`, which must fail the row, and in that run of the faults it moved the common mode by 345 to 351 mV over the ten decisions at the five corners.
 
+## Stress
+
+### Stress model
+
+ngspice has no model of short-term threshold instability, so the benches add one, and `benches/bti.toml` holds its only numbers. The shift of each input device is its gate stress passed through one first-order low-pass filter, times a gain of 3.241 mV/V, with a time constant of 0.25 us. The stress is the PMOS's source-to-gate voltage, clamped at zero, so a device that is off recovers toward no shift. A shifted device behaves as if its gate were higher by the shift. After 1 us at 1.1 V the shift is 3.50 mV, the figure that the reference paper quotes in Section II.
+
+The model has two forms, both read from that file. `benches/stress_model.py` gives the numpy form, with the exact first-order update for a constant stress. `benches/stress_rewrite.py` gives the ngspice form. It flattens the comparator and moves the gate of every sg13_hv_pmos on GP or GN (or on a piece `GP__n` of an extracted net) to a net of its own, behind a behavioural voltage source. That source lifts the gate by the voltage of a filter node, which is fed by a behavioural current of gain times the clamped stress into 1 ohm in parallel with 0.25 uF. The stress is taken from the device's source to GP or GN, ahead of the shift. The rewrite refuses a netlist that lacks GP or GN, or that has no such device on either of them.
+
+### Stress bench
+
+`benches/stress.py` is a command bench. It rewrites the netlist that signoff gives it, includes signoff's header for the corner, runs its own decks with one ngspice thread each, and exits non-zero when a run fails. Each deck runs two steps of 1 us on plates of 2 pF per side. Each plate is held at its step's level through 100 ohm from the rising CLK until 1 ns before COMP_CLK rises, and then left floating. The held plates take back the reconnection loss, so the second decision sees the stress shift alone, and the loss is judged by the kickback rows and the SAR study instead.
+
+In each mode the bench first finds the trip point after a neutral first step (a difference of zero). It halves -16 to +16 mV nine times, with the interval shifted by a third of its last step (0.0208 mV), so that no trial sits at exactly zero, where the mismatch-free schematic is metastable and the kit's models stalled a transient at fs. It then runs a first step of +1.65 V and a second step of the trip point plus 1.25 mV, and prints the second decision as OUTP - OUTN, 60 ns after CLK, signed so that a correct decision is positive. After a positive first step the device on INN carries more stress, so the shift pushes the next decision negative, and a small positive input is the one that it can overturn. The plates are released at times taken from the runs themselves: when COMP_CLK rose more than 0.25 ns from where the bench placed it, the run is repeated with the measured times.
+
+| Figure | Meaning |
+|---|---|
+| `idle_v`, `equalize_v`, `remove_v` | the second decision in volts after +1.65 V, at the trip point plus 1.25 mV, correct positive. The rows `stress_idle`, `stress_equalize` and `stress_remove` judge them |
+| `*_opposite_v` | the same after a second step of the trip point minus 1.25 mV, which the shift cannot overturn |
+| `*_trip_mv` | the trip point after the neutral first step |
+| `*_shift_mv` | the shift of the GN devices less that of the GP devices when the second decision starts |
+| `*_tp_ns` | t_p of the second step |
+
+From the sign-off in `.ci/run` on a clean clone of commit d9a9947:
+
+| Corner | idle_v (V) | equalize_v (V) | remove_v (V) | opposite, all modes (V) | Trip point, all modes (mV) | Shift, idle (mV) | Shift, modes 1 and 2 (mV) | t_p of the second step, modes 0, 1, 2 (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -3.30 | +3.30 | +3.30 | +3.30 | -0.0104 | 3.931 | 0.0068 | 21.85, 21.15, 21.15 |
+| ss_hot | -3.30 | +3.30 | +3.30 | +3.30 | -0.0104 | 3.983 | 0.0067 | 20.90, 20.34, 20.37 |
+| ff_cold | -3.30 | +3.30 | +3.30 | +3.30 | -0.0104 | 3.811 | 0.0069 | 23.16, 22.24, 22.20 |
+| sf | -3.30 | +3.30 | +3.30 | +3.30 | -0.0104 | 3.854 | 0.0066 | 21.78, 21.04, 21.04 |
+| fs | -3.30 | +3.30 | +3.30 | +3.30 | -0.0104 | 4.006 | 0.0070 | 21.97, 21.28, 21.28 |
+
+The rows' limits are in the Results. The idle mode decides wrong at every corner and both mitigation modes decide right, so the three rows are met on the schematic. The shift left at the second decision is 3.81 to 4.01 mV in idle mode and below 0.007 mV in the mitigation modes, where the gates wait at VCM from the first decision on. The trip point after the neutral step is the same in every mode and at every corner, the middle of the search's last step, so the schematic trips within 0.031 mV of zero. t_p of the second step is 0.56 to 0.96 ns longer in idle mode than in the mitigation modes. In idle mode the gates step down from the full-scale residue and the tail swings with them, which moves the delay's bias (see t_p and the tail's swing), while in the mitigation modes they come from VCM. The same bench after a second step of the opposite polarity decides right in every mode.
+
+The fault `open_eq_switch` (`tests/faults/open_eq_switch.patch`) joins the VCM side of GP's equalization tie to GP itself, so that the tie can no longer pull GP to VCM, and it must fail `stress_equalize`. Until the layout is drawn it patches the schematic. In equalization mode GP then keeps its input level after the decision while GN waits at VCM, so the shift at the second decision is 2.03 to 2.22 mV, beyond the 1.25 mV window, and the second decision comes out wrong at all five corners (the faults check in the same run). In removal mode the cut leaves GP at VDD from CLK falling until the reconnection, so the neutral search already sees a shift, places the trip point at +2.68 to +2.86 mV, and that row stays met.
+
+### SAR study
+
+The behavioural 10-bit SAR (`benches/sar.py`) runs the numpy form of the stress model in a loop with the timing of this datasheet. The range is plus and minus 1.65 V differential, and each step takes 1 us. Each bit is applied to the CDAC on the next rising CLK, the latch decides t_p after it, and the series switches open at the decision time. In idle mode the gates follow the top plates for the whole step. In equalization mode they are tied to VCM from the decision until the next rising CLK, and in removal mode to VDD until CLK falls and then to VCM. Every conversion starts from the balanced resting state and samples its input for one step, with the gates on the input in idle mode and at VCM otherwise. In modes 1 and 2 each reconnection takes a fraction alpha(r) of the residue r from the plates for good. The transition levels come from a bisection on every code edge, and missing codes, monotonicity and the code error against an ideal converter come from a sweep of 64 inputs per LSB.
+
+The loop's inputs are measured on the schematic by `make sar-inputs` (`benches/sar_inputs.py`) at tt, ss_hot and ff_cold: alpha from the kickback bench at plus and minus 1 mV, 10 mV, 100 mV, 0.4 V and 1.65 V in modes 1 and 2, the tail voltage against the gates' difference (`benches/tail_voltage.sp`), and t_p and the decision time from the tdec bench at 1 mV. Each of the three tables records the fingerprints of the netlist and deck that made it, and `tests/test_sar_inputs.py` fails when either has changed since. The stress of each device in the loop is the tail voltage less its gate voltage, clamped at zero.
+
+| Residue (V) | alpha at tt | alpha at ss_hot | alpha at ff_cold |
+|---|---|---|---|
+| 0.001 | 0.0462 | 0.0445 | 0.0480 |
+| 0.01 | 0.0462 | 0.0445 | 0.0480 |
+| 0.1 | 0.0462 | 0.0445 | 0.0481 |
+| 0.4 | 0.0405 | 0.0409 | 0.0402 |
+| 1.65 | 0.0272 | 0.0273 | 0.0275 |
+
+Modes 1 and 2 agree within 0.0001, and so do both signs of the residue. `make sar-study` writes the report `doc/sar_study.md` and the plot below, and `make check` runs the loop again and fails when the report differs from the committed one.
+
+From `make sar-study` on commit 996b421. `make check` runs the loop again on every run, and in the run on commit d9a9947 its report came out the same:
+
+| Mode | Corner | Missing codes | Worst DNL (LSB) at code | Worst code error (codes) | Monotonic |
+|---|---|---|---|---|---|
+| 0 (idle) | tt | 0 | -0.768 at 255 | 1 | yes |
+| 0 (idle) | ss_hot | 0 | -0.770 at 255 | 1 | yes |
+| 0 (idle) | ff_cold | 0 | -0.764 at 255 | 1 | yes |
+| 1 (equalization) | tt | 218 | -1.000 at 1 | 29 | yes |
+| 1 (equalization) | ss_hot | 218 | -1.000 at 1 | 29 | yes |
+| 1 (equalization) | ff_cold | 220 | -1.000 at 1 | 29 | yes |
+| 2 (removal) | tt | 218 | -1.000 at 1 | 29 | yes |
+| 2 (removal) | ss_hot | 220 | -1.000 at 1 | 29 | yes |
+| 2 (removal) | ff_cold | 220 | -1.000 at 1 | 29 | yes |
+| 1 (equalization, no loss) | tt | 0 | -0.001 at 255 | 0 | yes |
+| 1 (equalization, no loss) | ss_hot | 0 | -0.001 at 255 | 0 | yes |
+| 1 (equalization, no loss) | ff_cold | 0 | -0.001 at 255 | 0 | yes |
+| 2 (removal, no loss) | tt | 0 | -0.001 at 255 | 0 | yes |
+| 2 (removal, no loss) | ss_hot | 0 | -0.001 at 255 | 0 | yes |
+| 2 (removal, no loss) | ff_cold | 0 | -0.001 at 255 | 0 | yes |
+
+![DNL of the behavioural SAR at tt in each stress mode](sar_dnl.png)
+
+In idle mode the stress moves the transitions whose previous residue was large. The twelve codes of largest |DNL| are the two sides of 127/128, 255/256, 383/384, 639/640, 767/768 and 895/896, where the previous residue was 0.41 or 0.83 V, and `tests/test_sar.py` holds that set at tt. The worst is 0.768 LSB at 255/256 and 767/768. An earlier estimate gave about 0.67 LSB for a decision about 50 ns after CLK. At a t_p of 21.2 ns less of the shift has decayed: 3.241 mV/V x 0.825 V x exp(-21.2 ns / 0.25 us) = 2.46 mV, or 0.76 LSB.
+
+Without the reconnection loss, both mitigation modes cut the stress's DNL to 0.001 LSB, as the reference paper reports. With the measured loss they are far worse than idle: the plates lose 2.7 to 4.8% of every residue, which leaves 218 to 220 missing codes and a code error of 29 codes at the ends of the range, where the first reconnection takes 2.7% of the input. The transfer stays monotonic in the sweep. The own row `pawtile:sar-mitigation` therefore stays open. A remedy is not designed yet. The candidates are a precharge of GP and GN from replica followers of INP and INN at the start of t_p, so that the gates meet the plates at their own levels, and a SAR with redundancy. A correction with fixed weights does not serve, because alpha depends on the residue and the corner (design review, finding 15).
+
+### Second opinions
+
+| Figure | Second opinion | Result |
+|---|---|---|
+| ngspice shift after 1 us at 1.1 V (`tests/test_stress.py`, `tests/cases/stress_pulse.sp`) | the numpy form | 3.4998 mV against 3.4998 mV. The gate terminal sits above GP by the same shift, and a device whose gate is above its source keeps no shift |
+| the loop's trace of one input, -0.8255 V in idle mode at tt, through its first three steps (`tests/test_sar.py`) | worked out on paper in the test's docstring, and the same three steps recomputed with plain arithmetic in each mode | the shift difference at the second decision is 2.4572 mV on paper and in the loop, and it overturns the -0.5 mV residue |
+| alpha at 1 mV from the kickback bench, tt, mode 1 | Cg / (Cg + 2 pF), with Cg from an AC analysis of the gate node at 100 kHz (`benches/gate_node_capacitance.sp`, `tests/test_sar_inputs.py`) | 0.04617 against 0.04749, 2.8% apart. Cg is 99.71 fF per side, of which the input device's own Cgg is 57.20 fF. The rest is the Miller part of Cgd at a preamplifier gain of about 4.1 and the switches' junctions |
+
 ## Running the benches
 
 Each bench runs from the project's root:
@@ -222,13 +313,16 @@ Each bench runs from the project's root:
 ```sh
 signoff sim signoff/comparator.toml offset --corner tt
 signoff sim signoff/comparator.toml tdec --corner ss_hot
+signoff sim signoff/comparator.toml stress --corner tt
 make delay-bias
 make pair-size
+make sar-inputs
+make sar-study
 ```
 
-`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1, skip the first Newton solve of the operating point (noopiter), and keep ngspice's longest step at 1 ns or less around the clock's edges (0.5 ns in switch_order, 2 ns in supply, which has the longest quiet stretches). With a looser truncation error (trtol 2, 3 or the default) or longer steps (5 ns and 20 ns in supply, 2 ns in switch_order) the kit's PSP models stall ngspice's transient (timestep too small) now and then, always while the delay's slow edge switches the COMP_CLK buffer or the latch regenerates, and mostly at ff_cold. At ff_cold the first solve of the operating point also ends in NaN. The stall was not traced to a cause. It moves to another edge or run whenever an option changes, so any change of a deck can bring it back, and the settings above are those under which every run named in this datasheet completed. Note that the layout's extracted netlist will need the same trials.
+`benches/comparator_deck.py` runs a deck on any netlist of the comparator outside signoff, with the kit's models at a named corner, which is how the tests plant their faults. The decks use Gear integration with trtol=1, skip the first Newton solve of the operating point (noopiter), and keep ngspice's longest step at 1 ns or less around the clock's edges (0.5 ns in switch_order, 2 ns in supply, which has the longest quiet stretches). With a looser truncation error (trtol 2, 3 or the default) or longer steps (5 ns and 20 ns in supply, 2 ns in switch_order) the kit's PSP models stall ngspice's transient (timestep too small) now and then, always while the delay's slow edge switches the COMP_CLK buffer or the latch regenerates, and mostly at ff_cold. At ff_cold the first solve of the operating point also ends in NaN. The stall was not traced to a cause. It moves to another edge or run whenever an option changes, so any change of a deck can bring it back, and the settings above are those under which every run named in this datasheet completed. Note that the layout's extracted netlist will need the same trials. The stress bench also adds 1e12 ohm from every node to ground (rshunt), because with the fault `open_eq_switch` GP floats at rest in modes 1 and 2, and at ff_cold ngspice then found no operating point.
 
-`benches/bench_times.py` runs the decks of a sign-off run again at tt, one at a time on one core, and prints how long each took. From the sign-off run of the Results (commit 398ba10), pinned to one core with taskset while the other cores were idle:
+`benches/bench_times.py` runs the decks of a sign-off run again at tt, one at a time on one core, and prints how long each took. From a sign-off run on a clean clone of commit 398ba10, pinned to one core with taskset while the other cores were idle:
 
 | Bench | Runs at tt | Least (s) | Most (s) |
 |---|---|---|---|
@@ -241,10 +335,12 @@ make pair-size
 | switch_order | 6 | 4.1 | 5.6 |
 | removal_drift | 1 | 17.1 | 17.1 |
 
-Three benches exceed the 8 s that a bench's short form is allowed, each in its slowest mode. offset takes 8.1 s and supply 9.6 s in removal mode, where the ties switch after every decision, and removal_drift takes 17.1 s, because its ten decisions keep the transient busy throughout. Their steps cannot be lengthened, because longer steps stall the transient (see above), and a supply run with 20 ns steps between the edges and 1 ns steps for 30 ns after each edge saved 15%, not enough to be kept.
+The stress bench runs its own decks, so `bench_times.py` does not time it. Run by hand at tt on commit 64ca984, pinned to one core while `.ci/run` used the other seven, it took 152 s for 38 runs of two 1 us steps each. Each mode needs nine search runs and two judged runs, and five runs were repeated because COMP_CLK rose more than 0.25 ns from where the bench had placed it. Each mode starts from the last run's COMP_CLK times, but t_p of the second step differs by up to 1 ns between a neutral and a full-scale first step.
+
+Four benches exceed the 8 s that a bench's short form is allowed, each in its slowest mode. offset takes 8.1 s and supply 9.6 s in removal mode, where the ties switch after every decision, removal_drift takes 17.1 s, because its ten decisions keep the transient busy throughout, and stress takes 152 s, above. The steps of the first three cannot be lengthened, because longer steps stall the transient (see above), and a supply run with 20 ns steps between the edges and 1 ns steps for 30 ns after each edge saved 15%, not enough to be kept.
 
 The run of `.ci/run` on a clean clone of commit a5f60b7, held to two cores with taskset and with an empty HOME, passed in 31.6 minutes. That commit still ran the delay at 4:3 of IBIAS, so its benches were shorter than those above. Its sign-off took 826 s for the specification rows and 672 s for the faults, which run one at a time, and under a minute for DRC, LVS, extraction and the rebuilt views. Under `half_input` the faults check runs the offset row's 80 samples again on one core. In a whole run it does not run the specification rows again on a clean copy, which it does when it runs alone (`--only faults` took 27 minutes on this machine).
 
 ## Open items
 
-The stress bench is not built yet, and neither is the layout. Their rows stay open in `signoff/pending`.
+The layout is not drawn yet, so every row stays open in `signoff/pending` and holds only on the schematic. The behavioural SAR is worse in both mitigation modes than in idle mode, because of the reconnection loss, so `pawtile:sar-mitigation` stays open until a remedy is designed.
