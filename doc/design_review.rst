@@ -91,7 +91,7 @@ A second reading of the plan and the specification, without simulation, found fi
      - The plan did not say when the inputs must settle. A CDAC that moves 10 ns after CLK leaves 3 ns of t_p for recovery, and one that moves on RDY leaves the new residue on the gates for about 970 ns, so the idle shift falls to about 0.07 mV.
      - medium
      - The SAR is synchronous. The CDAC switches on the rising CLK and settles within 5 ns, and every bench and the behavioural SAR use that timing.
-     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The memory bench (``benches/memory.sp``) steps its residue 1.2 ns after the second rising CLK. The stress bench steps its plates 0.1 ns after each rising CLK and holds them for the whole step in idle mode. The behavioural SAR applies each bit on the next rising CLK and keeps the residue on the gates for the whole step in idle mode, and its twelve codes of largest DNL are those expected (``tests/test_sar.py``).
+     - The comparator's datasheet (``doc/comparator.md``, Timing) states the timing, and the removal-drift bench applies each stored bit on the next rising CLK, settled within 1 ns. The memory bench (``benches/memory.sp``) steps its residue 1.2 ns after the second rising CLK. The stress bench moves its plates to each step's level within 0.1 ns of the rising CLK, and in idle mode the gates stay on the plates for the whole step. The behavioural SAR applies each bit on the next rising CLK and keeps the residue on the gates for the whole step in idle mode, and its twelve codes of largest DNL are those expected (``tests/test_sar.py``).
 
 Review of the changed plan
 --------------------------

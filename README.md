@@ -441,7 +441,7 @@ The comparator's schematic is `netlist/comparator_reference.spice`, written by h
 
 The behavioural 10-bit SAR (`benches/sar.py`) runs the same stress model in numpy, with the reconnection loss in modes 1 and 2. `make sar-inputs` measures its tables on the schematic (alpha against the residue, the tail voltage, t_p and the decision time), `make sar-study` writes `doc/sar_study.md` and the DNL plot `doc/sar_dnl.png`, and `make check` runs the loop again and fails when the report has changed. The datasheet's SAR study gives the results.
 
-Every binding row and every row of the project's own is met on the schematic. The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss), and the same loss keeps the project's row `pawtile:sar-mitigation` open. The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Four planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, `half_input`, one input device with half its fingers, must fail `offset`, and `open_eq_switch`, GP's VCM tie cut, must fail `stress_equalize`.
+Every binding row is met on the schematic, and so are the project's own rows that the comparator's benches measure (`settling`, `memory_corners`, `switch_order` and `removal_drift`). The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss), and the same loss keeps the project's row `pawtile:sar-mitigation` open. The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Four planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, `half_input`, one input device with half its fingers, must fail `offset`, and `open_eq_switch`, GP's VCM tie cut, must fail `stress_equalize`.
 
 ## Own checks
 
