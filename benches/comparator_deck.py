@@ -1,5 +1,6 @@
 # Comparator decks outside signoff
 
+import math
 import os
 import re
 import subprocess
@@ -69,3 +70,13 @@ def simulate(folder, environment=None):
         except ValueError:
             continue
     return values, log
+
+
+def printed(values, names, where, log):
+    """The named values of a run, each present and finite, or BenchError naming the first that is not."""
+    for name in names:
+        if name not in values:
+            raise BenchError(f"{where}: the deck printed no {name}, see {log}")
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{where}: the deck printed {name} = {values[name]}, see {log}")
+    return {name: values[name] for name in names}

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from comparator_deck import BenchError, run
+from comparator_deck import BenchError, printed, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -126,18 +126,6 @@ def read_table(path, columns):
     return rows
 
 
-def printed(values, names, label, folder):
-    """The named values of a run, each present and finite."""
-    found = {}
-    for name in names:
-        if name not in values:
-            raise BenchError(f"{label}: the deck printed no {name}, see {folder / 'run.log'}")
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{label}: the deck printed {name} = {values[name]}, see {folder / 'run.log'}")
-        found[name] = values[name]
-    return found
-
-
 def measured(label, deck, folder, corner, params):
     """The values that a run printed, with the run named in any failure."""
     try:
@@ -151,7 +139,7 @@ def alpha_run(build, corner, mode, residue):
     label = f"kickback {corner} mode {mode} vid {residue:+g} V"
     folder = Path(build) / "kickback" / f"{corner}_mode_{mode}_vid_{residue:+g}"
     values = measured(label, KICKBACK, folder, corner, {"vcm": VCM, "mode": mode, "vid": residue})
-    alpha = printed(values, ("alpha",), label, folder)["alpha"]
+    alpha = printed(values, ("alpha",), label, folder / "run.log")["alpha"]
     return [{"corner": corner, "mode": mode, "residue_v": residue, "alpha": alpha}], f"{label}: alpha {alpha:.5f}"
 
 
@@ -163,7 +151,7 @@ def tail_run(build, corner):
     data = folder / "tail_voltage.dat"
     data.unlink(missing_ok=True)
     values = measured(label, TAIL, folder, corner, {"vcm": VCM})
-    checks = printed(values, ("points", "gate_v", "input_v", "gate_error_mv"), label, folder)
+    checks = printed(values, ("points", "gate_v", "input_v", "gate_error_mv"), label, folder / "run.log")
     if round(checks["points"]) != len(SWEEP_V):
         raise BenchError(f"{label}: the sweep has {checks['points']:g} points, not {len(SWEEP_V)}")
     if abs(checks["input_v"] - (VCM + GATE_CHECK_V / 2)) > 1e-6:
@@ -199,7 +187,7 @@ def timing_run(build, corner, mode):
     label = f"tdec {corner} mode {mode}"
     folder = Path(build) / "tdec" / f"{corner}_mode_{mode}"
     values = measured(label, TDEC, folder, corner, {"vcm": VCM, "mode": mode, "vod": VOD})
-    found = printed(values, ("tp_ns", "tdec_ns"), label, folder)
+    found = printed(values, ("tp_ns", "tdec_ns"), label, folder / "run.log")
     row = {"corner": corner, "mode": mode, "tp_ns": found["tp_ns"], "tdec_ns": found["tdec_ns"]}
     return [row], f"{label}: t_p {found['tp_ns']:.3f} ns, decision {found['tdec_ns']:.3f} ns"
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import stress_model
-from comparator_deck import BenchError, simulate
+from comparator_deck import BenchError, printed, simulate
 from stress_rewrite import RewriteError, rewrite
 
 CELL = "comparator"
@@ -132,8 +132,10 @@ class Bench:
         except BenchError as error:
             raise StressError(f"mode {mode}: {error}") from None
         wanted = ("comp1", "comp2", "first", "second", "plate", *(f"shift_{one.tag}" for one in self.stressed))
-        if missing := [name for name in wanted if name not in values]:
-            raise StressError(f"the run in {folder} printed no {', '.join(missing)}")
+        try:
+            values = printed(values, wanted, f"mode {mode}", folder / "run.log")
+        except BenchError as error:
+            raise StressError(str(error)) from None
         comp_ns = (values["comp1"] * 1e9 - FIRST_CLK_NS, values["comp2"] * 1e9 - FIRST_CLK_NS - STEP_NS)
         mean = {net: sum(values[f"shift_{one.tag}"] for one in self.stressed if one.net == net)
                 / sum(one.net == net for one in self.stressed) for net in ("GP", "GN")}
@@ -153,7 +155,7 @@ class Bench:
                           f"(last {found.comp_ns[0]:.2f} and {found.comp_ns[1]:.2f} ns after CLK)")
 
     def decision(self, value, what):
-        if abs(value) < self.vdd / 2:
+        if not abs(value) >= self.vdd / 2:
             raise StressError(f"{what}: no decision, OUTP - OUTN is {value:.3f} V {SAMPLE_NS:g} ns after CLK")
         return 1 if value > 0 else -1
 

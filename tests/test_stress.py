@@ -18,7 +18,7 @@ OPEN_EQ_SWITCH = ROOT / "tests" / "faults" / "open_eq_switch.patch"
 sys.path.insert(0, str(BENCHES))
 import stress  # noqa: E402
 import stress_model  # noqa: E402
-from comparator_deck import run  # noqa: E402
+from comparator_deck import BenchError, printed, run  # noqa: E402
 from stress_rewrite import RewriteError, rewrite  # noqa: E402
 
 MODEL = stress_model.load()
@@ -209,6 +209,14 @@ def test_undecided_output_fails():
     with pytest.raises(stress.StressError, match="no decision"):
         bench.decision(1.6, "case")
     assert bench.decision(-1.7, "case") == -1 and bench.decision(1.7, "case") == 1
+    with pytest.raises(stress.StressError, match="no decision"):
+        bench.decision(math.nan, "case")
+
+
+@pytest.mark.parametrize("values, says", [({"comp1": 1.0}, "printed no second"), ({"comp1": 1.0, "second": math.nan}, "second = nan")])
+def test_run_values_must_be_present_and_finite(values, says):
+    with pytest.raises(BenchError, match=says):
+        printed(values, ("comp1", "second"), "mode 0", "run.log")
 
 
 def test_deck_releases_the_plates_before_comp_clk():
