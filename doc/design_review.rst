@@ -13,10 +13,10 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - Fix
      - Covered by
    * - 1
-     - Both gates are tied to one voltage, so on reconnection to the floating 2 pF top plates they take alpha = Cg/(Cg + 2 pF), about 5 percent, of the residue. A binary SAR with that loss has about 266 missing codes, and no binding row sees it.
+     - Both gates are tied to one voltage, so on reconnection to the floating 2 pF top plates they take alpha = Cg/(Cg + 2 pF), about 5 percent, of the residue. A binary SAR with that loss has about 266 missing codes, and above about 30 mV of residue the loss alone exceeds the kickback row's 1.5 mV.
      - high
-     - alpha and the full-scale injection are measured by the kickback bench at 100 mV and 1.65 V, the behavioural SAR runs modes 1 and 2 with them, and ``pawtile:sar-mitigation`` stays open until a remedy is designed.
-     - The kickback bench (``benches/kickback.sp``) prints alpha beside the kickback, and its stretch row ``kickback_large_input`` runs 100 mV and 1.65 V at tt. ``make sar-inputs`` measures alpha at five residues of either sign in modes 1 and 2 at tt, ss_hot and ff_cold, and the behavioural SAR (``benches/sar.py``, ``make sar-study``, repeated by ``make check``) runs modes 1 and 2 with it: 218 to 220 missing codes against none in idle mode (``doc/comparator.md``, SAR study). ``pawtile:sar-mitigation`` stays open. ``tests/test_sar_inputs.py`` compares alpha at 1 mV with Cg / (Cg + 2 pF) from an AC analysis of the gate node, 0.04617 against 0.04749 at tt.
+     - alpha and the full-scale injection are measured by the kickback bench at 100 mV and 1.65 V at every corner, the behavioural SAR runs modes 1 and 2 with them, and ``pawtile:sar-mitigation`` stays open until a remedy is designed.
+     - The kickback bench (``benches/kickback.sp``) prints alpha beside the kickback, and its binding row ``kickback_large_input`` runs 100 mV and 1.65 V at every corner in every mode. It is missed in modes 1 and 2 and stays open in ``signoff/pending``, schematic item included. ``make sar-inputs`` measures alpha at five residues of either sign in modes 1 and 2 at tt, ss_hot and ff_cold, and the behavioural SAR (``benches/sar.py``, ``make sar-study``, repeated by ``make check``) runs modes 1 and 2 with it: 218 to 220 missing codes against none in idle mode (``doc/comparator.md``, SAR study). ``pawtile:sar-mitigation`` stays open. ``tests/test_sar_inputs.py`` compares alpha at 1 mV with Cg / (Cg + 2 pF) from an AC analysis of the gate node, 0.04617 against 0.04749 at tt.
    * - 2
      - The equalization-switch fault changes only the layout, and GP and GN were not labelled, so the stress rewrite found no device and crashed, which is no catch. One cut contact also leaves the other half of the transmission gate passing.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - With the series switch opened by a NOR of the ties, a shunt switch closed 82 ps before the series switch opened, which moved the held difference by 7.2 mV.
      - high
      - The series switches open directly from GATE_CTRL, the ties are asserted from a delayed copy and released before the series switches close, and a mode change while GATE_CTRL is high cannot close a tie beside a closed series switch.
-     - The switch-order bench (``benches/switch_order.sp``) and its row ``switch_order`` at every corner, on the schematic until the layout exists: EQ and RM change between all four mode states at CLK rising, after the decision, at CLK falling and with CLK low, with INP and INN at 0 V, VCM and 3.3 V, and no two switches of one gate carry more than 1 uA at once for longer than 100 ps. The planted fault ``tie_from_gate_ctrl`` (a VCM tie driven straight from GATE_CTRL) must fail the row. See ``doc/comparator.md`` for the figures and the run that made them. The injection at 1.65 V is part of what the kickback stretch row ``kickback_large_input`` measures at tt in modes 1 and 2.
+     - The switch-order bench (``benches/switch_order.sp``) and its row ``switch_order`` at every corner, on the schematic until the layout exists: EQ and RM change between all four mode states at CLK rising, after the decision, at CLK falling and with CLK low, with INP and INN at 0 V, VCM and 3.3 V, and no two switches of one gate carry more than 1 uA at once for longer than 100 ps. The planted fault ``tie_from_gate_ctrl`` (a VCM tie driven straight from GATE_CTRL) must fail the row. See ``doc/comparator.md`` for the figures and the run that made them. The injection at 1.65 V is part of what the binding row ``kickback_large_input`` measures at every corner in modes 1 and 2.
    * - 4
      - The locked table implied about 285 bench runs, which at 20 s a run did not fit the 60 minutes of CI on 2 cores.
      - medium

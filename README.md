@@ -431,7 +431,7 @@ The comparator's schematic is `netlist/comparator_reference.spice`, written by h
 | `benches/noise.sp` | `noise` | the preamplifier's input-referred noise, with the latch in reset |
 | `benches/tdec.sp` | `decision_time`, and the project's row `settling` | the time from CLK to the correct output at 1 mV, and the preamplifier's distance from its settled output when the latch starts |
 | `benches/supply.sp` | `supply_current` | the mean VDD current at a 1 MHz clock, IBIAS included |
-| `benches/kickback.sp` | `kickback`, `kickback_large_input` (stretch) | the largest move of the difference of two floating 2 pF plates over a cycle, and the reconnection loss alpha |
+| `benches/kickback.sp` | `kickback`, `kickback_large_input` | the largest move of the difference of two floating 2 pF plates over a cycle, and the reconnection loss alpha |
 | `benches/memory.sp` | `decision_memory` (stretch) | the move of the offset after a full-scale step of the opposite sign |
 | `benches/switch_order.sp`, judged by `benches/switch_order.py` | the project's row `switch_order` | no two switches of one gate node carry more than 1 uA at once while EQ and RM change at and between the clock edges |
 | `benches/removal_drift.sp` | the project's row `removal_drift` | the plates' common mode over ten removal-mode decisions on floating 2 pF plates |
@@ -441,7 +441,7 @@ The comparator's schematic is `netlist/comparator_reference.spice`, written by h
 
 The behavioural 10-bit SAR (`benches/sar.py`) runs the same stress model in numpy, with the reconnection loss in modes 1 and 2. `make sar-inputs` measures its tables on the schematic (alpha against the residue, the tail voltage, t_p and the decision time), `make sar-study` writes `doc/sar_study.md` and the DNL plot `doc/sar_dnl.png`, and `make check` runs the loop again and fails when the report has changed. The datasheet's SAR study gives the results.
 
-Every binding row is met on the schematic, and so are the project's own rows that the comparator's benches measure (`settling`, `memory_corners`, `switch_order` and `removal_drift`). The stretch row `kickback_large_input` is missed, because the gates take a share of a large residue at the reconnection (see the datasheet, Reconnection loss), and the same loss keeps the project's row `pawtile:sar-mitigation` open. The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI. Four planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, `half_input`, one input device with half its fingers, must fail `offset`, and `open_eq_switch`, GP's VCM tie cut, must fail `stress_equalize`.
+Every binding row but kickback is met on the schematic, and so are the project's own rows that the comparator's benches measure (`settling`, `memory_corners`, `switch_order` and `removal_drift`). Kickback is met at 1 mV in every mode and missed in modes 1 and 2 above about 30 mV of residue, because each reconnection takes alpha of the residue from the plates (see the datasheet, Reconnection loss). `pawtile:sar-mitigation` holds the same loss. The rows stay open in `signoff/pending` until the layout exists. The `/schematic` items hold the schematic to each row, so a miss on the schematic fails CI, except for `kickback_large_input/schematic`, which is open in `signoff/pending` too. Four planted faults guard the comparator's rows: `tie_from_gate_ctrl` must fail `switch_order`, `no_vcm_phase` must fail `removal_drift`, `half_input`, one input device with half its fingers, must fail `offset`, and `open_eq_switch`, GP's VCM tie cut, must fail `stress_equalize`.
 
 ## Own checks
 

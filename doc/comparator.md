@@ -108,7 +108,7 @@ t_p differs by at most 0.034 ns between the modes on a 1 mV residue, so the bias
 
 ## Results
 
-Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. The stretch rows gate nothing. All figures come from the sign-off in `.ci/run` on a clean clone of commit d9a9947, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. Every row that an earlier run on commit 398ba10 measured came out the same. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
+Every row below runs on the schematic at each corner of the specification, with the parameters of its row. The binding rows and the project's own rows stay open in `signoff/pending` until the layout exists, and their `/schematic` items hold the schematic to them, so a miss fails CI. Only `kickback_large_input` is missed on the schematic, in modes 1 and 2 (see Reconnection loss), so its `/schematic` item is open too. The stretch rows gate nothing. All figures come from the sign-off in `.ci/run` on a clean clone of commit c8a4d29, and `benches/datasheet_tables.py` printed the tables from that run's `spec` folder. Every figure that the earlier run on commit d9a9947 gave in these tables came out the same, and that run agreed with one on commit 398ba10. Each cell gives the least and greatest value at that corner over the row's other parameters (mode, sign of the input). For the sampled rows it gives the mean minus and plus three sigma of the 40 samples, the statistic that the row judges.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
@@ -118,12 +118,12 @@ Every row below runs on the schematic at each corner of the specification, with 
 | decision_time | ns | 22.0042 to 22.0109 | 21.4397 to 21.4442 | 22.9914 to 22.9941 | 21.8857 to 21.8898 | 22.1267 to 22.1376 |
 | supply_current | uA | 21.5278 to 30.4977 | 21.1658 to 30.0900 | 22.1586 to 31.1542 | 21.5502 to 30.5262 | 21.5064 to 30.4669 |
 | kickback | mV | 0.0629 to 0.1091 | 0.0604 to 0.1050 | 0.0615 to 0.1095 | 0.0649 to 0.1119 | 0.0609 to 0.1063 |
+| kickback_large_input | mV | 0.1346 to 44.8840 | 0.1173 to 45.0450 | 0.1481 to 45.3440 | 0.1408 to 45.3370 | 0.1285 to 44.4620 |
 | stress_idle | V | -3.3000 | -3.3000 | -3.3000 | -3.3000 | -3.3000 |
 | stress_equalize | V | 3.3000 | 3.3000 | 3.3000 | 3.3000 | 3.3000 |
 | stress_remove | V | 3.3000 | 3.3000 | 3.3000 | 3.3000 | 3.3000 |
 | offset_common_mode | mV | -7.1251 to 6.0731 |  |  |  |  |
 | decision_memory | mV | -0.0001 to 0.0095 |  |  |  |  |
-| kickback_large_input | mV | 0.1346 to 44.8840 |  |  |  |  |
 | switch_order | ps | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | removal_drift | mV | 2.6810 | 2.7330 | 2.7380 | 2.6750 | 2.6810 |
 | settling | mV | 0.0002 to 0.0003 | 0.0002 to 0.0005 | 0.0002 | 0.0002 to 0.0003 | 0.0003 |
@@ -144,7 +144,7 @@ Every row below runs on the schematic at each corner of the specification, with 
 | offset_common_mode (stretch) | -15 to 15 mV |
 | memory_corners (own row) | -0.5 to 0.5 mV |
 | decision_memory (stretch, tt) | -0.5 to 0.5 mV |
-| kickback_large_input (stretch, tt) | 1.5 mV at most |
+| kickback_large_input | 1.5 mV at most |
 
 The mismatch samples of the offset bench, by mode and input common mode:
 
@@ -157,7 +157,7 @@ The mismatch samples of the offset bench, by mode and input common mode:
 
 Without mismatch the search ends on the same step at every corner and in every mode, so the schematic's own offset lies within that step of 0.125 mV, well below the 1 mV that the stress rows allow after extraction. The samples give the same offsets in modes 0 and 2 to within the search's last step, because in both modes the gates carry the settled input when the latch starts.
 
-A full-scale step of the opposite sign moves the offset of the next decision by 0.19 mV at ss_hot in idle mode and by 0.01 mV at most at the other corners, inside the 0.5 mV of `memory_corners` and of the stretch row `decision_memory`. In both mitigation modes the gates wait at VCM and the move stays below 0.001 mV. See t_p and the preamplifier's recovery, above.
+On the memory bench's 56 ns clock, a full-scale step of the opposite sign moves the offset of the next decision by 0.19 mV at ss_hot in idle mode and by 0.01 mV at most at the other corners, inside the 0.5 mV of `memory_corners` and of the stretch row `decision_memory`. A full-scale step that lasts a whole 1 us step, as at the SAR's 1 MHz clock, moves it further. In both mitigation modes the gates wait at VCM and the move stays below 0.001 mV. See t_p and the preamplifier's recovery, above.
 
 ### t_p and settling
 
@@ -183,9 +183,17 @@ In both mitigation modes the gates meet the floating plates at VCM, so they take
 | 0.001 | sf | 0.0469 |
 | 0.001 | fs | 0.0454 |
 | 0.1 | tt | 0.0462 |
+| 0.1 | ss_hot | 0.0445 |
+| 0.1 | ff_cold | 0.0481 |
+| 0.1 | sf | 0.0470 |
+| 0.1 | fs | 0.0454 |
 | 1.65 | tt | 0.0272 |
+| 1.65 | ss_hot | 0.0273 |
+| 1.65 | ff_cold | 0.0275 |
+| 1.65 | sf | 0.0275 |
+| 1.65 | fs | 0.0269 |
 
-At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_input` misses its 1.5 mV. That row is a stretch row, kept for the behavioural SAR study, where the loss is judged against the converter's DNL (`pawtile:sar-mitigation`).
+At 1.65 V the plates lose 2.7% of the difference, which is why `kickback_large_input` misses its 1.5 mV. In modes 1 and 2 the row gives 4.45 to 4.81 mV at 100 mV and 44.46 to 45.34 mV at 1.65 V over the five corners, while idle mode stays at 0.90 mV or less. At 1 mV and 100 mV alpha is 0.0445 to 0.0481 at every corner, so the loss alone reaches 1.5 mV at 31 to 34 mV of residue. That range is worked out from the table, not measured. The specification's kickback row names no residue, so kickback is missed on the schematic in modes 1 and 2 above about 30 mV, and the row stays in `signoff/pending`. The behavioural SAR study judges the same loss against the converter's DNL (`pawtile:sar-mitigation`).
 
 ### The specification benches
 
@@ -343,4 +351,4 @@ The run of `.ci/run` on a clean clone of commit a5f60b7, held to two cores with 
 
 ## Open items
 
-The layout is not drawn yet, so every row stays open in `signoff/pending` and holds only on the schematic. The behavioural SAR is worse in both mitigation modes than in idle mode, because of the reconnection loss, so `pawtile:sar-mitigation` stays open until a remedy is designed.
+The layout is not drawn yet, so every row stays open in `signoff/pending` and holds only on the schematic. The specification's kickback row names no residue, so kickback is missed on the schematic in modes 1 and 2 above about 30 mV. The behavioural SAR is worse in both mitigation modes than in idle mode, because of the reconnection loss, so `pawtile:sar-mitigation` stays open until a remedy is designed.
