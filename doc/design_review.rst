@@ -31,7 +31,7 @@ The plan was reviewed in four rounds, the first before any design work. Each fin
      - The locked table implied about 285 bench runs, which at 20 s a run did not fit the 60 minutes of CI on 2 cores.
      - medium
      - Stretch rows other than the common-mode offset run at tt only, each bench's short form is bounded by count and takes under 8 s of one core, and a whole run is timed before the benches are frozen.
-     - The deck benches are bounded by count: ten decisions for the offset search, one decision for tdec, four cycles for supply, one cycle for kickback, two for memory. ``benches/bench_times.py`` times every bench at tt on one core from a sign-off run's folders, and a whole ``signoff run`` was timed with CI restricted to two cores. ``doc/comparator.md`` (Running the benches) gives both figures and the runs that made them.
+     - The deck benches are bounded by count: ten decisions for the offset search, one decision for tdec, four cycles for supply, one cycle for kickback, two for memory. ``benches/bench_times.py`` times every bench at tt on one core from a sign-off run's folders, and a whole ``signoff run`` was timed with CI restricted to two cores. ``doc/comparator.md`` (Running the benches) gives both figures and the runs that made them. Four benches take longer than 8 s, so ``pawtile:bench-time`` stays open.
    * - 5
      - The decision time was measured from COMP_CLK instead of CLK, so it left out t_p, and a wrong decision still printed a time.
      - medium
